@@ -1,0 +1,110 @@
+"""Discrete-time response of the two-integrator loop as the circuit realizes it."""
+
+import numpy as np
+
+FS = 32000.0
+F3DB = 1000.0
+BUTTERWORTH_Q = 1 / np.sqrt(2)
+
+
+# LOOP EQUATIONS
+#
+# INT1 integrates in PHI1, INT2 in PHI2 of the same period, so the loop
+# holds one delay (C4 carries VOUT of the previous period):
+#   V1(n) = V1(n-1) + a1 Vin(n-1/2) - a4 V2(n-1)
+#   V2(n) = (1 - a6) V2(n-1) + a2 V1(n)
+# with a1 = C1/CA, a4 = C4/CA, a2 = C2/CB and a6 = C6/CB. C6 samples VOUT
+# while INT2 holds and returns it in the next integration phase.
+
+def denominator(a2, a4, a6):
+    """Coefficients of 1 + d1 z^-1 + d2 z^-2."""
+    return np.array([1.0, -(2.0 - a6 - a2 * a4), 1.0 - a6])
+
+
+def transfer(f, a1, a2, a4, a6):
+    """VOUT/VIN and V1/VIN at frequencies f, sampled at FS."""
+    zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
+    d = 1.0 - (2.0 - a6 - a2 * a4) * zi + (1.0 - a6) * zi ** 2
+    vout = a1 * a2 * zi / d
+    v1 = a1 * zi * (1.0 - (1.0 - a6) * zi) / d
+    return vout, v1
+
+
+def f3db(a1, a2, a4, a6, fmax=FS / 2):
+    """-3 dB frequency of |VOUT/VIN| against DC, by bisection."""
+    dc = abs(transfer(1e-9, a1, a2, a4, a6)[0])
+    target = dc / np.sqrt(2)
+    lo, hi = 1.0, fmax
+    if abs(transfer(hi, a1, a2, a4, a6)[0]) > target:
+        raise ValueError("response does not fall 3 dB below fs/2")
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if abs(transfer(mid, a1, a2, a4, a6)[0]) > target:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def pole_q(d1, d2, fs=FS):
+    """Natural frequency and Q of a discrete-time pole pair, mapped by s = ln(z) fs."""
+    poles = np.roots([1.0, d1, d2])
+    if np.all(np.isreal(poles)):
+        s = np.log(poles.real.astype(complex)) * fs
+        w0 = np.sqrt(np.prod(s).real)
+        return w0 / (2 * np.pi), w0 / (-np.sum(s).real)
+    s = np.log(poles[0]) * fs
+    w0 = abs(s)
+    return w0 / (2 * np.pi), w0 / (-2 * s.real)
+
+
+def ideal_coefficients(f0, q=BUTTERWORTH_Q):
+    """Damping a6 and loop product a2*a4 whose poles are z = exp(s/FS) of an
+    analog pole pair at f0 and q."""
+    w0 = 2 * np.pi * f0
+    s = w0 * complex(-1 / (2 * q), np.sqrt(1 - 1 / (4 * q * q)))
+    z = np.exp(s / FS)
+    r, theta = abs(z), np.angle(z)
+    a6 = 1 - r * r
+    return a6, 2 - a6 - 2 * r * np.cos(theta)
+
+
+def tuned_coefficients(f3db_target=F3DB, q=BUTTERWORTH_Q):
+    """a6 and k = sqrt(a2*a4) with f3db of the realized response on target."""
+    lo, hi = 0.8 * f3db_target, 1.2 * f3db_target
+    for _ in range(60):
+        f0 = 0.5 * (lo + hi)
+        a6, k2 = ideal_coefficients(f0, q)
+        k = np.sqrt(k2)
+        if f3db(k, k, k, a6) > f3db_target:
+            hi = f0
+        else:
+            lo = f0
+    return a6, k, f0
+
+
+# NOISE SHAPING
+
+def impulse(num, den, n=4096):
+    """Impulse response of num(z^-1)/den(z^-1)."""
+    x = np.zeros(n)
+    x[0] = 1.0
+    y = np.zeros(n)
+    for i in range(n):
+        acc = sum(num[j] * x[i - j] for j in range(len(num)) if i - j >= 0)
+        acc -= sum(den[j] * y[i - j] for j in range(1, len(den)) if i - j >= 0)
+        y[i] = acc / den[0]
+    return y
+
+
+def branch_noise_gains(a1, a2, a4, a6):
+    """Sum of the squared impulse response from a unit voltage sampled on each
+    branch capacitor to VOUT at the ADC instant."""
+    den = denominator(a2, a4, a6)
+    paths = {
+        "C1": [0.0, a1 * a2],
+        "C4": [0.0, a4 * a2],
+        "C2": [a2, -a2],
+        "C6": [a6, -a6],
+    }
+    return {name: float(np.sum(impulse(num, den) ** 2)) for name, num in paths.items()}
