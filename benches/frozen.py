@@ -1,0 +1,246 @@
+"""Whole-filter circuits frozen in one phase, for the loop and noise benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+PERIOD = 31.25e-6
+OP_TOLERANCE = 5e-3
+
+# output and cmfb nets of each integrator, as the top names them
+OUTPUTS = {"int1": ("xdut.v1p", "xdut.v1n"), "int2": ("voutp", "voutn")}
+STATES = {
+    "phi1": {"phi1_in": 1, "phi1e_in": 1, "phi2_in": 0, "phi2e_in": 0},
+    "phi2": {"phi1_in": 0, "phi1e_in": 0, "phi2_in": 1, "phi2e_in": 1},
+}
+# the integrator that integrates in each frozen phase; the other holds
+INTEGRATES = {"phi1": "int1", "phi2": "int2"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ENVIRONMENT
+
+class Run:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.cells = split_subcircuits(self.netlist.read_text())
+        self.top = top_subcircuit()
+        self.write_spiceinit()
+
+    def write_spiceinit(self):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def ngspice(self, name, text):
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(text)
+        log = self.dir / f"{name}.log"
+        with open(log, "w") as out:
+            code = subprocess.call(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+        self.cpu = getattr(self, "cpu", 0.0) + sum(float(c) for c in cpu)
+        bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+        if code != 0 or bad or "simulation interrupted" in text.lower():
+            raise BenchError(f"ngspice failed on {name} (code {code}): {bad[:3]}; see {log}")
+        return text
+
+    def preamble(self, title, cells):
+        return [title, f".include {self.header}", *cells, *self.top]
+
+
+def split_subcircuits(text):
+    """Subcircuit name -> its lines, .subckt to .ends."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        if current is not None:
+            cells[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return cells
+
+
+def top_subcircuit():
+    lines = (ROOT / "spice/kutla_biquad.spice").read_text().splitlines()
+    return [line for line in lines if not line.lower().startswith(".include")]
+
+
+def fixture():
+    return (BENCHES / "fixture.inc").read_text().splitlines()
+
+
+def ota_line(lines):
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == "xota":
+            return index, words
+    raise BenchError("no XOTA instance in an integrator")
+
+
+# REFERENCE TRANSIENT
+
+def reference(run, settle_periods=2):
+    """End-of-phase node voltages of a transient from PD release, quiet input."""
+    pd_fall = 2e-6
+    t_end = pd_fall + 3 * PERIOD + settle_periods * PERIOD + 4e-6
+    nodes = {"phi1": "xdut.p1", "phi2": "xdut.p2"}
+    for cell, (outp, outn) in OUTPUTS.items():
+        _, words = ota_line(run.cells[cell])
+        prefix = f"xdut.x{cell}."
+        nodes[f"{cell}_inp"] = prefix + words[1]
+        nodes[f"{cell}_inn"] = prefix + words[2]
+        nodes[f"{cell}_outp"] = outp
+        nodes[f"{cell}_outn"] = outn
+        nodes[f"{cell}_cmfb"] = prefix + words[5]
+    clock = (BENCHES / "phasegen.inc").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    deck = run.preamble("reference transient, quiet input", [f".include {run.netlist}"])
+    deck += [f".param pd_fall={pd_fall}", *clock, *fixture(), "VDDA vdda 0 {vdd}"]
+    deck += ["VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}", ".option method=gear reltol=1e-4"]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(f"v({node})" for node in nodes.values()),
+             f"tran 50n {t_end:.6e} 0 200n"]
+    deck += [f"let {name} = v({node})" for name, node in nodes.items()]
+    deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
+    run.ngspice("reference", "\n".join(deck) + "\n")
+    data = read_wrdata(run.dir / "reference.dat")
+    values = {}
+    for state, phase in (("phi1", "phi1"), ("phi2", "phi2")):
+        edge = last_falling_edge(data["time"], data[phase], run.vdd / 2)
+        at = edge - 10e-9
+        values[state] = {name: float(np.interp(at, data["time"], data[name])) for name in nodes}
+    return values
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle)
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path}: {rows.shape} against {len(names)} columns")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def last_falling_edge(time, wave, threshold):
+    above = wave > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(index) == 0:
+        raise BenchError("no falling edge of the phase in the reference transient")
+    i = index[-1]
+    return time[i] + (threshold - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+
+
+# FROZEN CIRCUIT
+
+def frozen_cells(run, values, probes=True):
+    """Integrator subcircuits with loop probes and the bench-only DC paths.
+
+    Every node that only capacitors hold in the frozen phase (the OTA inputs and
+    the CMFB node) gets 1 TOhm to a level that keeps its capacitor at the
+    voltage of the reference transient. The paths are noiseless, so they add
+    nothing to the noise bench."""
+    lines = []
+    for name, cell in run.cells.items():
+        if name not in OUTPUTS:
+            lines += cell
+            continue
+        index, words = ota_line(cell)
+        inp, inn, outp, outn, cmfb = words[1:6]
+        words = list(words)
+        words[3], words[4] = "probe_xp", "probe_xn"
+        body = list(cell)
+        body[index] = " ".join(words)
+        extra = [
+            f"VTP probe_xp {outp} dc 0 ac 0",
+            f"VTN probe_xn {outn} dc 0 ac 0",
+            f"ITP 0 {outp} dc 0 ac 0",
+            f"ITN 0 {outn} dc 0 ac 0",
+            f"RDC1 {inn} dc1 1e12 noisy=0",
+            f"VDC1 dc1 {outp} dc {{{name}_k1}}",
+            f"RDC2 {inp} dc2 1e12 noisy=0",
+            f"VDC2 dc2 {outn} dc {{{name}_k2}}",
+            f"RDC3 {cmfb} dc3 1e12 noisy=0",
+            f"VDC3 dc3 {outp} dc {{{name}_k3}}",
+            f"RDC4 {cmfb} dc4 1e12 noisy=0",
+            f"VDC4 dc4 {outn} dc {{{name}_k4}}",
+        ]
+        lines += body[:-1] + extra + body[-1:]
+    return lines
+
+
+def frozen_deck(run, state, values, title):
+    v = values[state]
+    params = []
+    for cell in OUTPUTS:
+        params.append(f".param {cell}_k1={v[cell + '_inn'] - v[cell + '_outp']:.9g}")
+        params.append(f".param {cell}_k2={v[cell + '_inp'] - v[cell + '_outn']:.9g}")
+        params.append(f".param {cell}_k3={v[cell + '_cmfb'] - v[cell + '_outp']:.9g}")
+        params.append(f".param {cell}_k4={v[cell + '_cmfb'] - v[cell + '_outn']:.9g}")
+    phases = [f"VF_{node} {node} 0 {{{level}*vdd}}" for node, level in STATES[state].items()]
+    deck = run.preamble(title, frozen_cells(run, values))
+    deck += params + fixture() + phases
+    deck += ["VDDA vdda 0 {vdd}", "VFRST rst_in 0 0", "VFPD pd 0 0", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
+    return deck
+
+
+def op_check(run, state, values, text):
+    """Common modes of the frozen operating point against the transient."""
+    found = {}
+    for name, value in re.findall(r"^\s*(op_\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        found[name] = float(value)
+    worst = 0.0
+    for cell in OUTPUTS:
+        for part in ("in", "out"):
+            key = f"op_{cell}_{part}cm"
+            if key not in found:
+                raise BenchError(f"{state}: {key} not printed")
+            tran = values[state]
+            if part == "in":
+                ref = 0.5 * (tran[f"{cell}_inp"] + tran[f"{cell}_inn"])
+            else:
+                ref = 0.5 * (tran[f"{cell}_outp"] + tran[f"{cell}_outn"])
+            error = found[key] - ref
+            print(f"{state}_{cell}_{part}cm_v = {found[key]:.5f}")
+            print(f"{state}_{cell}_{part}cm_error_mv = {error * 1e3:.3f}")
+            worst = max(worst, abs(error))
+    return worst
+
+
+def op_lines(run):
+    lines = []
+    for cell, (outp, outn) in OUTPUTS.items():
+        _, words = ota_line(run.cells[cell])
+        prefix = f"xdut.x{cell}."
+        lines.append(f"let op_{cell}_incm = 0.5 * (v({prefix}{words[1]}) + v({prefix}{words[2]}))")
+        lines.append(f"let op_{cell}_outcm = 0.5 * (v({outp}) + v({outn}))")
+        lines.append(f"print op_{cell}_incm op_{cell}_outcm")
+    return lines

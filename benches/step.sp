@@ -1,0 +1,33 @@
+full-scale step, -0.3 V to +0.3 V differential
+
+.param pd_fall=2u
+.param t_step=1.012m
+.include ../spice/kutla_biquad.spice
+.include phasegen.inc
+.include fixture.inc
+
+VDDA vdda 0 {vdd}
+
+* The step lands in PHI1, while C1 holds its sample, so its edge is
+* no part of any measured settling.
+VSP sigp 0 pwl(0 {vdd/2-0.15} {t_step} {vdd/2-0.15} {t_step+100n} {vdd/2+0.15})
+VSN sign 0 pwl(0 {vdd/2+0.15} {t_step} {vdd/2+0.15} {t_step+100n} {vdd/2-0.15})
+
+* 0.1% of the smallest measured step is 40 uV, so reltol is 1e-5.
+.option method=gear reltol=1e-5 vntol=1e-7
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.p1) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
+tran 20n 2.6m 0 100n
+let phi1 = v(xdut.p1)
+let phi2 = v(xdut.p2)
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let voutp = v(voutp)
+let voutn = v(voutn)
+let vinp = v(vinp)
+let vinn = v(vinn)
+wrdata step.dat phi1 phi2 v1p v1n voutp voutn vinp vinn
+.endc
+.end

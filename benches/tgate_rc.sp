@@ -1,0 +1,45 @@
+switch time constant of each branch at VCM and VICM
+
+.param vcm={vdd/2}
+.param vicm={vdd-0.36}
+
+* ONE SWITCH AT EACH LEVEL
+* Each gate passes 1 mV, so its resistance is 1 mV over the current.
+VDD vdda 0 {vdd}
+VEN en 0 {vdd}
+VENB enb 0 0
+VA1 a1 0 {vcm-0.15}
+VB1 b1 0 {vcm-0.149}
+VA2 a2 0 {vcm}
+VB2 b2 0 {vcm+0.001}
+VA3 a3 0 {vcm+0.15}
+VB3 b3 0 {vcm+0.151}
+VA4 a4 0 {vicm}
+VB4 b4 0 {vicm+0.001}
+X1 a1 b1 en enb vdda 0 tgate
+X2 a2 b2 en enb vdda 0 tgate
+X3 a3 b3 en enb vdda 0 tgate
+X4 a4 b4 en enb vdda 0 tgate
+
+.control
+op
+let rlow = 1e-3 / abs(i(vb1))
+let rmid = 1e-3 / abs(i(vb2))
+let rhigh = 1e-3 / abs(i(vb3))
+let rvicm = 1e-3 / abs(i(vb4))
+let rbottom = max(max(rlow, rmid), rhigh)
+let rseries = rbottom + rvicm
+* branch capacitors, caps at their nominal 200 fF unit
+let tau_c1 = rseries * 10 * 200e-15
+let tau_c4 = tau_c1
+let tau_c2 = rseries * 17 * 200e-15
+let tau_c6 = rseries * 16 * 200e-15
+let r_vcm_kohm = rbottom / 1e3
+let r_vicm_kohm = rvicm / 1e3
+let tau_c1_us = tau_c1 * 1e6
+let tau_c2_us = tau_c2 * 1e6
+let tau_c6_us = tau_c6 * 1e6
+let tau_us = tau_c2_us
+print r_vcm_kohm r_vicm_kohm tau_c1_us tau_c2_us tau_c6_us tau_us
+.endc
+.end

@@ -1,0 +1,317 @@
+import numpy as np
+
+from kutla.filter import pole_q
+
+ADC_LEAD = 10e-9  # read ahead of the phi1 falling edge
+CYCLE_TOLERANCE = 1e-6
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# WAVEFORM CHECKS
+
+def _record(time, *signals):
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(signal, dtype=float) for signal in signals]
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("record holds fewer than 2 time points")
+    for array in arrays:
+        if array.shape != time.shape:
+            raise MeasurementError("signal and time differ in length")
+    for array in (time, *arrays):
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError("record holds NaN or infinite values")
+
+    # Equal neighbours are kept because wrdata prints 9 digits, so timesteps
+    # near breakpoints can print as the same time.
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    return time, arrays
+
+
+def _finite(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return values
+
+
+# EDGES
+
+def crossings(time, phi, threshold, rising):
+    """Interpolated times where phi crosses threshold in one direction."""
+    time, (phi,) = _record(time, phi)
+    above = phi >= threshold
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    p0, p1 = phi[index], phi[index + 1]
+    return t0 + (threshold - p0) * (t1 - t0) / (p1 - p0)
+
+
+def adc_samples(time, phi, signal, vdd):
+    """Edge times and values of signal read ADC_LEAD before each falling edge of phi."""
+    time, (phi, signal) = _record(time, phi, signal)
+    edges = crossings(time, phi, 0.5 * vdd, rising=False)
+    edges = edges[edges - ADC_LEAD >= time[0]]
+    if edges.size < 2:
+        raise MeasurementError(f"{edges.size} falling edges of phi, at least 2 needed")
+    return edges, np.interp(edges - ADC_LEAD, time, signal)
+
+
+# TONES
+
+def tone_gain(samples, fs, freq):
+    """Amplitude of the sine at freq, least-squares fitted with a DC term."""
+    samples = _finite(samples, "samples")
+    if not 0 < freq < fs / 2:
+        raise MeasurementError(f"tone at {freq} Hz is outside 0 to fs/2")
+    if samples.size < 4:
+        raise MeasurementError("too few samples for a tone fit")
+    phase = 2 * np.pi * freq * np.arange(samples.size) / fs
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < 3:
+        raise MeasurementError("tone fit is singular")
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def stopband(in_samples, out_samples, fs):
+    in_samples = _finite(in_samples, "input samples")
+    out_samples = _finite(out_samples, "output samples")
+    if in_samples.size != out_samples.size:
+        raise MeasurementError("input and output hold different sample counts")
+
+    gains = {}
+    for label, freq in (("500", 500.0), ("4k", 4000.0)):
+        drive = tone_gain(in_samples, fs, freq)
+        if drive <= 0:
+            raise MeasurementError(f"no input tone at {freq} Hz")
+        gains[label] = 20 * np.log10(tone_gain(out_samples, fs, freq) / drive)
+    return {
+        "gain_500_db": gains["500"],
+        "gain_4k_db": gains["4k"],
+        "stopband_db": gains["500"] - gains["4k"],
+    }
+
+
+def thd(samples, fs, f0):
+    """THD in dB of a coherent record, harmonics 2 up to the last below fs/2."""
+    samples = _finite(samples, "samples")
+    cycles = samples.size * f0 / fs
+    bin0 = int(round(cycles))
+    if bin0 < 1 or abs(cycles - bin0) > CYCLE_TOLERANCE:
+        raise MeasurementError(
+            f"{samples.size} samples hold {cycles:.6g} cycles of {f0} Hz, not a whole number")
+    if 2 * bin0 >= samples.size / 2:
+        raise MeasurementError("record too short for the second harmonic")
+
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    orders = [order for order in range(2, samples.size) if order * f0 < fs / 2]
+    harmonic = sum(power[order * bin0] for order in orders)
+    if power[bin0] <= 0:
+        raise MeasurementError("no fundamental")
+    if harmonic <= 0:
+        raise MeasurementError("harmonic power is exactly zero")
+    return float(10 * np.log10(harmonic / power[bin0]))
+
+
+# STEP RESPONSE
+
+def step_fit(u, y, fs=32000.0):
+    """Second-order discrete-time fit of a step response.
+
+    Returns f3db_hz, dc_gain_db from |H(1)|, dc_sign (the sign of H(1)), q and
+    the coefficients.
+    """
+    u = _finite(u, "input samples")
+    y = _finite(y, "output samples")
+    if u.size != y.size:
+        raise MeasurementError("input and output hold different sample counts")
+    span = np.ptp(u)
+    moved = np.flatnonzero(np.abs(np.diff(u)) > 0.1 * span) if span > 0 else []
+    if len(moved) == 0:
+        raise MeasurementError("input holds no step")
+    onset = moved[0] + 1
+    if onset < 3:
+        raise MeasurementError("record starts fewer than 3 samples before the step")
+    if y.size - onset < 12:
+        raise MeasurementError("record holds fewer than 12 samples after the step")
+
+    # A constant term takes up the output offset, which would otherwise bias the poles.
+    rows = slice(2, None)
+    basis = np.column_stack([
+        y[1:-1], y[:-2], u[rows], u[1:-1], u[:-2], np.ones(y.size - 2)])
+    (a1, a2, b0, b1, b2, _), _, rank, _ = np.linalg.lstsq(basis, y[rows], rcond=None)
+    if rank < 6:
+        raise MeasurementError("step fit is singular")
+
+    poles = np.roots([1.0, -a1, -a2])
+    if np.any(np.abs(poles) >= 1):
+        raise MeasurementError("fitted poles are not stable")
+
+    def response(freq):
+        zi = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) / fs)
+        return (b0 + b1 * zi + b2 * zi ** 2) / (1 - a1 * zi - a2 * zi ** 2)
+
+    dc = response(0.0).real
+    if dc == 0:
+        raise MeasurementError("fitted DC gain is zero")
+    target = abs(dc) / np.sqrt(2)
+
+    # Corner
+    grid = np.linspace(0, fs / 2, 16001)
+    below = np.flatnonzero(np.abs(response(grid)) < target)
+    if below.size == 0:
+        raise MeasurementError("fitted response does not fall 3 dB below fs/2")
+    lo, hi = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if abs(response(mid)) >= target:
+            lo = mid
+        else:
+            hi = mid
+
+    _, q = pole_q(-a1, -a2, fs)
+    return {
+        "f3db_hz": 0.5 * (lo + hi),
+        "dc_gain_db": float(20 * np.log10(abs(dc))),
+        "dc_sign": int(np.sign(dc)),
+        "q": float(q),
+        "coefficients": (a1, a2, b0, b1, b2),
+    }
+
+
+# SETTLING
+
+def settle_time(time, v, t_start, t_end, tol=1e-3):
+    """Time after t_start from which v stays within tol of the step to its final value.
+
+    Returns the settle time and the step.
+    """
+    time, (v,) = _record(time, v)
+    t_final = t_end - ADC_LEAD
+    if not time[0] <= t_start < t_final <= time[-1]:
+        raise MeasurementError("integration phase lies outside the record")
+    final = np.interp(t_final, time, v)
+    step = final - np.interp(t_start, time, v)
+    if step == 0:
+        raise MeasurementError("integration phase holds no step")
+    band = tol * abs(step)
+
+    inside = (time > t_start) & (time < t_final)
+    t = np.concatenate([[t_start], time[inside], [t_final]])
+    error = np.abs(np.interp(t, time, v) - final)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0, float(step)
+
+    # Crossing into the band
+    last = outside[-1]
+    e0, e1 = error[last], error[last + 1]
+    crossing = t[last] + (e0 - band) * (t[last + 1] - t[last]) / (e0 - e1)
+    return float(crossing - t_start), float(step)
+
+
+def settle_phases(time, phi, v, vdd, tol=1e-3):
+    """Settle time and step of the integration phase (phi high) with the largest |step|."""
+    time, (phi, v) = _record(time, phi, v)
+    threshold = 0.5 * vdd
+    rises = crossings(time, phi, threshold, rising=True)
+    falls = crossings(time, phi, threshold, rising=False)
+
+    phases = []
+    for start in rises:
+        later = falls[falls > start + ADC_LEAD]
+        if later.size:
+            phases.append((start, later[0]))
+    if not phases:
+        raise MeasurementError("record holds no whole integration phase")
+
+    steps = [np.interp(end - ADC_LEAD, time, v) - np.interp(start, time, v)
+             for start, end in phases]
+    worst = int(np.argmax(np.abs(steps)))
+    return settle_time(time, v, *phases[worst], tol=tol)
+
+
+# START-UP
+
+def startup_time(time, pd, phis, rst, checks, vdd, after_rst=4):
+    """Time from the PD falling edge to the first end of phase after which every check holds.
+
+    phis are the phase waveforms whose falling edges end a phase. checks maps a
+    name to a boolean function of the time instants, true where that condition
+    holds. At least after_rst ends of phase must follow the fall of RST, and a
+    check that still fails at the last of them means no start-up in the record.
+    """
+    threshold = 0.5 * vdd
+    pd_falls = crossings(time, pd, threshold, rising=False)
+    if pd_falls.size != 1:
+        raise MeasurementError(f"{pd_falls.size} falling edges of PD, exactly 1 needed")
+    rst_falls = crossings(time, rst, threshold, rising=False)
+    rst_falls = rst_falls[rst_falls > pd_falls[0]]
+    if rst_falls.size != 1:
+        raise MeasurementError(f"{rst_falls.size} falls of RST after PD, exactly 1 needed")
+
+    instants = np.sort(np.concatenate(
+        [crossings(time, phi, threshold, rising=False) for phi in phis])) - ADC_LEAD
+    instants = instants[instants > pd_falls[0]]
+    if np.count_nonzero(instants > rst_falls[0]) < after_rst:
+        raise MeasurementError(f"fewer than {after_rst} ends of phase after RST")
+
+    good = np.ones(instants.size, dtype=bool)
+    failing = {}
+    for name, check in checks.items():
+        ok = np.asarray(check(instants), dtype=bool)
+        good &= ok
+        failing[name] = ok
+    if not good[-1]:
+        names = [name for name, ok in failing.items() if not ok[-1]]
+        raise MeasurementError(f"not started by the end of the record: {', '.join(names)}")
+    bad = np.flatnonzero(~good)
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    return float(instants[first] - pd_falls[0])
+
+
+# SUPPLY AND NOISE
+
+def power_uw(time, phi, ivdd, vdd, periods=None):
+    """Supply power in uW over whole periods between rising edges of phi.
+
+    ivdd is the VDDA source current in the ngspice sign (negative when sourcing).
+    periods takes the last so many periods of the record, otherwise all whole ones.
+    """
+    time, (phi, ivdd) = _record(time, phi, ivdd)
+    rises = crossings(time, phi, 0.5 * vdd, rising=True)
+    if periods is not None:
+        if rises.size < periods + 1:
+            raise MeasurementError(f"{rises.size - 1} whole periods, {periods} needed")
+        rises = rises[-(periods + 1):]
+    if rises.size < 3:
+        raise MeasurementError("fewer than 2 whole periods for power")
+
+    start, end = rises[0], rises[-1]
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    current = np.interp(t, time, ivdd)
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t))
+    power = -vdd * charge / (end - start) * 1e6
+    if not power > 0:
+        raise MeasurementError(f"supply power {power:.4g} uW is not positive")
+    return float(power)
+
+
+def noise_total(terms):
+    """Root-sum-square of uVrms terms."""
+    terms = _finite(np.atleast_1d(terms), "noise terms")
+    if terms.size == 0:
+        raise MeasurementError("no noise terms")
+    if np.any(terms < 0):
+        raise MeasurementError("negative noise term")
+    return float(np.sqrt(np.sum(terms ** 2)))

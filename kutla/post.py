@@ -1,0 +1,235 @@
+import os
+import re
+import sys
+
+import numpy as np
+
+from kutla import measure
+from kutla.measure import MeasurementError
+
+FS = 32000.0
+PERIOD_TOLERANCE = 5e-3
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+TONE_SAMPLES = 64  # 1 cycle of 500 Hz, 8 of 4 kHz
+THD_SAMPLES = 128  # 2 cycles of 500 Hz
+
+COLUMNS = {
+    "tones": ("time", "phi1", "voutp", "voutn", "vinp", "vinn", "ivdd"),
+    "step": ("time", "phi1", "phi2", "v1p", "v1n", "voutp", "voutn", "vinp", "vinn"),
+    "thd": ("time", "phi1", "voutp", "voutn"),
+    "startup": ("time", "pd", "phi1", "phi2", "rst", "vicm", "vcm", "in1p", "in1n",
+                "out1p", "out1n", "in2p", "in2n", "out2p", "out2n", "tail1", "tail2"),
+}
+STARTUP_RUNS = ("low", "high")  # CMFB nodes start at VSSA, then at VDDA
+TAIL_DESIGN = {"tail1": 0.9e-6, "tail2": 1.6e-6}
+TAIL_TOLERANCE = 0.05
+CM_TOLERANCE = 10e-3
+
+FORMATS = {
+    "gain_500_db": "{:.4f}",
+    "gain_4k_db": "{:.4f}",
+    "stopband_db": "{:.4f}",
+    "power_uw": "{:.4f}",
+    "f3db_hz": "{:.3f}",
+    "dc_gain_db": "{:.4f}",
+    "q": "{:.5f}",
+    "settle_int1_us": "{:.4f}",
+    "settle_int2_us": "{:.4f}",
+    "settle_us": "{:.4f}",
+    "thd_db": "{:.3f}",
+    "startup_us": "{:.3f}",
+    "startup_low_us": "{:.3f}",
+    "startup_high_us": "{:.3f}",
+    "tail1_ua": "{:.4f}",
+    "tail2_ua": "{:.4f}",
+}
+
+
+# WRDATA FILES
+
+def _key(name):
+    """Vector name without a v() wrapper, so that phi1 and v(phi1) both match."""
+    name = name.lower()
+    match = re.fullmatch(r"v\((.+)\)", name)
+    return match.group(1) if match else name
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by vector name."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = [_key(name) for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path} does not start with a header whose first vector is time")
+    for name in names:
+        if header.count(name) != 1:
+            found = "missing" if name not in header else "repeated"
+            raise MeasurementError(f"{path}: column {name} is {found}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(
+                f"{path} line {number}: {len(fields)} fields, header names {len(header)}")
+        if not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasurementError(f"{path} line {number}: unparsable number")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than 2 data rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds NaN or infinite values")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def _last(values, count, what):
+    if values.size < count:
+        raise MeasurementError(f"short record: {values.size} {what}, {count} needed")
+    return values[-count:]
+
+
+def _check_rate(edges):
+    period = np.mean(np.diff(edges))
+    if abs(period * FS - 1) > PERIOD_TOLERANCE:
+        raise MeasurementError(f"ADC period {period * 1e6:.4g} us does not match {FS:g} S/s")
+
+
+# BENCHES
+
+def tones(data, vdd):
+    time, phi = data["time"], data["phi1"]
+    edges, vout = measure.adc_samples(time, phi, data["voutp"] - data["voutn"], vdd)
+    _, vin = measure.adc_samples(time, phi, data["vinp"] - data["vinn"], vdd)
+    edges = _last(edges, TONE_SAMPLES, "ADC samples")
+    _check_rate(edges)
+
+    figures = measure.stopband(
+        _last(vin, TONE_SAMPLES, "ADC samples"), _last(vout, TONE_SAMPLES, "ADC samples"), FS)
+    figures["power_uw"] = measure.power_uw(time, phi, data["ivdd"], vdd, periods=TONE_SAMPLES)
+    return list(figures.items())
+
+
+def step(data, vdd):
+    time = data["time"]
+    edges, vout = measure.adc_samples(time, data["phi1"], data["voutp"] - data["voutn"], vdd)
+    _, vin = measure.adc_samples(time, data["phi1"], data["vinp"] - data["vinn"], vdd)
+    _check_rate(edges)
+
+    fit = measure.step_fit(vin, vout, FS)
+    if fit["dc_sign"] < 0:
+        raise MeasurementError("output is inverted against the input (negative DC gain)")
+
+    # Settling
+    settle_int1, _ = measure.settle_phases(time, data["phi1"], data["v1p"] - data["v1n"], vdd)
+    settle_int2, _ = measure.settle_phases(time, data["phi2"], data["voutp"] - data["voutn"], vdd)
+    return [
+        ("f3db_hz", fit["f3db_hz"]),
+        ("dc_gain_db", fit["dc_gain_db"]),
+        ("q", fit["q"]),
+        ("settle_int1_us", settle_int1 * 1e6),
+        ("settle_int2_us", settle_int2 * 1e6),
+        ("settle_us", settle_int1 * 1e6),
+        ("settle_us", settle_int2 * 1e6),
+    ]
+
+
+def thd(data, vdd):
+    edges, vout = measure.adc_samples(
+        data["time"], data["phi1"], data["voutp"] - data["voutn"], vdd)
+    _check_rate(_last(edges, THD_SAMPLES, "ADC samples"))
+    return [("thd_db", measure.thd(_last(vout, THD_SAMPLES, "ADC samples"), FS, 500.0))]
+
+
+def startup_run(data, vdd):
+    """Start-up time of one run and the tail currents at its end."""
+    time = data["time"]
+
+    def at(name, instants):
+        return np.interp(instants, time, data[name])
+
+    def common(p, n, reference):
+        return lambda t: np.abs(0.5 * (at(p, t) + at(n, t)) - at(reference, t)) <= CM_TOLERANCE
+
+    def tail(name):
+        return lambda t: np.abs(at(name, t) / TAIL_DESIGN[name] - 1) <= TAIL_TOLERANCE
+
+    checks = {
+        "tail of OTA1": tail("tail1"),
+        "tail of OTA2": tail("tail2"),
+        "OTA1 input common mode": common("in1p", "in1n", "vicm"),
+        "OTA1 output common mode": common("out1p", "out1n", "vcm"),
+        "OTA2 input common mode": common("in2p", "in2n", "vicm"),
+        "OTA2 output common mode": common("out2p", "out2n", "vcm"),
+    }
+    start = measure.startup_time(
+        time, data["pd"], (data["phi1"], data["phi2"]), data["rst"], checks, vdd)
+    return start, data["tail1"][-1], data["tail2"][-1]
+
+
+def startup(directory, vdd):
+    results, tails = [], None
+    for run in STARTUP_RUNS:
+        data = read_wrdata(os.path.join(directory, f"startup_{run}.dat"), COLUMNS["startup"])
+        start, tail1, tail2 = startup_run(data, vdd)
+        results.append((f"startup_{run}_us", start * 1e6))
+        tails = tails or [("tail1_ua", tail1 * 1e6), ("tail2_ua", tail2 * 1e6)]
+    worst = [("startup_us", value) for _, value in results]
+    return results + worst + tails
+
+
+BENCHES = {"tones": tones, "step": step, "thd": thd, "startup": startup}
+
+
+# COMMAND LINE
+
+def figures(bench, directory, vdd):
+    if bench == "startup":
+        return startup(directory, vdd)
+    path = os.path.join(directory, f"{bench}.dat")
+    data = read_wrdata(path, COLUMNS[bench])
+    return BENCHES[bench](data, vdd)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m kutla.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+
+    try:
+        directory = os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise MeasurementError("SIGNOFF_VDD is not set to a number") from None
+        if not vdd > 0:
+            raise MeasurementError(f"SIGNOFF_VDD = {vdd} is not positive")
+        results = figures(argv[0], directory, vdd)
+    except (MeasurementError, np.linalg.LinAlgError) as error:
+        print(f"kutla.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+
+    # Figures are printed only once all of them exist.
+    for name, value in results:
+        text = FORMATS[name].format(value)
+        if float(text) == 0:
+            text = FORMATS[name].format(0.0)  # no "-0.0000"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
