@@ -22,3 +22,25 @@ $(LOGIC_DIR)/phasegen.vvp: $(LOGIC_SOURCES)
 	esac
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_SOURCES)
+
+# TESTS, MAIN JOB AND SIGN-OFF
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_DIR := build/signoff/kutla_biquad.sim
+
+.PHONY: test main signoff check
+test:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+main: logic
+	signoff sim signoff/kutla_biquad.toml step --corner typ
+	signoff sim signoff/kutla_biquad.toml tones --corner typ
+	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_DIR).step/spec/step/typ/step.dat build/main/response.png
+
+signoff: logic
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff

@@ -7,8 +7,6 @@ RCM vcm_source vcm 100
 IBS vdda ibias 100n
 RIB ibias 0 10G
 CIB ibias 0 0.5p
-DIB ibias vdda bench_clamp
-.model bench_clamp d is=1e-15
 
 * SIGNAL SOURCE
 * The deck drives sigp and sign; the driver has 10 kOhm per side.

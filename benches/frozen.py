@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 PERIOD = 31.25e-6
+CLOCK = PERIOD / 32
 OP_TOLERANCE = 5e-3
 
 # output and cmfb nets of each integrator, as the top names them
@@ -109,10 +110,19 @@ def ota_line(lines):
 
 # REFERENCE TRANSIENT
 
-def reference(run, settle_periods=2):
-    """End-of-phase node voltages of a transient from PD release, quiet input."""
+def reference(run):
+    """Node voltages at the end of PHI1 and of PHI2, four periods after RST, quiet input.
+
+    The run stops 0.3 us before each phase ends and writes every node voltage,
+    which later seeds the operating point of the frozen circuit. Without that
+    seed the operating point of the bias cell fails and ngspice falls back to
+    a transient operating point far from the running one."""
     pd_fall = 2e-6
-    t_end = pd_fall + 3 * PERIOD + settle_periods * PERIOD + 4e-6
+    # the first PHI1 rises two synchroniser clocks and one count after PD falls
+    first_rise = 4.011e-6
+    ends = {"phi1": first_rise + 4 * PERIOD + 14 * CLOCK, "phi2": first_rise + 4 * PERIOD + 30 * CLOCK}
+    stops = {state: end - 0.3e-6 for state, end in ends.items()}
+    t_end = ends["phi2"] + 0.5e-6
     nodes = {"phi1": "xdut.p1", "phi2": "xdut.p2"}
     for cell, (outp, outn) in OUTPUTS.items():
         _, words = ota_line(run.cells[cell])
@@ -128,17 +138,38 @@ def reference(run, settle_periods=2):
     deck += ["VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}", ".option method=gear reltol=1e-4"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({node})" for node in nodes.values()),
-             f"tran 50n {t_end:.6e} 0 200n"]
+             f"stop when time > {stops['phi1']:.6e}",
+             f"stop when time > {stops['phi2']:.6e}",
+             f"tran 50n {t_end:.6e} 0 200n",
+             "wrnodev phi1.ic", "resume", "wrnodev phi2.ic", "resume"]
     deck += [f"let {name} = v({node})" for name, node in nodes.items()]
     deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
     run.ngspice("reference", "\n".join(deck) + "\n")
     data = read_wrdata(run.dir / "reference.dat")
     values = {}
-    for state, phase in (("phi1", "phi1"), ("phi2", "phi2")):
-        edge = last_falling_edge(data["time"], data[phase], run.vdd / 2)
+    for state in ("phi1", "phi2"):
+        edge = last_falling_edge(data["time"], data[state], run.vdd / 2)
+        if not 0.05e-6 < edge - stops[state] < 0.6e-6:
+            raise BenchError(f"{state} ends at {edge * 1e6:.3f} us, not just after the stop at "
+                             f"{stops[state] * 1e6:.3f} us; the phase timing has moved")
         at = edge - 10e-9
         values[state] = {name: float(np.interp(at, data["time"], data[name])) for name in nodes}
+        values[state]["nodeset"] = nodesets(run.dir / f"{state}.ic")
     return values
+
+
+def nodesets(path):
+    """The written node voltages of the DUT, as .nodeset lines."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.ic\s+v\((xdut\.[^)]+)\)\s*=\s*(\S+)", line, re.I)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if len(lines) < 50:
+        raise BenchError(f"{path.name} holds only {len(lines)} node voltages of the filter")
+    return lines
 
 
 def read_wrdata(path):
@@ -207,7 +238,7 @@ def frozen_deck(run, state, values, title):
         params.append(f".param {cell}_k4={v[cell + '_cmfb'] - v[cell + '_outn']:.9g}")
     phases = [f"VF_{node} {node} 0 {{{level}*vdd}}" for node, level in STATES[state].items()]
     deck = run.preamble(title, frozen_cells(run, values))
-    deck += params + fixture() + phases
+    deck += params + fixture() + phases + values[state]["nodeset"]
     deck += ["VDDA vdda 0 {vdd}", "VFRST rst_in 0 0", "VFPD pd 0 0", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
     return deck
 

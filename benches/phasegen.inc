@@ -1,8 +1,8 @@
 * BENCH CLOCK
-* 1.024 MHz with 5 ns edges from a 1 kOhm source into the pad capacitance
+* 1.024 MHz with 5 ns edges from a 1 kOhm source into one logic input
 VCLK clk_source 0 pulse(0 {vddd} 100n 5n 5n 483.28125n 976.5625n)
 RCLK clk_source clk 1k
-CCLK clk 0 1p
+CCLK clk 0 5f
 
 * POWER-DOWN PAD
 * pd_fall is a parameter of the including deck

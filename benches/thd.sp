@@ -15,7 +15,7 @@ VSN sign 0 sin({vdd/2} -0.15 500)
 set wr_singlescale
 set wr_vecnames
 save v(xdut.p1) v(voutp) v(voutn)
-tran 50n 6.1m 0 200n
+tran 50n 4.1m 0 200n
 let phi1 = v(xdut.p1)
 let voutp = v(voutp)
 let voutn = v(voutn)

@@ -19,7 +19,7 @@ VSCM sigcm 0 {vdd/2}
 set wr_singlescale
 set wr_vecnames
 save v(phi1_in) v(voutp) v(voutn) v(vinp) v(vinn) i(vdda) v(xdut.p1)
-tran 50n 4m 0 200n
+tran 50n 3.1m 0 200n
 let time_s = time
 let phi1 = v(xdut.p1)
 let voutp = v(voutp)

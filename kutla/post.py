@@ -11,7 +11,7 @@ FS = 32000.0
 PERIOD_TOLERANCE = 5e-3
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 TONE_SAMPLES = 64  # 1 cycle of 500 Hz, 8 of 4 kHz
-THD_SAMPLES = 128  # 2 cycles of 500 Hz
+THD_SAMPLES = 64  # 1 cycle of 500 Hz
 
 COLUMNS = {
     "tones": ("time", "phi1", "voutp", "voutn", "vinp", "vinn", "ivdd"),

@@ -432,7 +432,7 @@ def test_post_damaged_file_fails(tmp_path, monkeypatch, capsys, name, message):
 
 
 def test_post_short_record_fails(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "thd.dat", thd_record(load("thd_tone.json"), periods=100))
+    write_wrdata(tmp_path / "thd.dat", thd_record(load("thd_tone.json"), periods=50))
     assert_fails("thd", tmp_path, monkeypatch, capsys, "short record")
 
 

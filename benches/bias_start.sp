@@ -1,0 +1,48 @@
+Bias start-up from zero current after PD release
+* PD falls at 20 us and RST stays high for 62.5 us after it
+
+* SUPPLY, REFERENCE AND CONTROLS
+VDD vdda 0 pwl 0 0 10u {vdd}
+IREF 0 ibias 100n
+RREF ibias 0 1g ; source impedance of the reference
+VPDS pds 0 pwl 0 0 10u {vdd} 20u {vdd} 20.02u 0
+RPD pds pd 1k
+VRSTS rsts 0 pwl 0 0 10u {vdd} 82.5u {vdd} 82.52u 0
+RRST rsts rst 1k
+VRSTBS rstbs 0 pwl 0 0 82.5u 0 82.52u {vdd}
+RRSTB rstbs rstb 1k
+
+* BIAS AND VICM LOAD
+XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
+CVICM vicm 0 57p ; OTA-input plates of CA and CB, both sides, and decoupling
+
+.options method=gear reltol=1e-4
+.save v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
+
+.control
+tran 20n 250u 0 100n
+linearize v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
+
+* settling, last time each output is outside max(1 %, 5 mV) of its final value
+let last = length(time) - 1
+let worst = 0
+foreach node vbp_tail vbp_cas vbn_cas vbn_load vicm
+  let final = v($node)[last]
+  let band = 0.005 + (0.01*abs(final) - 0.005)*(0.01*abs(final) gt 0.005)
+  let outside = abs(v($node) - final) gt band
+  let tout = vecmax(time * outside)
+  if tout > worst
+    let worst = tout
+  end
+end
+let start_us = (worst - 20u)*1e6
+echo "bias_start_us = $&start_us"
+
+* level and supply current with RST low, averaged over the last 50 us
+let vicm_v = v(vicm)[last]
+let window = time ge 200u
+let bias_ua = -mean(i(vdd)*window)/mean(window)*1e6
+echo "vicm_v = $&vicm_v"
+echo "bias_ua = $&bias_ua"
+.endc
+.end

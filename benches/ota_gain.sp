@@ -1,0 +1,122 @@
+OTA gain, gm and noise factor against output level
+.include ../spice/ota.spice
+
+* SUPPLIES AND BIAS
+* Each OTA has its own supply source, which carries its tail current alone.
+VDD vdda 0 {vdd}
+VDD1 vdda1 0 {vdd}
+VDD2 vdda2 0 {vdd}
+VCM vcm 0 {vdd/2}
+VPD pd 0 0
+VRST rst 0 0
+VRSTB rstb 0 {vdd}
+IREF 0 ibias 100n
+RREF ibias 0 1g ; source impedance of the reference
+XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
+BTEMP tcelsius 0 v=temper
+
+* OTA1 WITH OUTPUT SERVOS
+* The differential servo holds vod at the target through a filter of 1e12 s, so at 1 Hz the loop is open.
+XOTA1 inp1 inn1 outp1 outn1 cmfb1 vbp_tail vbp_cas vbn_cas vbn_load vdda1 0 ota1
+ECM1 cmfb1 0 vol='min(max(V(vbn_load) + 30*((V(outp1)+V(outn1))/2 - V(vcm)), 0), {vdd})'
+EERR1 err1 0 vol='V(target) - (V(outp1)-V(outn1))'
+RF1 err1 errf1 1e12
+CF1 errf1 0 1
+VAC1 vid1 errf1 dc 0 ac 1
+EP1 inp1 vicm vid1 0 0.5
+EN1 inn1 vicm vid1 0 -0.5
+CL1P outp1 0 5p
+CL1N outn1 0 5p
+CS1 outp1 cs1 1e-15
+VS1 cs1 outn1 0
+
+* OTA2 WITH OUTPUT SERVOS
+XOTA2 inp2 inn2 outp2 outn2 cmfb2 vbp_tail vbp_cas vbn_cas vbn_load vdda2 0 ota2
+ECM2 cmfb2 0 vol='min(max(V(vbn_load) + 30*((V(outp2)+V(outn2))/2 - V(vcm)), 0), {vdd})'
+EERR2 err2 0 vol='V(target) - (V(outp2)-V(outn2))'
+RF2 err2 errf2 1e12
+CF2 errf2 0 1
+VAC2 vid2 errf2 dc 0 ac 0
+EP2 inp2 vicm vid2 0 0.5
+EN2 inn2 vicm vid2 0 -0.5
+CL2P outp2 0 5p
+CL2N outn2 0 5p
+CS2 outp2 cs2 1e-15
+VS2 cs2 outn2 0
+
+VTARGET target 0 0
+
+.nodeset v(ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={vdd-0.45} v(vbp_cas)={vdd-0.65}
++ v(vicm)={vdd-0.45} v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
+.options method=gear reltol=1e-4
+
+.control
+* DC gain at 1 Hz, outputs at VCM - 0.15, VCM and VCM + 0.15 V per side
+foreach ota 1 2
+  if $ota = 1
+    alter vac1 ac=1
+    alter vac2 ac=0
+  else
+    alter vac1 ac=0
+    alter vac2 ac=1
+  end
+  let adb = vector(3)
+  let index = 0
+  foreach level -0.3 0 0.3
+    alter vtarget dc=$level
+    ac lin 1 1 1
+    let adb[index] = db(mag(v(outp$ota)-v(outn$ota)))
+    let index = index + 1
+  end
+  let a0_mid_db = adb[1]
+  let a0_swing_db = min(adb[0], adb[2])
+  let a0_low_db = adb[0]
+  let a0_high_db = adb[2]
+  echo "ota{$ota}_a0_mid_db = $&a0_mid_db"
+  echo "ota{$ota}_a0_low_db = $&a0_low_db"
+  echo "ota{$ota}_a0_high_db = $&a0_high_db"
+  echo "ota{$ota}_a0_swing_db = $&a0_swing_db"
+end
+
+* gm from the short-circuit current at VCM, with a 1 F short across the outputs
+alter vtarget dc=0
+alter cs1 c=1
+alter cs2 c=1
+alter vac1 ac=1
+alter vac2 ac=1
+ac lin 1 1 1
+let gm1_us = 2*mag(i(vs1))*1e6
+let gm2_us = 2*mag(i(vs2))*1e6
+echo "ota1_gm_us = $&gm1_us"
+echo "ota2_gm_us = $&gm2_us"
+set gm1 = "$&gm1_us"
+set gm2 = "$&gm2_us"
+
+* tail currents and temperature at the mid-swing bias point
+alter cs1 c=1e-15
+alter cs2 c=1e-15
+op
+let tail1_ua = -i(vdd1)*1e6
+let tail2_ua = -i(vdd2)*1e6
+let bias_ua = -i(vdd)*1e6
+let tkelvin = v(tcelsius) + 273.15
+let vicm_v = v(vicm)
+echo "ota1_tail_ua = $&tail1_ua"
+echo "ota2_tail_ua = $&tail2_ua"
+echo "bias_ua = $&bias_ua"
+echo "vicm_v = $&vicm_v"
+set tk = "$&tkelvin"
+
+* noise factor from the white input-referred density, n_f = S_in gm / (2 4kT)
+alter vac1 ac=1
+alter vac2 ac=0
+noise v(outp1,outn1) vac1 lin 1 200k 200k
+let nf1 = inoise_spectrum^2 * $gm1*1e-6 / (8*1.380649e-23*$tk)
+echo "ota1_nf = $&nf1"
+alter vac1 ac=0
+alter vac2 ac=1
+noise v(outp2,outn2) vac2 lin 1 200k 200k
+let nf2 = inoise_spectrum^2 * $gm2*1e-6 / (8*1.380649e-23*$tk)
+echo "ota2_nf = $&nf2"
+.endc
+.end

@@ -1,0 +1,155 @@
+Error budget
+============
+
+We size kutla-biquad from four budgets, written down before any device was
+drawn: noise, settling, finite gain and capacitor ratio. Each budget below
+gives the figure it asks for, and the table at the end sets it against the
+bench that measures it. Numbers of the design come from ``kutla/filter.py``
+(the loop equations) and ``spice/gen_caparray.py`` (the unit counts).
+
+Loop and phases
+---------------
+
+INT1 integrates in PHI1 and holds in PHI2. INT2 integrates in PHI2 and holds
+in PHI1, so each integrator settles alone from charge packets that were
+sampled before its phase began. The ADC samples VOUT at the end of PHI1,
+while INT2 holds.
+
+======  ==========================  ========================  ============  =====
+Branch  Samples                     Delivers                  Coefficient   Units
+======  ==========================  ========================  ============  =====
+C1      VIN in PHI2                 into INT1 in PHI1         a1 = C1/CA    10
+C4      VOUT in PHI2, crossed       into INT1 in PHI1         a4 = C4/CA    10
+CA      integrating, INT1                                                   77
+C2      V1 in PHI1                  into INT2 in PHI2         a2 = C2/CB    17
+C6      VOUT in PHI1, crossed       into INT2 in PHI2         a6 = C6/CB    16
+CB      integrating, INT2                                                   66
+CO      output, VOUT to VSSA                                                2
+======  ==========================  ========================  ============  =====
+
+Every top plate is opened by the early phase (PHI1E or PHI2E) one clock
+before the bottom plate, so every branch is bottom-plate sampled. The loop
+equations are
+
+.. code-block:: text
+
+   V1(n) = V1(n-1) + a1 VIN(n-1/2) - a4 VOUT(n-1)
+   VOUT(n) = (1 - a6) VOUT(n-1) + a2 V1(n)
+
+so the denominator is 1 - (2 - a6 - a2 a4) z^-1 + (1 - a6) z^-2. The one
+delay in the loop is C4's: INT1 receives the VOUT of the previous period.
+C2 carries no delay, because INT2 integrates in PHI2 the V1 that INT1
+finished in PHI1 of the same period. C6 damps with a delay, because it
+samples VOUT while INT2 holds and returns it in the next PHI2.
+
+The poles of a 996.8 Hz, Q = 0.7071 analog pair, mapped by z = exp(sT), need
+a6 = 0.2418 and a2 a4 = 0.03336. These put the -3 dB point of the realized
+|H(e^jwT)| at 1000.0 Hz and the 4 kHz attenuation at 23.4 dB against 500 Hz.
+The unit counts give a6 = 0.2424 and a2 a4 = 0.03345, which is 1000.25 Hz and
+Q = 0.7061, so quantization moves the corner by 0.025 %. C1 and C4 have equal
+counts, so the DC gain is exactly a1/a4 = 1.
+
+V1/VIN peaks at 0.968 near 483 Hz with CA at 77 units, so a full-scale input
+(0.6 Vpp differential) keeps V1 within 0.145 V per side, inside the 0.15 V that
+the OTA stack allows at 1.08 V.
+
+Capacitor unit
+--------------
+
+The unit is an 11.5 um square cap_cmim of 200 fF. Its area of 132 um2 keeps
+the matching of the unit well below the ratio budget, and C1 = 2.0 pF follows
+from the noise budget below. The bottom plates carry an estimated 1 fF per
+unit and 5 fF of routing, the top plates 5 fF, as the kit's cparasitic.
+
+Noise
+-----
+
+Each switched branch leaves (1 + 4 n_f/3) kT/C per side on its capacitor: kT/C
+from the switch and 4 n_f kT/(3 C) from the OTA during the transfer. The
+differential output sees twice that, times the sum of the squared impulse
+response from the branch to VOUT at the ADC instant. With n_f = 1.45 at 70 C:
+
+======  =======  =============  ===========
+Branch  C        sum of h^2     uVrms
+======  =======  =============  ===========
+C1      2.0 pF   0.0697         31.1
+C4      2.0 pF   0.0697         31.1
+C2      3.4 pF   0.1572         35.8
+C6      3.2 pF   0.1393         34.8
+total                           66.6
+======  =======  =============  ===========
+
+OTA2's own noise is sampled wideband by the ADC while INT2 holds, which adds
+(4/3) n_f kT/(beta C_L,hold). In PHI1 the tops of C2 and C6 sit at VICM, so
+beta is near 0.96, and VOUT carries the ADC (2 pF), CO (0.4 pF), C6's bottom
+plate (3.2 pF) and the CMFB, about 6.5 pF. That gives 38 uVrms, and 77 uVrms
+in all. With the capacitors at bcs the estimate rises to about 80 uVrms
+against the design target of 85 uVrms and the specification's 100 uVrms.
+The noise bench computes the same sum from the netlist: the unit capacitance
+at the corner, the counts, n_f = 1 + gm_load/gm_in of each OTA at its
+operating point, and .noise of the circuit frozen in PHI1 for the hold term.
+Flicker noise of OTA2 is inside the hold term (.noise from 1 Hz). Flicker noise
+of OTA1 is not counted separately; its input pair has 112 um2 of gate.
+
+Settling
+--------
+
+The time constant of each integrator is tau = C_L,eff / (beta gm). We budget
+tau = 1.0 us at the slow corner (0 C, 1.08 V) with the capacitors at wcs,
+which sets the gm of each OTA.
+
+=================  ============================  ============================
+                   INT1, in PHI1                 INT2, in PHI2
+=================  ============================  ============================
+beta               CA / (CA + C1 + C4 + Cin)     CB / (CB + C2 + C6 + Cin)
+                   = 0.78                        = 0.65
+C_L,eff            C2 3.4, CMFB 0.4, CA in       ADC 2.0, CO 0.4, C4 2.0,
+                   series 3.4, about 7.5 pF      CMFB 0.4, CB in series 4.6,
+                                                 about 9.9 pF
+gm for 1.0 us      9.6 uS                        15.2 uS (17.5 uS planned)
+tail               0.9 uA                        1.6 uA
+=================  ============================  ============================
+
+The feedthrough through CA starts each step up to 2.6 times its size in the
+wrong direction, so 0.1 % takes ln(2600) tau = 7.9 tau, and 8.5 us with slew
+and clock-edge delay. The step bench measures each integrator's largest step
+of a full-scale input step at the slow corner. The series resistance of the
+two switches of a branch adds its own time constant, budgeted at 0.15 us for
+the largest branch (C2, 3.4 pF) at 0 C and 1.08 V, which the tgate_rc bench
+checks at VCM and at VICM.
+
+Finite gain
+-----------
+
+An integrator with open-loop gain A0 and feedback factor beta leaks 1/(A0 beta)
+of its charge each period. At the 50 dB floor at full swing this is 0.4 %,
+which moves the corner by less than 0.5 % and the DC gain by less than
+0.05 dB. The OTA gain bench sweeps A0 against the output level at each corner.
+
+Capacitor ratio
+---------------
+
+Quantization moves the corner by 0.025 %. Every array is built of the same
+unit, so the ratios follow the unit counts to within the random mismatch of
+the units, which the step bench covers with 8 fixed-seed mismatch samples at
+the typical corner. Top-plate parasitics add to the input node and lower beta,
+but do not change the charge that a branch delivers.
+
+Power
+-----
+
+===========================  ==========
+Branch                       at 1.2 V
+===========================  ==========
+OTA1 tail                    0.90 uA
+OTA2 tail                    1.60 uA
+bias generator and replica   0.40 uA
+IBIAS reference              0.10 uA
+clock drivers                0.04 uA
+total                        3.04 uA, 3.65 uW
+===========================  ==========
+
+Budget against simulation
+-------------------------
+
+RESULTS_TABLE
