@@ -68,7 +68,7 @@ class Run:
         cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
         self.cpu = getattr(self, "cpu", 0.0) + sum(float(c) for c in cpu)
         bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-        if code != 0 or bad or "simulation interrupted" in text.lower():
+        if code != 0 or bad:
             raise BenchError(f"ngspice failed on {name} (code {code}): {bad[:3]}; see {log}")
         return text
 
@@ -139,13 +139,15 @@ def reference(run):
     deck += [".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({node})" for node in nodes.values()),
              f"stop when time > {stops['phi1']:.6e}",
-             f"stop when time > {stops['phi2']:.6e}",
              f"tran 50n {t_end:.6e} 0 200n",
-             "wrnodev phi1.ic", "resume", "wrnodev phi2.ic", "resume"]
+             "wrnodev phi1.ic", "delete all", f"stop when time > {stops['phi2']:.6e}", "resume",
+             "wrnodev phi2.ic", "delete all", "resume"]
     deck += [f"let {name} = v({node})" for name, node in nodes.items()]
     deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
     run.ngspice("reference", "\n".join(deck) + "\n")
     data = read_wrdata(run.dir / "reference.dat")
+    if data["time"][-1] < 0.999 * t_end:
+        raise BenchError(f"reference transient ended at {data['time'][-1] * 1e6:.2f} us of {t_end * 1e6:.2f} us")
     values = {}
     for state in ("phi1", "phi2"):
         edge = last_falling_edge(data["time"], data[state], run.vdd / 2)
@@ -193,12 +195,14 @@ def last_falling_edge(time, wave, threshold):
 # FROZEN CIRCUIT
 
 def frozen_cells(run, values, probes=True):
-    """Integrator subcircuits with loop probes and the bench-only DC paths.
+    """Integrator subcircuits with loop probes and the bench-only DC servos.
 
     Every node that only capacitors hold in the frozen phase (the OTA inputs and
-    the CMFB node) gets 1 TOhm to a level that keeps its capacitor at the
-    voltage of the reference transient. The paths are noiseless, so they add
-    nothing to the noise bench."""
+    the CMFB node) gets a servo that holds its capacitor at the voltage of the
+    reference transient. Each servo integrates its error through 1e12 s, so it
+    is exact at DC and open above a picohertz, and it adds no noise. Plain
+    resistors of 1 TOhm left the operating point to the switches' leakage:
+    Newton failed, and at 1 GOhm the CMFB node still sat 14 mV off."""
     lines = []
     for name, cell in run.cells.items():
         if name not in OUTPUTS:
@@ -215,15 +219,17 @@ def frozen_cells(run, values, probes=True):
             f"VTN probe_xn {outn} dc 0 ac 0",
             f"ITP 0 {outp} dc 0 ac 0",
             f"ITN 0 {outn} dc 0 ac 0",
-            f"RDC1 {inn} dc1 1e12 noisy=0",
-            f"VDC1 dc1 {outp} dc {{{name}_k1}}",
-            f"RDC2 {inp} dc2 1e12 noisy=0",
-            f"VDC2 dc2 {outn} dc {{{name}_k2}}",
-            f"RDC3 {cmfb} dc3 1e12 noisy=0",
-            f"VDC3 dc3 {outp} dc {{{name}_k3}}",
-            f"RDC4 {cmfb} dc4 1e12 noisy=0",
-            f"VDC4 dc4 {outn} dc {{{name}_k4}}",
         ]
+        # the CMFB node is held against the output common mode, so no two servos act on one freedom
+        held = [(inn, f"v({outp})", "k1"), (inp, f"v({outn})", "k2"),
+                (cmfb, f"0.5 * (v({outp}) + v({outn}))", "k3")]
+        for index, (node, plate, key) in enumerate(held, start=1):
+            extra += [
+                f"BSE{index} se{index} 0 v = {{{name}_{key}}} - (v({node}) - {plate})",
+                f"RSE{index} se{index} sf{index} 1e12 noisy=0",
+                f"CSE{index} sf{index} 0 1",
+                f"GSE{index} 0 {node} sf{index} 0 1e-6",
+            ]
         lines += body[:-1] + extra + body[-1:]
     return lines
 
@@ -234,8 +240,8 @@ def frozen_deck(run, state, values, title):
     for cell in OUTPUTS:
         params.append(f".param {cell}_k1={v[cell + '_inn'] - v[cell + '_outp']:.9g}")
         params.append(f".param {cell}_k2={v[cell + '_inp'] - v[cell + '_outn']:.9g}")
-        params.append(f".param {cell}_k3={v[cell + '_cmfb'] - v[cell + '_outp']:.9g}")
-        params.append(f".param {cell}_k4={v[cell + '_cmfb'] - v[cell + '_outn']:.9g}")
+        outcm = 0.5 * (v[cell + '_outp'] + v[cell + '_outn'])
+        params.append(f".param {cell}_k3={v[cell + '_cmfb'] - outcm:.9g}")
     phases = [f"VF_{node} {node} 0 {{{level}*vdd}}" for node, level in STATES[state].items()]
     deck = run.preamble(title, frozen_cells(run, values))
     deck += params + fixture() + phases + values[state]["nodeset"]

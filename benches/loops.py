@@ -14,8 +14,10 @@ def injection_lines(cell, mode, kind):
     path = f"xdut.x{cell}"
     phase = 180 if mode == "dm" else 0
     lines = []
-    for source in ("vtp", "vtn", "itp", "itn"):
-        lines.append(f"alter @{source[0]}.{path}.{source}[acmag] = 0")
+    # every probe of both integrators is disarmed first
+    for other in frozen.OUTPUTS:
+        for source in ("vtp", "vtn", "itp", "itn"):
+            lines.append(f"alter @{source[0]}.xdut.x{other}.{source}[acmag] = 0")
     armed = ("vtp", "vtn") if kind == "v" else ("itp", "itn")
     lines.append(f"alter @{armed[0][0]}.{path}.{armed[0]}[acmag] = 1")
     lines.append(f"alter @{armed[1][0]}.{path}.{armed[1]}[acmag] = 1")
@@ -76,22 +78,28 @@ def loop_gain(run, cell, mode):
 
 
 def phase_margin(f, t):
+    """Phase margin at the first unity crossing above the peak of |T|.
+
+    The phase is taken relative to the frequency where |T| peaks, which is
+    where an integrator's loop is flat. A peak phase near 180 degrees means
+    positive feedback."""
     mag = np.abs(t)
-    if mag[0] <= 1.0:
-        raise frozen.BenchError(f"loop gain {mag[0]:.3g} at {f[0]:.3g} Hz never exceeds 1")
-    cross = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
+    peak = int(np.argmax(mag))
+    if mag[peak] <= 1.0:
+        raise frozen.BenchError(f"loop gain peaks at {mag[peak]:.3g}, never above 1")
+    phase = np.unwrap(np.angle(t))
+    phase -= 2 * np.pi * np.round(phase[peak] / (2 * np.pi))
+    if np.cos(phase[peak]) <= 0:
+        raise frozen.BenchError(f"loop gain is {np.degrees(phase[peak]):.0f} degrees at its peak (positive feedback)")
+    cross = np.nonzero((mag[peak:-1] > 1.0) & (mag[peak + 1:] <= 1.0))[0]
     if len(cross) == 0:
         raise frozen.BenchError("loop gain does not cross unity in the sweep")
-    i = cross[0]
+    i = peak + cross[0]
     # interpolate in log frequency and log magnitude
     k = np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))
-    phase = np.unwrap(np.angle(t))
-    # the loop gain starts at zero phase; a negative DC value means positive feedback
-    if np.real(t[0]) < 0:
-        raise frozen.BenchError("loop gain is negative at low frequency (positive feedback)")
     crossing = phase[i] + k * (phase[i + 1] - phase[i])
     fc = np.exp(np.log(f[i]) + k * (np.log(f[i + 1]) - np.log(f[i])))
-    return 180.0 + np.degrees(crossing - phase[0]), fc, mag[0]
+    return 180.0 + np.degrees(crossing), fc, mag[peak]
 
 
 def main():
@@ -99,6 +107,7 @@ def main():
         run = frozen.Run()
         values = frozen.reference(run)
         worst_op = 0.0
+        failures = []
         for state in ("phi1", "phi2"):
             deck = frozen.frozen_deck(run, state, values, f"loop gain, frozen in {state}")
             deck += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -115,12 +124,18 @@ def main():
                         src = run.dir / f"{cell}_{mode}_{kind}_{state}.dat"
                         src.replace(run.dir / f"{cell}_{mode}_{kind}.dat")
                     f, t = loop_gain(run, cell, mode)
-                    pm, fc, t0 = phase_margin(f, t)
+                    try:
+                        pm, fc, t0 = phase_margin(f, t)
+                    except frozen.BenchError as error:
+                        failures.append(f"{cell} {role} {mode}: {error}")
+                        continue
                     print(f"{cell}_{role}_{mode}_gain_db = {20 * np.log10(t0):.2f}")
                     print(f"{cell}_{role}_{mode}_crossover_khz = {fc / 1e3:.3f}")
                     print(f"{mode}_pm_deg = {pm:.2f}")
                     print(f"{cell}_{role}_{mode}_pm_deg = {pm:.2f}")
         print(f"op_error_mv = {worst_op * 1e3:.3f}")
+        if failures:
+            frozen.fail("; ".join(failures))
         if worst_op > frozen.OP_TOLERANCE:
             frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
         print(f"cpu_s = {run.cpu:.1f}")

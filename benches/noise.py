@@ -77,9 +77,9 @@ def main():
             deck.append(f"let gm_in_{cell} = " + " + ".join(found["in"]))
             deck.append(f"let gm_load_{cell} = " + " + ".join(found["load"]))
             deck.append(f"print gm_in_{cell} gm_load_{cell}")
-        deck += ["alter @v.vcu[acmag] = 1", "ac lin 1 1k 1k",
+        deck += ["alter @vcu[acmag] = 1", "ac lin 1 1k 1k",
                  "let unit_cap = abs(imag(i(vcu))) / (2 * pi * 1k)", "print unit_cap",
-                 "alter @v.vcu[acmag] = 0",
+                 "alter @vcu[acmag] = 0",
                  "noise v(voutp, voutn) vsp dec 20 1 1g", "setplot noise2",
                  "let hold_v = onoise_total", "print hold_v", ".endc", ".end"]
         text = run.ngspice("noise_phi1", "\n".join(deck) + "\n")

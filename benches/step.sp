@@ -18,16 +18,19 @@ VSN sign 0 pwl(0 {vdd/2+0.15} {t_step} {vdd/2+0.15} {t_step+100n} {vdd/2-0.15})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.p1) v(xdut.p2) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
+save v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.r) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
 tran 20n 1.61m 0 100n
 let phi1 = v(xdut.p1)
+let phi1e = v(xdut.p1e)
 let phi2 = v(xdut.p2)
+let phi2e = v(xdut.p2e)
+let rst = v(xdut.r)
 let v1p = v(xdut.v1p)
 let v1n = v(xdut.v1n)
 let voutp = v(voutp)
 let voutn = v(voutn)
 let vinp = v(vinp)
 let vinn = v(vinn)
-wrdata step.dat phi1 phi2 v1p v1n voutp voutn vinp vinn
+wrdata step.dat phi1 phi1e phi2 phi2e rst v1p v1n voutp voutn vinp vinn
 .endc
 .end

@@ -1,7 +1,15 @@
 switch time constant of each branch at VCM and VICM
+.include ../spice/tgate.spice
 
 .param vcm={vdd/2}
-.param vicm={vdd-0.36}
+
+* VICM FROM THE BIAS CELL
+VBIAS vdda_bias 0 {vdd}
+IREF vdda_bias ibias 100n
+VPD pd 0 0
+VRST rst 0 0
+VRSTB rstb 0 {vdd}
+XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda_bias 0 bias
 
 * ONE SWITCH AT EACH LEVEL
 * Each gate passes 1 mV, so its resistance is 1 mV over the current.
@@ -14,19 +22,20 @@ VA2 a2 0 {vcm}
 VB2 b2 0 {vcm+0.001}
 VA3 a3 0 {vcm+0.15}
 VB3 b3 0 {vcm+0.151}
-VA4 a4 0 {vicm}
-VB4 b4 0 {vicm+0.001}
+EA4 a4 0 vicm 0 1
+EB4 b4 0 vicm 0 1
+VB4X b4 b4x 0.001
 X1 a1 b1 en enb vdda 0 tgate
 X2 a2 b2 en enb vdda 0 tgate
 X3 a3 b3 en enb vdda 0 tgate
-X4 a4 b4 en enb vdda 0 tgate
+X4 a4 b4x en enb vdda 0 tgate
 
 .control
 op
 let rlow = 1e-3 / abs(i(vb1))
 let rmid = 1e-3 / abs(i(vb2))
 let rhigh = 1e-3 / abs(i(vb3))
-let rvicm = 1e-3 / abs(i(vb4))
+let rvicm = 1e-3 / abs(i(vb4x))
 let rbottom = max(max(rlow, rmid), rhigh)
 let rseries = rbottom + rvicm
 * branch capacitors, caps at their nominal 200 fF unit
@@ -40,6 +49,7 @@ let tau_c1_us = tau_c1 * 1e6
 let tau_c2_us = tau_c2 * 1e6
 let tau_c6_us = tau_c6 * 1e6
 let tau_us = tau_c2_us
-print r_vcm_kohm r_vicm_kohm tau_c1_us tau_c2_us tau_c6_us tau_us
+let vicm_v = v(vicm)
+print vicm_v r_vcm_kohm r_vicm_kohm tau_c1_us tau_c2_us tau_c6_us tau_us
 .endc
 .end

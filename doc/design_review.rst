@@ -47,10 +47,12 @@ First review
      - The loop and noise benches had no DC path at the virtual grounds or
        the CMFB node, so the OTAs sat at an arbitrary bias point.
      - serious
-     - Bench-only noiseless 1 TOhm paths hold each such node at the level
-       that keeps its capacitor at the voltage of a transient at the same
-       corner. The benches print the resulting common modes and fail beyond
-       5 mV.
+     - Bench-only DC servos hold each such node at the level that keeps its
+       capacitor at the voltage of a transient at the same corner. Each servo
+       integrates through 1e12 s, so it is open at every frequency that the
+       benches look at, and it is noiseless. Plain 1 TOhm paths were tried
+       first and left the operating point to switch leakage. The benches
+       print the resulting common modes and fail beyond 5 mV.
      - loops, noise (op_error_mv)
    * - DR-5
      - The planned step could not resolve 0.1 % at the default tolerance and

@@ -219,16 +219,21 @@ def settle_time(time, v, t_start, t_end, tol=1e-3):
     return float(crossing - t_start), float(step)
 
 
-def settle_phases(time, phi, v, vdd, tol=1e-3):
-    """Settle time and step of the integration phase (phi high) with the largest |step|."""
+def settle_phases(time, phi, v, vdd, tol=1e-3, early=None):
+    """Settle time and step of the integration phase (phi high) with the largest |step|.
+
+    With early given, a phase ends at the falling edge of early, which is when
+    the next branch opens its top plate and takes its sample; otherwise at the
+    falling edge of phi.
+    """
     time, (phi, v) = _record(time, phi, v)
     threshold = 0.5 * vdd
     rises = crossings(time, phi, threshold, rising=True)
-    falls = crossings(time, phi, threshold, rising=False)
+    ends = crossings(time, phi if early is None else early, threshold, rising=False)
 
     phases = []
     for start in rises:
-        later = falls[falls > start + ADC_LEAD]
+        later = ends[ends > start + ADC_LEAD]
         if later.size:
             phases.append((start, later[0]))
     if not phases:

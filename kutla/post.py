@@ -15,7 +15,8 @@ THD_SAMPLES = 64  # 1 cycle of 500 Hz
 
 COLUMNS = {
     "tones": ("time", "phi1", "voutp", "voutn", "vinp", "vinn", "ivdd"),
-    "step": ("time", "phi1", "phi2", "v1p", "v1n", "voutp", "voutn", "vinp", "vinn"),
+    "step": ("time", "phi1", "phi1e", "phi2", "phi2e", "rst", "v1p", "v1n", "voutp", "voutn",
+             "vinp", "vinn"),
     "thd": ("time", "phi1", "voutp", "voutn"),
     "startup": ("time", "pd", "phi1", "phi2", "rst", "vicm", "vcm", "in1p", "in1n",
                 "out1p", "out1n", "in2p", "in2n", "out2p", "out2n", "tail1", "tail2"),
@@ -126,13 +127,20 @@ def step(data, vdd):
     _, vin = measure.adc_samples(time, data["phi1"], data["vinp"] - data["vinn"], vdd)
     _check_rate(edges)
 
-    fit = measure.step_fit(vin, vout, FS)
+    # The filter runs its difference equation only from the first whole period after RST.
+    released = measure.crossings(time, data["rst"], 0.5 * vdd, rising=False)
+    if released.size != 1:
+        raise MeasurementError(f"{released.size} falling edges of RST in the step record, exactly 1 needed")
+    running = edges > released[0] + 1 / FS
+    fit = measure.step_fit(vin[running], vout[running], FS)
     if fit["dc_sign"] < 0:
         raise MeasurementError("output is inverted against the input (negative DC gain)")
 
-    # Settling
-    settle_int1, _ = measure.settle_phases(time, data["phi1"], data["v1p"] - data["v1n"], vdd)
-    settle_int2, _ = measure.settle_phases(time, data["phi2"], data["voutp"] - data["voutn"], vdd)
+    # Settling, up to the instant the next branch samples the output
+    settle_int1, _ = measure.settle_phases(
+        time, data["phi1"], data["v1p"] - data["v1n"], vdd, early=data["phi1e"])
+    settle_int2, _ = measure.settle_phases(
+        time, data["phi2"], data["voutp"] - data["voutn"], vdd, early=data["phi2e"])
     return [
         ("f3db_hz", fit["f3db_hz"]),
         ("dc_gain_db", fit["dc_gain_db"]),

@@ -89,7 +89,11 @@ def step_record(case):
         v1[n] = (v1[n - 1] if n else 0.0) + k * drive[n] - k * (v2[n - 1] if n else 0.0)
         v2[n] = (1 - a6) * (v2[n - 1] if n else 0.0) + k * v1[n]
 
-    time = time_grid(0.0, START + periods * PERIOD, 20e-9, rise1, fall1, rise2, fall2, [step_time])
+    early1, early2 = fall1 - CLOCK, fall2 - CLOCK
+    # RST falls as the first period starts
+    rst_fall = START - 0.5 * CLOCK
+    time = time_grid(0.0, START + periods * PERIOD, 20e-9, rise1, fall1, rise2, fall2,
+                     early1, early2, [step_time, rst_fall])
     vin = case["amplitude"] * np.interp(time, [step_time - EDGE / 2, step_time + EDGE / 2], [0, 1])
     int1 = integrator(time, rise1, fall1, v1, case["tau_int1_us"] * 1e-6)
     vout = integrator(time, rise2, fall2, v2, case["tau_int2_us"] * 1e-6) + case["output_offset"]
@@ -97,7 +101,10 @@ def step_record(case):
     return {
         "time": time,
         "phi1": clock(time, rise1, fall1),
+        "phi1e": clock(time, rise1, early1),
         "phi2": clock(time, rise2, fall2),
+        "phi2e": clock(time, rise2, early2),
+        "rst": np.interp(time, [rst_fall - EDGE / 2, rst_fall + EDGE / 2], [VDD, 0.0]),
         "v1p": vcm + int1 / 2, "v1n": vcm - int1 / 2,
         "voutp": vcm + vout / 2, "voutn": vcm - vout / 2,
         "vinp": vcm + vin / 2, "vinn": vcm - vin / 2,
@@ -555,3 +562,35 @@ def test_post_startup(tmp_path, monkeypatch, capsys):
     assert len(figures["startup_us"]) == 2
     (tmp_path / "startup_high.dat").unlink()
     assert_fails("startup", tmp_path, monkeypatch, capsys, "startup_high.dat")
+
+
+def test_settle_phases_ends_at_early_edge():
+    """A kick after the early phase falls is no part of the settling."""
+    time, phi, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
+    rises, falls = phase_edges(2, 0)
+    early = clock(time, rises, falls - CLOCK)
+    kick = (time > falls[0] - CLOCK + 20e-9) & (time < falls[0] - CLOCK + 60e-9)
+    wave = wave + 0.01 * kick
+    with_early, _ = measure.settle_phases(time, phi, wave, VDD, early=early)
+    without, _ = measure.settle_phases(time, phi, wave, VDD)
+    assert with_early == pytest.approx(settled_after(1e-6, 13 * CLOCK, 1e-3), rel=5e-3)
+    assert without > 13 * CLOCK
+
+
+def test_post_step_ignores_samples_during_rst(tmp_path, monkeypatch, capsys):
+    """Samples held during RST would bias the fit, so they are left out."""
+    record = step_record(load("step.json"))
+    status, clean, _ = run_post_record("step", record, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    held = dict(record)
+    first = record["time"] < START + 2 * PERIOD
+    held["voutp"] = np.where(first, record["voutp"] + 0.05, record["voutp"])
+    held["rst"] = np.interp(record["time"], [START + 2 * PERIOD - EDGE, START + 2 * PERIOD], [VDD, 0.0])
+    status, figures, _ = run_post_record("step", held, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["f3db_hz"][0] == pytest.approx(clean["f3db_hz"][0], rel=2e-3)
+
+
+def run_post_record(bench, record, directory, monkeypatch, capsys):
+    write_wrdata(directory / f"{bench}.dat", record)
+    return run_post(bench, directory, monkeypatch, capsys)
