@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -65,12 +66,16 @@ class Run:
         with open(log, "w") as out:
             code = subprocess.call(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-        self.cpu = getattr(self, "cpu", 0.0) + sum(float(c) for c in cpu)
         bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
         if code != 0 or bad:
             raise BenchError(f"ngspice failed on {name} (code {code}): {bad[:3]}; see {log}")
         return text
+
+    @staticmethod
+    def cpu_seconds():
+        """CPU time of every ngspice run of this bench so far."""
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
 
     def preamble(self, title, cells):
         return [title, f".include {self.header}", *cells, *self.top]

@@ -138,7 +138,7 @@ def main():
             frozen.fail("; ".join(failures))
         if worst_op > frozen.OP_TOLERANCE:
             frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
-        print(f"cpu_s = {run.cpu:.1f}")
+        print(f"cpu_s = {run.cpu_seconds():.1f}")
     except frozen.BenchError as error:
         frozen.fail(str(error))
 

@@ -80,7 +80,7 @@ def main():
         deck += ["alter @vcu[acmag] = 1", "ac lin 1 1k 1k",
                  "let unit_cap = abs(imag(i(vcu))) / (2 * pi * 1k)", "print unit_cap",
                  "alter @vcu[acmag] = 0",
-                 "noise v(voutp, voutn) vsp dec 20 1 1g", "setplot noise2",
+                 "alter @vsp[acmag] = 1", "noise v(voutp, voutn) vsp dec 20 1 1g", "setplot noise2",
                  "let hold_v = onoise_total", "print hold_v", ".endc", ".end"]
         text = run.ngspice("noise_phi1", "\n".join(deck) + "\n")
         worst_op = frozen.op_check(run, "phi1", values, text)
@@ -111,7 +111,7 @@ def main():
         if worst_op > frozen.OP_TOLERANCE:
             frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
         print(f"noise_uvrms = {total:.2f}")
-        print(f"cpu_s = {run.cpu:.1f}")
+        print(f"cpu_s = {run.cpu_seconds():.1f}")
     except (frozen.BenchError, KeyError, ZeroDivisionError) as error:
         frozen.fail(f"noise estimate incomplete: {error}")
 

@@ -1,7 +1,7 @@
 full-scale step, -0.3 V to +0.3 V differential
 
 .param pd_fall=2u
-.param t_step=604.8u
+.param t_step=292.3u
 .include ../spice/kutla_biquad.spice
 .include phasegen.inc
 .include fixture.inc
@@ -19,7 +19,7 @@ VSN sign 0 pwl(0 {vdd/2+0.15} {t_step} {vdd/2+0.15} {t_step+100n} {vdd/2-0.15})
 set wr_singlescale
 set wr_vecnames
 save v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.r) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
-tran 20n 1.61m 0 100n
+tran 20n 0.95m 0 100n
 let phi1 = v(xdut.p1)
 let phi1e = v(xdut.p1e)
 let phi2 = v(xdut.p2)

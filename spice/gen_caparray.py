@@ -15,7 +15,7 @@ ARRAYS = [
     ("carray_c2", 17, "V1 sampling, INT2"),
     ("carray_cb", 66, "INT2 integrating"),
     ("carray_c6", 16, "damping, delayed"),
-    ("carray_co", 2, "output capacitor, OTA2 hold load 5 pF or more at bcs"),
+    ("carray_co", 30, "output capacitor, sets the load that OTA2 and the C6 switches see while the ADC samples"),
 ]
 
 
