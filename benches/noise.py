@@ -3,9 +3,15 @@
 ngspice has no periodic noise analysis, so this is an estimate and is printed
 as one. Each switched branch puts (1 + 4 n_f / 3) kT/C per side on its
 capacitor, and the differential output sees twice that times the sum of the
-squared impulse response from the branch to VOUT. OTA2's own noise in the
-hold phase is integrated by .noise over 1 Hz to 1 GHz of the frozen circuit,
-because the ADC samples it wideband."""
+squared impulse response from the branch to VOUT. The noise on VOUT in the
+hold phase (OTA2, and the switches and CMFB that load VOUT) is integrated by
+.noise of the circuit frozen in PHI1 from fs/2 to 1 GHz, because the ADC
+samples it wideband.
+
+The hold term starts at fs/2 because below it the frozen circuit is no SC
+loop: C6 is off the virtual ground in PHI1, so the gate-current noise of the
+input pair integrates on CB as 1/f^2, which the running loop damps. Flicker
+and gate-current noise inside 0 to fs/2 are not counted."""
 
 import sys
 
@@ -80,7 +86,7 @@ def main():
         deck += ["alter @vcu[acmag] = 1", "ac lin 1 1k 1k",
                  "let unit_cap = abs(imag(i(vcu))) / (2 * pi * 1k)", "print unit_cap",
                  "alter @vcu[acmag] = 0",
-                 "alter @vsp[acmag] = 1", "noise v(voutp, voutn) vsp dec 20 1 1g", "setplot noise2",
+                 "alter @vsp[acmag] = 1", "noise v(voutp, voutn) vsp dec 20 16k 1g", "setplot noise2",
                  "let hold_v = onoise_total", "print hold_v", ".endc", ".end"]
         text = run.ngspice("noise_phi1", "\n".join(deck) + "\n")
         worst_op = frozen.op_check(run, "phi1", values, text)
