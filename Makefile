@@ -33,7 +33,7 @@ test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 main: logic
-	signoff sim signoff/kutla_biquad.toml step --corner typ
+	signoff sim signoff/kutla_biquad.toml step --corner typ --samples 0
 	signoff sim signoff/kutla_biquad.toml tones --corner typ
 	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_DIR).step/spec/step/typ/step.dat build/main/response.png
 

@@ -199,7 +199,7 @@ def last_falling_edge(time, wave, threshold):
 
 # FROZEN CIRCUIT
 
-def frozen_cells(run, values, probes=True):
+def frozen_cells(run):
     """Integrator subcircuits with loop probes and the bench-only DC servos.
 
     Every node that only capacitors hold in the frozen phase (the OTA inputs and
@@ -248,7 +248,7 @@ def frozen_deck(run, state, values, title):
         outcm = 0.5 * (v[cell + '_outp'] + v[cell + '_outn'])
         params.append(f".param {cell}_k3={v[cell + '_cmfb'] - outcm:.9g}")
     phases = [f"VF_{node} {node} 0 {{{level}*vdd}}" for node, level in STATES[state].items()]
-    deck = run.preamble(title, frozen_cells(run, values))
+    deck = run.preamble(title, frozen_cells(run))
     deck += params + fixture() + phases + values[state]["nodeset"]
     deck += ["VDDA vdda 0 {vdd}", "VFRST rst_in 0 0", "VFPD pd 0 0", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
     return deck

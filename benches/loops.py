@@ -1,7 +1,5 @@
 """Differential and common-mode loop gain of each integrator in both phases."""
 
-import sys
-
 import numpy as np
 
 import frozen

@@ -13,6 +13,7 @@ loop: C6 is off the virtual ground in PHI1, so the gate-current noise of the
 input pair integrates on CB as 1/f^2, which the running loop damps. Flicker
 and gate-current noise inside 0 to fs/2 are not counted."""
 
+import re
 import sys
 
 import numpy as np
@@ -21,6 +22,7 @@ import frozen
 
 sys.path.insert(0, str(frozen.ROOT))
 from kutla import filter as loop  # noqa: E402
+from kutla.measure import noise_total  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BRANCHES = {"C1": "carray_c1", "C4": "carray_c4", "C2": "carray_c2", "C6": "carray_c6"}
@@ -112,18 +114,17 @@ def main():
             print(f"noise_{branch.lower()}_uvrms = {terms[branch]:.2f}")
         terms["hold"] = printed["hold_v"] * 1e6
         print(f"noise_hold_uvrms = {terms['hold']:.2f}")
-        total = np.sqrt(sum(value ** 2 for value in terms.values()))
+        total = noise_total(list(terms.values()))
         print(f"op_error_mv = {worst_op * 1e3:.3f}")
         if worst_op > frozen.OP_TOLERANCE:
             frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
         print(f"noise_uvrms = {total:.2f}")
         print(f"cpu_s = {run.cpu_seconds():.1f}")
-    except (frozen.BenchError, KeyError, ZeroDivisionError) as error:
+    except (frozen.BenchError, KeyError, ValueError, ZeroDivisionError) as error:
         frozen.fail(f"noise estimate incomplete: {error}")
 
 
 def parse_prints(text):
-    import re
     return {name: float(value) for name, value in
             re.findall(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)}
 

@@ -23,9 +23,10 @@ First review
        ADC instant. With 1 pF sampling capacitors the estimate came to 104 to
        116 uVrms against 100 uVrms.
      - serious
-     - C1 = C4 = 2.0 pF, the other arrays scaled with them, and CO so that
-       OTA2 sees about 6.5 pF while the ADC samples. The estimate counts all
-       four branches and the hold-phase term.
+     - C1 = C4 = 2.0 pF, the other arrays scaled with them, and CO of 6 pF
+       per side, so VOUT carries about 12 pF while the ADC samples. The
+       estimate counts all four branches and the hold-phase term, which also
+       holds the noise of the switches that load VOUT.
      - noise bench, which prints each branch term and the hold term
    * - DR-2
      - V1 swung to 0.20 to 0.24 V per side, and scaling INT1 down to cure it

@@ -24,7 +24,7 @@ CA      integrating, INT1                                                   77
 C2      V1 in PHI1                  into INT2 in PHI2         a2 = C2/CB    17
 C6      VOUT in PHI1, crossed       into INT2 in PHI2         a6 = C6/CB    16
 CB      integrating, INT2                                                   66
-CO      output, VOUT to VSSA                                                2
+CO      output, VOUT to VSSA                                                30
 ======  ==========================  ========================  ============  =====
 
 Every top plate is opened by the early phase (PHI1E or PHI2E) one clock
@@ -79,17 +79,25 @@ C6      3.2 pF   0.1393         34.8
 total                           66.6
 ======  =======  =============  ===========
 
-OTA2's own noise is sampled wideband by the ADC while INT2 holds, which adds
-(4/3) n_f kT/(beta C_L,hold). In PHI1 the tops of C2 and C6 sit at VICM, so
-beta is near 0.96, and VOUT carries the ADC (2 pF), CO (0.4 pF), C6's bottom
-plate (3.2 pF) and the CMFB, about 6.5 pF. That gives 38 uVrms, and 77 uVrms
-in all. With the capacitors at bcs the estimate rises to about 80 uVrms
-against the design target of 85 uVrms and the specification's 100 uVrms.
+VOUT itself is noisy while the ADC samples it in PHI1, and the ADC folds that
+noise wideband. OTA2 adds (4/3) n_f kT/(beta C_L,hold) with beta near 0.96,
+because the tops of C2 and C6 sit at VICM in PHI1. The switches of C6, which
+samples VOUT in PHI1, and the CMFB switches add kT/C-like terms of their own,
+and all of them fall with the load on VOUT. CO of 30 units (6 pF per side)
+brings that load to about 12 pF with the ADC (2 pF), C6's bottom plate
+(3.2 pF) and the CMFB, so the hold term is budgeted at 40 uVrms and the total
+at 76 uVrms, 80 uVrms with the capacitors at bcs. The design target is
+85 uVrms against the specification's 100 uVrms.
+
 The noise bench computes the same sum from the netlist: the unit capacitance
 at the corner, the counts, n_f = 1 + gm_load/gm_in of each OTA at its
-operating point, and .noise of the circuit frozen in PHI1 for the hold term.
-Flicker noise of OTA2 is inside the hold term (.noise from 1 Hz). Flicker noise
-of OTA1 is not counted separately; its input pair has 112 um2 of gate.
+operating point, and .noise of the circuit frozen in PHI1 from fs/2 to 1 GHz
+for the hold term. Below fs/2 the frozen circuit is no longer the SC loop
+(C6 is off the virtual ground, so the gate-current noise of the input pair
+integrates on CB without damping), so flicker and gate-current noise inside
+the band are not counted. The OTA bench derives n_f from the input-referred
+noise instead and finds 1.45 to 1.48, which would raise the branch terms by
+about 3 %.
 
 Settling
 --------
@@ -103,16 +111,21 @@ which sets the gm of each OTA.
 =================  ============================  ============================
 beta               CA / (CA + C1 + C4 + Cin)     CB / (CB + C2 + C6 + Cin)
                    = 0.78                        = 0.65
-C_L,eff            C2 3.4, CMFB 0.4, CA in       ADC 2.0, CO 0.4, C4 2.0,
+C_L,eff            C2 3.4, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
                    series 3.4, about 7.5 pF      CMFB 0.4, CB in series 4.6,
-                                                 about 9.9 pF
-gm for 1.0 us      9.6 uS                        15.2 uS (17.5 uS planned)
+                                                 about 15.7 pF
+gm for 1.0 us      9.6 uS                        24 uS (17.5 uS planned
+                                                 before CO grew)
 tail               0.9 uA                        1.6 uA
 =================  ============================  ============================
 
 The feedthrough through CA starts each step up to 2.6 times its size in the
 wrong direction, so 0.1 % takes ln(2600) tau = 7.9 tau, and 8.5 us with slew
-and clock-edge delay. The step bench measures each integrator's largest step
+and clock-edge delay. The OTA bench finds 13.9 uS and 24.8 uS at the slow
+corner, so tau is 0.7 us for INT1 and about 1.0 us for INT2, where CO now
+costs most of the margin. A phase ends, for settling, when the early phase
+falls and the next branch opens its top plate, because that is when the
+output is sampled. The step bench measures each integrator's largest step
 of a full-scale input step at the slow corner. The series resistance of the
 two switches of a branch adds its own time constant, budgeted at 0.15 us for
 the largest branch (C2, 3.4 pF) at 0 C and 1.08 V, which the tgate_rc bench

@@ -36,9 +36,7 @@ def main(argv):
     vdd = float(argv[2])
     try:
         data = post.read_wrdata(source, post.COLUMNS["step"])
-        time = data["time"]
-        edges, vout = measure.adc_samples(time, data["phi1"], data["voutp"] - data["voutn"], vdd)
-        _, vin = measure.adc_samples(time, data["phi1"], data["vinp"] - data["vinn"], vdd)
+        edges, vin, vout = post.step_samples(data, vdd)
         fit = measure.step_fit(vin, vout, post.FS)
     except measure.MeasurementError as error:
         print(f"kutla.plot: {error}", file=sys.stderr)
@@ -62,7 +60,7 @@ def main(argv):
     step.legend(loc="lower right")
     step.grid(True, lw=0.3)
 
-    figure.suptitle(f"schematic, typical: f3db {fit['f3db_hz']:.1f} Hz, DC gain {fit['dc_gain_db']:.3f} dB, Q {fit['q']:.3f}")
+    figure.suptitle(f"schematic: f3db {fit['f3db_hz']:.1f} Hz, DC gain {fit['dc_gain_db']:.3f} dB, Q {fit['q']:.3f}")
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -121,7 +121,8 @@ def tones(data, vdd):
     return list(figures.items())
 
 
-def step(data, vdd):
+def step_samples(data, vdd):
+    """ADC instants, input and output of a step record, from one period after RST."""
     time = data["time"]
     edges, vout = measure.adc_samples(time, data["phi1"], data["voutp"] - data["voutn"], vdd)
     _, vin = measure.adc_samples(time, data["phi1"], data["vinp"] - data["vinn"], vdd)
@@ -132,7 +133,13 @@ def step(data, vdd):
     if released.size != 1:
         raise MeasurementError(f"{released.size} falling edges of RST in the step record, exactly 1 needed")
     running = edges > released[0] + 1 / FS
-    fit = measure.step_fit(vin[running], vout[running], FS)
+    return edges[running], vin[running], vout[running]
+
+
+def step(data, vdd):
+    time = data["time"]
+    _, vin, vout = step_samples(data, vdd)
+    fit = measure.step_fit(vin, vout, FS)
     if fit["dc_sign"] < 0:
         raise MeasurementError("output is inverted against the input (negative DC gain)")
 

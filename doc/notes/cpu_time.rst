@@ -1,0 +1,44 @@
+CPU time
+========
+
+The whole filter needs about 260 CPU seconds per simulated millisecond at
+reltol 1e-4 and about 370 at 1e-5, five to seven times the 50 s/ms that the
+plan allowed. Most of the time goes into the PSP model of about 270 MOS
+devices (1 ms of load time per Newton iteration), and each CLK edge still
+costs tens of timepoints, because the bridge into the co-simulated phase
+generator breaks the time step at every edge.
+
+Runs while designing, each `signoff sim` of one bench at one corner on the
+schematic, CPU time from `time` (user plus system). Several ran side by side
+on 8 cores, so the times are a little high.
+
+==============  ========  =============  ===========  ===========
+Bench           Corner    Simulated      CPU          per ms
+==============  ========  =============  ===========  ===========
+tones           typ       3.1 ms         822 s        265 s
+thd             typ       4.1 ms         1,066 s      260 s
+step            slow      0.95 ms        357 s        375 s
+startup         typ       2 x 0.16 ms    116 s        360 s
+loops           typ       0.16 ms + AC   70 s
+noise           typ       0.16 ms + AC   46 s
+tgate_rc        each      operating pt.  under 3 s
+ota_gain        each      AC and noise   under 4 s
+bias_start      each      0.25 ms        under 3 s
+clkdrv_edges    each      0.165 ms       about 19 s
+==============  ========  =============  ===========  ===========
+
+Shortened to keep the signoff run near 40 minutes on 8 cores:
+
+- tones runs 3.1 ms (plan 4.5 ms): 1 ms of settling after RST, then the last
+  64 ADC samples, which hold one cycle of 500 Hz and eight of 4 kHz.
+- thd runs 4.1 ms (plan 6 ms) and takes one cycle of 500 Hz (64 samples)
+  after 2 ms of settling.
+- step runs 0.95 ms (plan 3.5 ms): the step comes 0.29 ms after PD falls and
+  the fit takes the 20 periods after it. The fit leaves out the samples up to
+  one period after RST.
+- The CLK pad capacitance is that of one logic input (see clock_pad.rst).
+
+The mismatch row runs the step bench for 8 samples at each of the three
+corners, so the step bench is 27 of the signoff run's simulations.
+
+Whole signoff run: SIGNOFF_WALL_TIME

@@ -1,0 +1,12 @@
+Settling read past the sampling instant
+=======================================
+
+The first step run reported 12.7 us of settling for INT1, although V1 was
+within 0.1 % of its final value 5.3 us into the phase. At 12.7 us PHI1E
+falls, C2 opens its top plate and the charge injection kicks V1 by more than
+0.1 % for a few nanoseconds. By then C2 has taken its sample, so the kick is
+no part of the step that INT2 receives.
+
+Fix: a phase ends, for settling, at the falling edge of its early phase
+(PHI1E for INT1, PHI2E for INT2), and the final value is read 10 ns before it.
+A test adds a kick after the early edge and checks that it is ignored.

@@ -29,18 +29,18 @@ RESULTS_TABLE
 ## Running it
 
 On a fresh machine with the tools below, the main job simulates the whole
-filter at the typical corner, prints its figures and writes
-`build/main/response.png`:
+filter at the typical corner (the step and the two tones), prints its figures
+and writes `build/main/response.png`:
 
 ```
-make main
+python3 -m pip install -r requirements.txt && make main
 ```
 
 The tests (pytest of the measurement code, then `signoff run` on every
 configuration in `signoff/`) run with:
 
 ```
-make check
+python3 -m pip install -r requirements.txt && make check
 ```
 
 `.ci/run` installs the Python packages of `requirements.txt`, builds the logic
