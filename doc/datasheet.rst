@@ -51,7 +51,29 @@ fast        ff        1.32 V    70 C      bcs    bcs
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Schematic, signoff run of ``.ci/run`` on 2026-12-25. Noise is an estimate
+from .noise plus sampled kT/C.
+
+=============================================  ===============  ==========  ==========  ==========
+Parameter                                      Limit            typ         slow        fast
+=============================================  ===============  ==========  ==========  ==========
+-3 dB corner, fitted from a full-scale step    960 to 1040 Hz   999.7 Hz    999.8 Hz    999.3 Hz
+-3 dB corner, 8 mismatch samples               960 to 1040 Hz   999.2 to 999.9 Hz
+DC gain                                        within 0.3 dB    -0.004 dB   -0.004 dB   -0.007 dB
+pole Q                                                          0.706       0.706       0.706
+attenuation at 4 kHz against 500 Hz            20 dB or more    23.41 dB    23.41 dB    23.41 dB
+THD, 0.6 Vpp differential at 500 Hz           -50 dB           -93.0 dB    -91.9 dB    -90.4 dB
+output noise, 0 to 16 kHz, 70 C (estimate)     100 uVrms        76.7        73.1        80.7
+settling to 0.1 %, INT1 / INT2                 10 us at slow    5.5 / 7.8   5.7 / 7.9   5.6 / 8.3
+supply power with IBIAS                        5 uW at typ      3.66 uW     3.28 uW     4.04 uW
+differential phase margin, worst loop          60 deg           84.2 deg    85.6 deg    84.0 deg
+common-mode phase margin, worst loop           45 deg           78.0 deg    78.6 deg    76.6 deg
+start-up after PD falls                        100 us           47.5 us     63.1 us     125.6 us
+=============================================  ===============  ==========  ==========  ==========
+
+The start-up time at fast misses the specification: after RST, the output
+common mode of INT1 sits up to 11 mV above VCM at the end of PHI1, outside the
+10 mV band of the definition. The filter response itself is not affected.
 
 Not run yet
 -----------

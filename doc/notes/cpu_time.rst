@@ -38,7 +38,10 @@ Shortened to keep the signoff run near 40 minutes on 8 cores:
   one period after RST.
 - The CLK pad capacitance is that of one logic input (see clock_pad.rst).
 
-The mismatch row runs the step bench for 8 samples at each of the three
-corners, so the step bench is 27 of the signoff run's simulations.
+The mismatch row runs the step bench for 8 samples at the typical corner, so
+the step bench is 11 of the signoff run's simulations.
 
-Whole signoff run: SIGNOFF_WALL_TIME
+Whole `.ci/run` on a fresh clone with an empty HOME, 8 cores, 2026-12-25:
+29 min 36 s of wall time and 10,038 CPU seconds, of which the spec check of
+`signoff run` took 1,766 s (29.4 min). The longest single simulations are thd
+(about 18 min each), which set the tail of the run.

@@ -24,7 +24,28 @@ VCM, so the stack keeps its headroom at 1.08 V and 0 C.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors, MIM arrays and estimated
+wire loads, with the phase generator co-simulated), taken from the signoff
+run of `.ci/run` on 2026-12-25. Noise is an estimate from .noise plus sampled
+kT/C and is labelled so. Settling is a row at the slow corner only; the
+other two corners are shown for reference.
+
+| Row (bench) | Limit | typ | slow | fast | |
+|---|---|---|---|---|---|
+| 4 kHz attenuation against 500 Hz (tones) | 20 dB or more | 23.41 dB | 23.41 dB | 23.41 dB | met |
+| -3 dB corner (step fit) | 960 to 1040 Hz | 999.7 Hz | 999.8 Hz | 999.3 Hz | met |
+| -3 dB corner, 8 mismatch samples at typ (step) | 960 to 1040 Hz | 999.2 to 999.9 Hz | | | met |
+| DC gain (step fit) | within 0.3 dB | -0.004 dB | -0.004 dB | -0.007 dB | met |
+| pole Q, own row (step fit) | 0.686 to 0.728 | 0.706 | 0.706 | 0.706 | met |
+| settling to 0.1 %, INT1 / INT2 (step) | 10 us at slow | 5.47 / 7.82 us | 5.70 / 7.89 us | 5.63 / 8.26 us | met |
+| output noise 0 to 16 kHz at 70 C, estimate (noise) | 100 uVrms | 76.7 uVrms | 73.1 uVrms | 80.7 uVrms | met (stretch 70 uVrms missed) |
+| THD, 0.6 Vpp at 500 Hz (thd) | -50 dB | -93.0 dB | -91.9 dB | -90.4 dB | met (stretch -60 dB met) |
+| analog power with IBIAS (tones) | 5 uW at typ | 3.66 uW | 3.28 uW | 4.04 uW | met |
+| differential phase margin, worst of 4 loops (loops) | 60 deg | 84.2 deg | 85.6 deg | 84.0 deg | met |
+| common-mode phase margin, worst of 4 loops (loops) | 45 deg | 78.0 deg | 78.6 deg | 76.6 deg | met |
+| start-up after PD (startup) | 100 us | 47.5 us | 63.1 us | 125.6 us | missed at fast, pending |
+| model agreement | 2 % | | | | model not built, pending |
+| phase generator bench, slack, routing | | | | | not built, pending |
 
 ## Running it
 
