@@ -15,6 +15,10 @@ extracted netlist simulated yet. The real-number model does not exist yet.
 .. image:: response.png
    :alt: fitted and designed response, and the step at the ADC instant
 
+The plot is written by ``make main`` (kutla/plot.py) from the step run at the
+typical corner: the response of the second-order model fitted to the ADC
+samples against the designed H(z), and the step itself at the ADC instant.
+
 Pins
 ----
 
