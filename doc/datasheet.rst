@@ -62,11 +62,12 @@ from .noise plus sampled kT/C.
 Parameter                                      Limit            typ         slow        fast
 =============================================  ===============  ==========  ==========  ==========
 -3 dB corner, fitted from a full-scale step    960 to 1040 Hz   999.7 Hz    999.8 Hz    999.3 Hz
--3 dB corner, 8 mismatch samples               960 to 1040 Hz   999.2 to 999.9 Hz
+-3 dB corner, 8 mismatch samples at typ        960 to 1040 Hz   999.2 to
+                                                                999.9 Hz
 DC gain                                        within 0.3 dB    -0.004 dB   -0.004 dB   -0.007 dB
 pole Q                                                          0.706       0.706       0.706
 attenuation at 4 kHz against 500 Hz            20 dB or more    23.41 dB    23.41 dB    23.41 dB
-THD, 0.6 Vpp differential at 500 Hz           -50 dB           -93.0 dB    -91.9 dB    -90.4 dB
+THD, 0.6 Vpp differential at 500 Hz            -50 dB           -93.0 dB    -91.9 dB    -90.4 dB
 output noise, 0 to 16 kHz, 70 C (estimate)     100 uVrms        76.7        73.1        80.7
 settling to 0.1 %, INT1 / INT2                 10 us at slow    5.5 / 7.8   5.7 / 7.9   5.6 / 8.3
 supply power with IBIAS                        5 uW at typ      3.66 uW     3.28 uW     4.04 uW

@@ -44,7 +44,7 @@ samples VOUT while INT2 holds and returns it in the next PHI2.
 
 The poles of a 996.8 Hz, Q = 0.7071 analog pair, mapped by z = exp(sT), need
 a6 = 0.2418 and a2 a4 = 0.03336. These put the -3 dB point of the realized
-|H(e^jwT)| at 1000.0 Hz and the 4 kHz attenuation at 23.4 dB against 500 Hz.
+the magnitude of H(e^jwT) at 1000.0 Hz and the 4 kHz attenuation at 23.4 dB against 500 Hz.
 The unit counts give a6 = 0.2424 and a2 a4 = 0.03345, which is 1000.25 Hz and
 Q = 0.7061, so quantization moves the corner by 0.025 %. C1 and C4 have equal
 counts, so the DC gain is exactly a1/a4 = 1.
@@ -114,8 +114,8 @@ beta               CA / (CA + C1 + C4 + Cin)     CB / (CB + C2 + C6 + Cin)
 C_L,eff            C2 3.4, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
                    series 3.4, about 7.5 pF      CMFB 0.4, CB in series 4.6,
                                                  about 15.7 pF
-gm for 1.0 us      9.6 uS                        24 uS (17.5 uS planned
-                                                 before CO grew)
+gm for 1.0 us      9.6 uS                        24 uS (17.5 uS before CO
+                                                 grew)
 tail               0.9 uA                        1.6 uA
 =================  ============================  ============================
 
@@ -187,8 +187,8 @@ power at 1.2 V, typ                 3.65 uW (4.0 target)      3.66 uW
 bias start-up                       60 us                     22.3 us at slow
 ==================================  ========================  ==============================
 
-Every budgeted figure is met. The n_f of the plan's definition
-(1 + gm_load/gm_in) comes out lower than the budget, while the noise-referred
+Every budgeted figure is met. The n_f defined as 1 + gm_load/gm_in
+comes out lower than the budget, while the noise-referred
 value of the OTA bench sits inside it. The start-up row of the specification
 is missed at the fast corner (125.6 us against 100 us), for a reason outside
 these budgets (doc/notes/startup_fast.rst).

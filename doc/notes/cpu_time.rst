@@ -3,7 +3,7 @@ CPU time
 
 The whole filter needs about 260 CPU seconds per simulated millisecond at
 reltol 1e-4 and about 370 at 1e-5, five to seven times the 50 s/ms that the
-plan allowed. Most of the time goes into the PSP model of about 270 MOS
+verification was first sized for. Most of the time goes into the PSP model of about 270 MOS
 devices (1 ms of load time per Newton iteration), and each CLK edge still
 costs tens of timepoints, because the bridge into the co-simulated phase
 generator breaks the time step at every edge.
@@ -29,11 +29,11 @@ clkdrv_edges    each      0.165 ms       about 19 s
 
 Shortened to keep the signoff run near 40 minutes on 8 cores:
 
-- tones runs 3.1 ms (plan 4.5 ms): 1 ms of settling after RST, then the last
+- tones runs 3.1 ms (first sized at 4.5 ms): 1 ms of settling after RST, then the last
   64 ADC samples, which hold one cycle of 500 Hz and eight of 4 kHz.
-- thd runs 4.1 ms (plan 6 ms) and takes one cycle of 500 Hz (64 samples)
+- thd runs 4.1 ms (first sized at 6 ms) and takes one cycle of 500 Hz (64 samples)
   after 2 ms of settling.
-- step runs 0.95 ms (plan 3.5 ms): the step comes 0.29 ms after PD falls and
+- step runs 0.95 ms (first sized at 3.5 ms): the step comes 0.29 ms after PD falls and
   the fit takes the 20 periods after it. The fit leaves out the samples up to
   one period after RST.
 - The CLK pad capacitance is that of one logic input (see clock_pad.rst).
