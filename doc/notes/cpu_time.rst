@@ -42,6 +42,12 @@ The mismatch row runs the step bench for 8 samples at the typical corner, so
 the step bench is 11 of the signoff run's simulations.
 
 Whole `.ci/run` on a fresh clone with an empty HOME, 8 cores, 2026-12-25:
-29 min 36 s of wall time and 10,038 CPU seconds, of which the spec check of
-`signoff run` took 1,766 s (29.4 min). The longest single simulations are thd
-(about 18 min each), which set the tail of the run.
+
+- first run: 29 min 36 s of wall time and 10,038 CPU seconds, of which the
+  spec check of `signoff run` took 1,766 s. Another job shared the machine.
+- final run, with the block benches added as rows: 26 min 36 s of wall time
+  and 9,014 CPU seconds of user time, the spec check 1,584 s.
+
+The longest single simulations are the thd runs (about 18 min each), which
+set the tail of the run. The block benches (tgate_rc, ota_gain, bias_start,
+clkdrv_edges) add about 30 CPU seconds a corner.

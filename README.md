@@ -47,6 +47,12 @@ other two corners are shown for reference.
 | model agreement | 2 % | | | | model not built, pending |
 | phase generator bench, slack, routing | | | | | not built, pending |
 
+The project's own rows on the block benches hold the budgets of the design
+review: the series switch time constant of the largest branch (0.086 us at
+slow, budget 0.15 us), the OTA gain at +-0.15 V per side (69.6 dB or more,
+budget 50 dB), the worst clock edge (4.8 ns at slow, budget 20 ns) and the
+start-up of the bias cell (22.3 us at slow, budget 60 us).
+
 ## Running it
 
 On a fresh machine with the tools below, the main job simulates the whole
