@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kutla import measure, post  # noqa: E402
 BENCHES = ROOT / "benches"
 PERIOD = 31.25e-6
 CLOCK = PERIOD / 32
@@ -150,7 +152,10 @@ def reference(run):
     deck += [f"let {name} = v({node})" for name, node in nodes.items()]
     deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
     run.ngspice("reference", "\n".join(deck) + "\n")
-    data = read_wrdata(run.dir / "reference.dat")
+    try:
+        data = post.read_wrdata(run.dir / "reference.dat", ("time", *nodes))
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
     if data["time"][-1] < 0.999 * t_end:
         raise BenchError(f"reference transient ended at {data['time'][-1] * 1e6:.2f} us of {t_end * 1e6:.2f} us")
     values = {}
@@ -179,22 +184,11 @@ def nodesets(path):
     return lines
 
 
-def read_wrdata(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle)
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise BenchError(f"{path}: {rows.shape} against {len(names)} columns")
-    return {name: rows[:, index] for index, name in enumerate(names)}
-
-
 def last_falling_edge(time, wave, threshold):
-    above = wave > threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(index) == 0:
+    edges = measure.crossings(time, wave, threshold, rising=False)
+    if edges.size == 0:
         raise BenchError("no falling edge of the phase in the reference transient")
-    i = index[-1]
-    return time[i] + (threshold - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+    return edges[-1]
 
 
 # FROZEN CIRCUIT
@@ -256,9 +250,7 @@ def frozen_deck(run, state, values, title):
 
 def op_check(run, state, values, text):
     """Common modes of the frozen operating point against the transient."""
-    found = {}
-    for name, value in re.findall(r"^\s*(op_\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        found[name] = float(value)
+    found = printed(text)
     worst = 0.0
     for cell in OUTPUTS:
         for part in ("in", "out"):
@@ -275,6 +267,12 @@ def op_check(run, state, values, text):
             print(f"{state}_{cell}_{part}cm_error_mv = {error * 1e3:.3f}")
             worst = max(worst, abs(error))
     return worst
+
+
+def printed(text):
+    """Values that ngspice printed as 'name = number' lines of a log."""
+    return {name.lower(): float(value) for name, value in
+            re.findall(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)}
 
 
 def op_lines(run):

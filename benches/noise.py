@@ -13,16 +13,11 @@ loop: C6 is off the virtual ground in PHI1, so the gate-current noise of the
 input pair integrates on CB as 1/f^2, which the running loop damps. Flicker
 and gate-current noise inside 0 to fs/2 are not counted."""
 
-import re
-import sys
-
 import numpy as np
 
 import frozen
-
-sys.path.insert(0, str(frozen.ROOT))
-from kutla import filter as loop  # noqa: E402
-from kutla.measure import noise_total  # noqa: E402
+from kutla import filter as loop
+from kutla.measure import noise_total
 
 BOLTZMANN = 1.380649e-23
 BRANCHES = {"C1": "carray_c1", "C4": "carray_c4", "C2": "carray_c2", "C6": "carray_c6"}
@@ -58,7 +53,7 @@ def ota_devices(run, cell):
         model = part[5].lower()
         if not model.startswith("sg13_lv_"):
             continue
-        drain, gate, source = part[1:4]
+        gate, source = part[2:4]
         path = f"@n.xdut.x{cell}.xota.{part[0].lower()}.n{model}[gm]"
         if gate in inputs:
             found["in"].append(path)
@@ -92,7 +87,7 @@ def main():
                  "let hold_v = onoise_total", "print hold_v", ".endc", ".end"]
         text = run.ngspice("noise_phi1", "\n".join(deck) + "\n")
         worst_op = frozen.op_check(run, "phi1", values, text)
-        printed = parse_prints(text)
+        printed = frozen.printed(text)
 
         kt = BOLTZMANN * (run.temp + 273.15)
         unit = printed["unit_cap"]
@@ -122,11 +117,6 @@ def main():
         print(f"cpu_s = {run.cpu_seconds():.1f}")
     except (frozen.BenchError, KeyError, ValueError, ZeroDivisionError) as error:
         frozen.fail(f"noise estimate incomplete: {error}")
-
-
-def parse_prints(text):
-    return {name: float(value) for name, value in
-            re.findall(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)}
 
 
 if __name__ == "__main__":

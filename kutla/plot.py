@@ -1,5 +1,6 @@
 """Response plot of a step run: the fitted H(z) against the designed one."""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,8 +13,14 @@ import numpy as np  # noqa: E402
 from kutla import filter as design  # noqa: E402
 from kutla import measure, post  # noqa: E402
 
-# unit counts of spice/gen_caparray.py
-COUNTS = {"C1": 10, "C4": 10, "CA": 77, "C2": 17, "CB": 66, "C6": 16}
+
+def unit_counts():
+    """Unit counts of the arrays, from the script that types them out."""
+    path = Path(__file__).resolve().parent.parent / "spice" / "gen_caparray.py"
+    spec = importlib.util.spec_from_file_location("gen_caparray", path)
+    arrays = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(arrays)
+    return {name.removeprefix("carray_").upper(): units for name, units, _ in arrays.ARRAYS}
 
 
 def fitted(coefficients, f):
@@ -23,8 +30,9 @@ def fitted(coefficients, f):
 
 
 def designed(f):
-    a1, a4 = COUNTS["C1"] / COUNTS["CA"], COUNTS["C4"] / COUNTS["CA"]
-    a2, a6 = COUNTS["C2"] / COUNTS["CB"], COUNTS["C6"] / COUNTS["CB"]
+    counts = unit_counts()
+    a1, a4 = counts["C1"] / counts["CA"], counts["C4"] / counts["CA"]
+    a2, a6 = counts["C2"] / counts["CB"], counts["C6"] / counts["CB"]
     return design.transfer(f, a1, a2, a4, a6)[0]
 
 

@@ -199,8 +199,8 @@ def startup(directory, vdd):
         start, tail1, tail2 = startup_run(data, vdd)
         results.append((f"startup_{run}_us", start * 1e6))
         tails = tails or [("tail1_ua", tail1 * 1e6), ("tail2_ua", tail2 * 1e6)]
-    worst = [("startup_us", value) for _, value in results]
-    return results + worst + tails
+    rows = [("startup_us", value) for _, value in results]
+    return results + rows + tails
 
 
 BENCHES = {"tones": tones, "step": step, "thd": thd, "startup": startup}
