@@ -8,7 +8,7 @@ SG13G2 with sg13_lv MOS devices and cap_cmim capacitors. The sampling
 capacitors and the OTA currents follow from a written noise and settling
 budget ([doc/error_budget.rst](doc/error_budget.rst)), the OTAs are telescopic
 cascodes whose loads run at large overdrive so that their noise factor stays
-near 1.45, and the OTA inputs sit at a replica-derived level VICM instead of
+near 1.45 (ota_gain bench, schematic, 1.45 to 1.48 over the corners), and the OTA inputs sit at a replica-derived level VICM instead of
 VCM, so the stack keeps its headroom at 1.08 V and 0 C.
 
 ```
@@ -47,8 +47,8 @@ other two corners are shown for reference.
 | model agreement | 2 % | | | | model not built, pending |
 | phase generator bench, slack, routing | | | | | not built, pending |
 
-The project's own rows on the block benches hold the budgets of the design
-review: the series switch time constant of the largest branch (0.086 us at
+The project's own rows on the block benches, in the same signoff run and on
+the schematic, hold the budgets of the design review: the series switch time constant of the largest branch (0.086 us at
 slow, budget 0.15 us), the OTA gain at +-0.15 V per side (69.6 dB or more,
 budget 50 dB), the worst clock edge (4.8 ns at slow, budget 20 ns) and the
 start-up of the bias cell (22.3 us at slow, budget 60 us).
