@@ -16,6 +16,7 @@ BENCHES = ROOT / "benches"
 PERIOD = 31.25e-6
 CLOCK = PERIOD / 32
 OP_TOLERANCE = 5e-3
+LOGIC = "build/logic/phasegen.vvp"
 
 # output and cmfb nets of each integrator, as the top names them
 OUTPUTS = {"int1": ("xdut.v1p", "xdut.v1n"), "int2": ("voutp", "voutn")}
@@ -68,7 +69,8 @@ class Run:
         with open(log, "w") as out:
             code = subprocess.call(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+        bad = [line for line in text.splitlines()
+               if re.match(r"\s*(error|fatal)", line, re.I) or "unable to open" in line.lower()]
         if code != 0 or bad:
             raise BenchError(f"ngspice failed on {name} (code {code}): {bad[:3]}; see {log}")
         return text
@@ -139,7 +141,7 @@ def reference(run):
         nodes[f"{cell}_outp"] = outp
         nodes[f"{cell}_outn"] = outn
         nodes[f"{cell}_cmfb"] = prefix + words[5]
-    clock = (BENCHES / "phasegen.inc").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    clock = (BENCHES / "phasegen.inc").read_text().replace(f"$ROOT/{LOGIC}", link_logic(run)).splitlines()
     deck = run.preamble("reference transient, quiet input", [f".include {run.netlist}"])
     deck += [f".param pd_fall={pd_fall}", *clock, *fixture(), "VDDA vdda 0 {vdd}"]
     deck += ["VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}", ".option method=gear reltol=1e-4"]
@@ -168,6 +170,21 @@ def reference(run):
         values[state] = {name: float(np.interp(at, data["time"], data[name])) for name in nodes}
         values[state]["nodeset"] = nodesets(run.dir / f"{state}.ic")
     return values
+
+
+def link_logic(run):
+    """The built phase generator, linked into the run folder under a relative name.
+
+    ngspice lowercases the netlist, sim_args included, so an absolute path with
+    capitals (a mktemp folder) would not open."""
+    built = ROOT / LOGIC
+    if not built.is_file():
+        raise BenchError(f"{built} is missing; build it with make logic")
+    link = run.dir / "phasegen.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(built)
+    return "./phasegen.vvp"
 
 
 def nodesets(path):
