@@ -45,8 +45,11 @@ Whole `.ci/run` on a fresh clone with an empty HOME, 8 cores, 2026-12-25:
 
 - first run: 29 min 36 s of wall time and 10,038 CPU seconds, of which the
   spec check of `signoff run` took 1,766 s. Another job shared the machine.
-- final run, with the block benches added as rows: 26 min 36 s of wall time
-  and 9,014 CPU seconds of user time, the spec check 1,584 s.
+- with the block benches added as rows: 26 min 36 s of wall time and 9,014
+  CPU seconds of user time, the spec check 1,584 s.
+- final run, from a mktemp folder: 25 min 5 s of wall time and 8,542 CPU
+  seconds of user time, the spec check 1,494 s. Every row gave the same
+  figures as the runs before.
 
 The longest single simulations are the thd runs (about 18 min each), which
 set the tail of the run. The block benches (tgate_rc, ota_gain, bias_start,
