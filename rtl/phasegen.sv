@@ -47,15 +47,16 @@ module phasegen (
     end
 
   // RESET RELEASE
-  // The edge that leaves count 31 starts a period. RST falls on the third such
-  // edge after release, which is 64 CLK cycles after the first.
+  // periods counts the edges that leave count 31. RST falls in the gap before
+  // the third PHI1, on the edge that starts count 31, so no phase edge races it.
   always_ff @(posedge clk or posedge powered_down)
     if (powered_down) begin
       periods <= 2'd0;
       rst     <= 1'b1;
-    end else if (count == 5'd31) begin
-      if (periods == 2'd2) rst <= 1'b0;
-      else periods <= periods + 2'd1;
+    end else if (count == 5'd31 && periods != 2'd2) begin
+      periods <= periods + 2'd1;
+    end else if (count == 5'd30 && periods == 2'd2) begin
+      rst <= 1'b0;
     end
 
 endmodule

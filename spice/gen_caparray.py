@@ -4,19 +4,20 @@
 from pathlib import Path
 
 UNIT_UM = 11.5          # 200 fF: 1.5 fF/um2 area plus 40 aF/um perimeter
-PLATE_FF = 1.0          # bottom plate to substrate, per unit
-ROUTE_FF = 5.0          # routing of each array terminal
 
 # name, units, use
 ARRAYS = [
     ("carray_c1", 10, "input sampling, INT1"),
     ("carray_c4", 10, "output feedback, INT1; equal to C1 for 0 dB"),
-    ("carray_ca", 77, "INT1 integrating, V1 scaled to 0.97 of +-0.15 V"),
-    ("carray_c2", 17, "V1 sampling, INT2"),
-    ("carray_cb", 66, "INT2 integrating"),
-    ("carray_c6", 16, "damping, delayed"),
+    ("carray_ca", 76, "INT1 integrating, V1 scaled to 0.98 of +-0.15 V; even for the common centroid"),
+    ("carray_c2", 21, "V1 sampling, INT2"),
+    ("carray_cb", 83, "INT2 integrating"),
+    ("carray_c6", 20, "damping, delayed"),
     ("carray_co", 30, "output capacitor, sets the load that OTA2 and the C6 switches see while the ADC samples"),
 ]
+
+# dummies round the 16 x 12 units of the drawn INT1 array
+RING = ("carray_ring", 18 * 14 - 16 * 12, "dummy ring of the INT1 array, both plates on VSSA")
 
 
 def unit():
@@ -31,11 +32,14 @@ def unit():
 def array(name, units, use):
     lines = [f"* {use}", f".subckt {name} top bot vssa"]
     lines += [f"XU{i} top bot cunit" for i in range(units)]
-    lines += [
-        f"XPB bot vssa cparasitic c={units * PLATE_FF + ROUTE_FF:g}f",
-        f"XPT top vssa cparasitic c={ROUTE_FF:g}f",
-        f".ends {name}",
-    ]
+    lines += [f".ends {name}"]
+    return lines
+
+
+def ring(name, units, use):
+    lines = [f"* {use}", f".subckt {name} vssa"]
+    lines += [f"XU{i} vssa vssa cunit" for i in range(units)]
+    lines += [f".ends {name}"]
     return lines
 
 
@@ -44,6 +48,7 @@ def main():
     lines += unit() + [""]
     for spec in ARRAYS:
         lines += array(*spec) + [""]
+    lines += ring(*RING) + [""]
     Path(__file__).with_name("caparray.spice").write_text("\n".join(lines))
 
 

@@ -14,6 +14,7 @@ XCMFB v1p v1n cmfb vcm vbn_load phi2 phi2b phi1 phi1b rst rstb vdda vssa cmfb
 * INTEGRATING CAPACITORS
 XCAP inn v1p vssa carray_ca
 XCAN inp v1n vssa carray_ca
+XRING vssa carray_ring
 
 * INPUT BRANCH C1, SAMPLES VIN IN PHI2
 XC1P c1tp c1bp vssa carray_c1
@@ -46,9 +47,4 @@ XS18 inp vicm rst rstb vdda vssa tgate
 XS19 v1p vcm rst rstb vdda vssa tgate
 XS20 v1n vcm rst rstb vdda vssa tgate
 
-* WIRE LOADS
-XW1 inn vssa cparasitic c=10f
-XW2 inp vssa cparasitic c=10f
-XW3 v1p vssa cparasitic c=20f
-XW4 v1n vssa cparasitic c=20f
 .ends int1

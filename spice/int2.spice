@@ -48,8 +48,17 @@ XS19 voutp vcm rst rstb vdda vssa tgate
 XS20 voutn vcm rst rstb vdda vssa tgate
 
 * WIRE LOADS
-XW1 inn vssa cparasitic c=10f
-XW2 inp vssa cparasitic c=10f
-XW3 voutp vssa cparasitic c=30f
-XW4 voutn vssa cparasitic c=30f
+* 1 fF a unit under each bottom plate and 5 fF of routing on each array terminal
+XW1 inn vssa cparasitic c=15f
+XW2 inp vssa cparasitic c=15f
+XW3 voutp vssa cparasitic c=153f
+XW4 voutn vssa cparasitic c=153f
+XW5 c2tp vssa cparasitic c=5f
+XW6 c2tn vssa cparasitic c=5f
+XW7 c2bp vssa cparasitic c=26f
+XW8 c2bn vssa cparasitic c=26f
+XW9 c6tp vssa cparasitic c=5f
+XW10 c6tn vssa cparasitic c=5f
+XW11 c6bp vssa cparasitic c=25f
+XW12 c6bn vssa cparasitic c=25f
 .ends int2
