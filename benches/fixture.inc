@@ -2,7 +2,7 @@
 * The deck supplies VDDA. IBIAS is drawn from it, so the supply current holds
 * the reference too.
 VSSA vssa 0 0
-VCMS vcm_source 0 {vdd/2}
+VCMS vcm_source 0 dc {vdd/2} pwl(0 0 5u {vdd/2}) ; the transient ramps it with the supply
 RCM vcm_source vcm 100
 IBS vdda ibias 100n
 RIB ibias 0 10G

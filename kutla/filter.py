@@ -1,7 +1,11 @@
 """Discrete-time response of the two-integrator loop as the circuit realizes it."""
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 
+GENERATOR = Path(__file__).resolve().parent.parent / "spice" / "gen_caparray.py"
 FS = 32000.0
 F3DB = 1000.0
 BUTTERWORTH_Q = 1 / np.sqrt(2)
@@ -15,6 +19,31 @@ BUTTERWORTH_Q = 1 / np.sqrt(2)
 #   V2(n) = (1 - a6) V2(n-1) + a2 V1(n)
 # with a1 = C1/CA, a4 = C4/CA, a2 = C2/CB and a6 = C6/CB. C6 samples VOUT
 # while INT2 holds and returns it in the next integration phase.
+
+def design_counts():
+    """Unit counts of the arrays (C1, C4, CA, C2, CB, C6, CO), from the script that types them out."""
+    if not GENERATOR.is_file():
+        raise ValueError(f"{GENERATOR} is missing")
+    spec = importlib.util.spec_from_file_location("gen_caparray", GENERATOR)
+    arrays = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(arrays)
+    counts = {name.removeprefix("carray_").upper(): units for name, units, _ in arrays.ARRAYS}
+    for name in ("C1", "C4", "CA", "C2", "CB", "C6"):
+        if not counts.get(name, 0) > 0:
+            raise ValueError(f"{GENERATOR.name} holds no units for {name}")
+    return counts
+
+
+def coefficients(counts):
+    """a1, a2, a4, a6 of the loop equations from unit counts."""
+    return (counts["C1"] / counts["CA"], counts["C2"] / counts["CB"],
+            counts["C4"] / counts["CA"], counts["C6"] / counts["CB"])
+
+
+def design_gain(f):
+    """|VOUT/VIN| of the designed unit counts at frequencies f."""
+    return np.abs(transfer(f, *coefficients(design_counts()))[0])
+
 
 def denominator(a2, a4, a6):
     """Coefficients of 1 + d1 z^-1 + d2 z^-2."""
@@ -108,3 +137,37 @@ def branch_noise_gains(a1, a2, a4, a6):
         "C6": [a6, -a6],
     }
     return {name: float(np.sum(impulse(num, den) ** 2)) for name, num in paths.items()}
+
+
+def full_scale_steps(counts, span=0.6, periods=2000):
+    """Largest change of V1 and of VOUT in one integration, differential, for an input step of span
+    from a settled -span/2 to +span/2."""
+    a1, a2, a4, a6 = coefficients(counts)
+    v1 = v2 = 0.0
+    largest = [0.0, 0.0]
+    for n in range(2 * periods):
+        vin = span / 2 if n >= periods else -span / 2
+        new1 = v1 + a1 * vin - a4 * v2
+        new2 = (1 - a6) * v2 + a2 * new1
+        if n >= periods:
+            largest = [max(largest[0], abs(new1 - v1)), max(largest[1], abs(new2 - v2))]
+        v1, v2 = new1, new2
+    return tuple(largest)
+
+
+def ota_noise_gain(f, counts, cell):
+    """|VOUT / e| for an input-referred noise voltage e of the OTA of int1 or int2, at frequencies f.
+
+    The virtual ground sits at e at the end of each transfer, so the integrator
+    takes (1 + a1 + a4) e(n) - e(n-1) into V1 (int1), or (1 + a2 + a6) e(n) -
+    e(n-1) into VOUT (int2). Parasitics at the virtual ground are left out;
+    they change only the part that rises with frequency. At DC the gain from
+    int1 is (a1 + a4) / a4, and the loop takes out int2's."""
+    a1, a2, a4, a6 = coefficients(counts)
+    zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
+    d = 1.0 - (2.0 - a6 - a2 * a4) * zi + (1.0 - a6) * zi ** 2
+    if cell == "int1":
+        return np.abs(a2 * ((1.0 + a1 + a4) - zi) / d)
+    if cell == "int2":
+        return np.abs(((1.0 + a2 + a6) - zi) * (1.0 - zi) / d)
+    raise ValueError(f"no OTA noise gain for {cell!r}")

@@ -4,6 +4,11 @@ from kutla.filter import pole_q
 
 ADC_LEAD = 10e-9  # read ahead of the phi1 falling edge
 CYCLE_TOLERANCE = 1e-6
+SETTLE_TAIL = 1e-6  # spacing of the three points that extrapolate the settled value
+SETTLE_GUARD = 0.5  # share of the band that a phase may still have to move at its end
+# A tail that moves less than this in SETTLE_TAIL is taken as flat, because extrapolating it
+# would only amplify the solver's error. It lies well under the band of any measured step.
+RESOLUTION = 2e-6  # V, differential
 
 
 class MeasurementError(ValueError):
@@ -82,7 +87,12 @@ def tone_gain(samples, fs, freq):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
-def stopband(in_samples, out_samples, fs):
+def stopband(in_samples, out_samples, fs, input_floor, output_floor):
+    """Gains at 500 Hz and 4 kHz and their difference.
+
+    input_floor and output_floor map each tone frequency to the least fitted
+    amplitude that counts as the tone being there.
+    """
     in_samples = _finite(in_samples, "input samples")
     out_samples = _finite(out_samples, "output samples")
     if in_samples.size != out_samples.size:
@@ -91,9 +101,10 @@ def stopband(in_samples, out_samples, fs):
     gains = {}
     for label, freq in (("500", 500.0), ("4k", 4000.0)):
         drive = tone_gain(in_samples, fs, freq)
-        if drive <= 0:
-            raise MeasurementError(f"no input tone at {freq} Hz")
-        gains[label] = 20 * np.log10(tone_gain(out_samples, fs, freq) / drive)
+        response = tone_gain(out_samples, fs, freq)
+        _floor(drive, input_floor[freq], f"input tone at {freq:g} Hz")
+        _floor(response, output_floor[freq], f"output tone at {freq:g} Hz")
+        gains[label] = 20 * np.log10(response / drive)
     return {
         "gain_500_db": gains["500"],
         "gain_4k_db": gains["4k"],
@@ -101,8 +112,19 @@ def stopband(in_samples, out_samples, fs):
     }
 
 
-def thd(samples, fs, f0):
-    """THD in dB of a coherent record, harmonics 2 up to the last below fs/2."""
+def _floor(amplitude, floor, what):
+    if not floor > 0:
+        raise MeasurementError(f"no floor given for the {what}")
+    if amplitude < floor:
+        raise MeasurementError(
+            f"{what} is {amplitude * 1e3:.4g} mV, under its floor of {floor * 1e3:.4g} mV")
+
+
+def thd(samples, fs, f0, floor):
+    """THD in dB of a coherent record, harmonics 2 up to the last below fs/2.
+
+    The fundamental must reach floor (amplitude in V).
+    """
     samples = _finite(samples, "samples")
     cycles = samples.size * f0 / fs
     bin0 = int(round(cycles))
@@ -112,11 +134,11 @@ def thd(samples, fs, f0):
     if 2 * bin0 >= samples.size / 2:
         raise MeasurementError("record too short for the second harmonic")
 
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    spectrum = np.fft.rfft(samples - samples.mean())
+    power = np.abs(spectrum) ** 2
+    _floor(2 * np.abs(spectrum[bin0]) / samples.size, floor, f"fundamental at {f0:g} Hz")
     orders = [order for order in range(2, samples.size) if order * f0 < fs / 2]
     harmonic = sum(power[order * bin0] for order in orders)
-    if power[bin0] <= 0:
-        raise MeasurementError("no fundamental")
     if harmonic <= 0:
         raise MeasurementError("harmonic power is exactly zero")
     return float(10 * np.log10(harmonic / power[bin0]))
@@ -190,19 +212,54 @@ def step_fit(u, y, fs=32000.0):
 
 # SETTLING
 
-def settle_time(time, v, t_start, t_end, tol=1e-3):
-    """Time after t_start from which v stays within tol of the step to its final value.
+def settled_value(time, v, t_final, band):
+    """Value that v approaches after t_final, from the tail of the phase.
 
-    Returns the settle time and the step.
+    Three points SETTLE_TAIL apart that end at t_final are extrapolated as one
+    decaying exponential. A tail that moves no more than RESOLUTION is taken as
+    settled at t_final, and so is one that does not decay but moves no more
+    than SETTLE_GUARD of band. Raises where the phase would still move by more
+    than SETTLE_GUARD of band after t_final.
+    """
+    v0, v1, v2 = np.interp(t_final - SETTLE_TAIL * np.arange(2, -1, -1), time, v)
+    first, second = v1 - v0, v2 - v1
+    moving = max(abs(first), abs(second))
+    if moving <= RESOLUTION:
+        return float(v2)
+
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = second / first
+        remaining = second * ratio / (1 - ratio)
+    elif moving <= SETTLE_GUARD * band:
+        remaining = 0.0
+    else:
+        raise MeasurementError(
+            f"phase is still moving at its end ({first * 1e6:.4g} uV, then {second * 1e6:.4g} uV "
+            f"in {SETTLE_TAIL * 1e6:g} us) and does not settle")
+    if abs(remaining) > SETTLE_GUARD * band:
+        raise MeasurementError(
+            f"phase is still moving at its end: {remaining * 1e6:.4g} uV left to settle, "
+            f"more than {SETTLE_GUARD:g} of the {band * 1e6:.4g} uV band")
+    return float(v2 + remaining)
+
+
+def settle_time(time, v, t_start, t_end, tol=1e-3):
+    """Time after t_start from which v stays within tol of the step to its settled value.
+
+    Returns the settle time and the step, the settled value less the value at t_start.
     """
     time, (v,) = _record(time, v)
     t_final = t_end - ADC_LEAD
-    if not time[0] <= t_start < t_final <= time[-1]:
-        raise MeasurementError("integration phase lies outside the record")
-    final = np.interp(t_final, time, v)
-    step = final - np.interp(t_start, time, v)
-    if step == 0:
+    if not time[0] <= t_start < t_final - 2 * SETTLE_TAIL or t_final > time[-1]:
+        raise MeasurementError("integration phase lies outside the record or is too short for its tail")
+
+    # Settled value, from the step read at the end
+    initial = np.interp(t_start, time, v)
+    rough = np.interp(t_final, time, v) - initial
+    if rough == 0:
         raise MeasurementError("integration phase holds no step")
+    final = settled_value(time, v, t_final, tol * abs(rough))
+    step = final - initial
     band = tol * abs(step)
 
     inside = (time > t_start) & (time < t_final)
@@ -211,9 +268,11 @@ def settle_time(time, v, t_start, t_end, tol=1e-3):
     outside = np.flatnonzero(error > band)
     if outside.size == 0:
         return 0.0, float(step)
+    last = outside[-1]
+    if last == t.size - 1:
+        raise MeasurementError("integration phase ends outside the band of its settled value")
 
     # Crossing into the band
-    last = outside[-1]
     e0, e1 = error[last], error[last + 1]
     crossing = t[last] + (e0 - band) * (t[last + 1] - t[last]) / (e0 - e1)
     return float(crossing - t_start), float(step)
@@ -247,13 +306,14 @@ def settle_phases(time, phi, v, vdd, tol=1e-3, early=None):
 
 # START-UP
 
-def startup_time(time, pd, phis, rst, checks, vdd, after_rst=4):
-    """Time from the PD falling edge to the first end of phase after which every check holds.
+def startup_time(time, pd, phis, rst, checks, vdd, periods_after_rst=8):
+    """Time from the PD falling edge to the first end of phase from which every check holds.
 
     phis are the phase waveforms whose falling edges end a phase. checks maps a
     name to a boolean function of the time instants, true where that condition
-    holds. At least after_rst ends of phase must follow the fall of RST, and a
-    check that still fails at the last of them means no start-up in the record.
+    holds. Each phase must end at least periods_after_rst times after the fall
+    of RST, and the checks must hold from the start-up instant to the end of
+    the record over at least one whole period.
     """
     threshold = 0.5 * vdd
     pd_falls = crossings(time, pd, threshold, rising=False)
@@ -264,16 +324,20 @@ def startup_time(time, pd, phis, rst, checks, vdd, after_rst=4):
     if rst_falls.size != 1:
         raise MeasurementError(f"{rst_falls.size} falls of RST after PD, exactly 1 needed")
 
-    instants = np.sort(np.concatenate(
-        [crossings(time, phi, threshold, rising=False) for phi in phis])) - ADC_LEAD
+    ends = [crossings(time, phi, threshold, rising=False) - ADC_LEAD for phi in phis]
+    after = min(np.count_nonzero(phase_ends > rst_falls[0]) for phase_ends in ends)
+    if after < periods_after_rst:
+        raise MeasurementError(
+            f"{after} periods after RST in the record, at least {periods_after_rst} needed")
+    instants = np.sort(np.concatenate(ends))
     instants = instants[instants > pd_falls[0]]
-    if np.count_nonzero(instants > rst_falls[0]) < after_rst:
-        raise MeasurementError(f"fewer than {after_rst} ends of phase after RST")
 
     good = np.ones(instants.size, dtype=bool)
     failing = {}
     for name, check in checks.items():
         ok = np.asarray(check(instants), dtype=bool)
+        if ok.shape != instants.shape:
+            raise MeasurementError(f"check {name} gives {ok.size} results for {instants.size} instants")
         good &= ok
         failing[name] = ok
     if not good[-1]:
@@ -281,7 +345,22 @@ def startup_time(time, pd, phis, rst, checks, vdd, after_rst=4):
         raise MeasurementError(f"not started by the end of the record: {', '.join(names)}")
     bad = np.flatnonzero(~good)
     first = 0 if bad.size == 0 else bad[-1] + 1
+
+    # One whole period holds an end of every phase and the next end of the first.
+    if instants.size - first < len(phis) + 1:
+        names = [name for name, ok in failing.items() if not np.all(ok[-len(phis) - 1:])]
+        raise MeasurementError(
+            f"checks hold for less than a whole period at the end of the record: {', '.join(names)}")
     return float(instants[first] - pd_falls[0])
+
+
+def phase_end_average(time, phi, value, vdd, periods):
+    """Mean of value over the last ends of phase of phi, as many as periods, each read ADC_LEAD ahead."""
+    time, (phi, value) = _record(time, phi, value)
+    ends = crossings(time, phi, 0.5 * vdd, rising=False) - ADC_LEAD
+    if ends.size < periods:
+        raise MeasurementError(f"{ends.size} ends of phase in the record, {periods} needed")
+    return float(np.mean(np.interp(ends[-periods:], time, value)))
 
 
 # SUPPLY AND NOISE

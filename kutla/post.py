@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from kutla import filter as design
 from kutla import measure
 from kutla.measure import MeasurementError
 
@@ -11,18 +12,27 @@ FS = 32000.0
 PERIOD_TOLERANCE = 5e-3
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 TONE_SAMPLES = 64  # 1 cycle of 500 Hz, 8 of 4 kHz
+TONE_RECORD = 97  # ADC samples that the tones deck holds after RST falls
 THD_SAMPLES = 64  # 1 cycle of 500 Hz
+THD_RECORD = 129  # ADC samples that the thd deck holds after RST falls
+TONE_AMPLITUDE = 0.15  # V differential, each input tone
+THD_AMPLITUDE = 0.3  # V differential input
+SIGNAL_SHARE = 0.25  # of its expected amplitude, the least that a fitted tone must reach
+STEP_SPAN = 0.6  # V differential, the full-scale input step
 
 COLUMNS = {
-    "tones": ("time", "phi1", "voutp", "voutn", "vinp", "vinn", "ivdd"),
+    "tones": ("time", "phi1", "rst", "voutp", "voutn", "vinp", "vinn", "ivdd"),
     "step": ("time", "phi1", "phi1e", "phi2", "phi2e", "rst", "v1p", "v1n", "voutp", "voutn",
              "vinp", "vinn"),
-    "thd": ("time", "phi1", "voutp", "voutn"),
+    "thd": ("time", "phi1", "rst", "voutp", "voutn"),
+    "int1_settle": ("time", "phi1", "phi1e", "rst", "v1p", "v1n"),
     "startup": ("time", "pd", "phi1", "phi2", "rst", "vicm", "vcm", "in1p", "in1n",
                 "out1p", "out1n", "in2p", "in2n", "out2p", "out2n", "tail1", "tail2"),
 }
 STARTUP_RUNS = ("low", "high")  # CMFB nodes start at VSSA, then at VDDA
-TAIL_DESIGN = {"tail1": 0.9e-6, "tail2": 1.6e-6}
+STARTUP_PERIODS = 8  # periods after the fall of RST, at least
+CM_PERIODS = 4  # last periods of the record that the steady common mode is averaged over
+TAIL_DESIGN = {"tail1": 1.0e-6, "tail2": 1.8e-6}
 TAIL_TOLERANCE = 0.05
 CM_TOLERANCE = 10e-3
 
@@ -36,6 +46,10 @@ FORMATS = {
     "q": "{:.5f}",
     "settle_int1_us": "{:.4f}",
     "settle_int2_us": "{:.4f}",
+    "step_int1_mv": "{:.3f}",
+    "step_int2_mv": "{:.3f}",
+    "step_share": "{:.4f}",
+    "step_mv": "{:.3f}",
     "settle_us": "{:.4f}",
     "thd_db": "{:.3f}",
     "startup_us": "{:.3f}",
@@ -43,6 +57,11 @@ FORMATS = {
     "startup_high_us": "{:.3f}",
     "tail1_ua": "{:.4f}",
     "tail2_ua": "{:.4f}",
+    "cm_int1_phi1_mv": "{:.3f}",
+    "cm_int1_phi2_mv": "{:.3f}",
+    "cm_int2_phi1_mv": "{:.3f}",
+    "cm_int2_phi2_mv": "{:.3f}",
+    "cm_error_mv": "{:.3f}",
 }
 
 
@@ -106,17 +125,38 @@ def _check_rate(edges):
         raise MeasurementError(f"ADC period {period * 1e6:.4g} us does not match {FS:g} S/s")
 
 
+def _released(data, vdd, bench):
+    """Time at which RST falls, which it must do exactly once."""
+    falls = measure.crossings(data["time"], data["rst"], 0.5 * vdd, rising=False)
+    if falls.size != 1:
+        raise MeasurementError(f"{falls.size} falling edges of RST in the {bench} record, exactly 1 needed")
+    return falls[0]
+
+
+def _planned(edges, released, planned):
+    count = np.count_nonzero(edges > released)
+    if count < planned:
+        raise MeasurementError(
+            f"short record: {count} ADC samples after the fall of RST, {planned} planned")
+
+
 # BENCHES
 
 def tones(data, vdd):
     time, phi = data["time"], data["phi1"]
     edges, vout = measure.adc_samples(time, phi, data["voutp"] - data["voutn"], vdd)
     _, vin = measure.adc_samples(time, phi, data["vinp"] - data["vinn"], vdd)
+    _planned(edges, _released(data, vdd, "tones"), TONE_RECORD)
     edges = _last(edges, TONE_SAMPLES, "ADC samples")
     _check_rate(edges)
 
+    frequencies = (500.0, 4000.0)
+    gains = design.design_gain(frequencies)
+    input_floor = {freq: SIGNAL_SHARE * TONE_AMPLITUDE for freq in frequencies}
+    output_floor = {freq: SIGNAL_SHARE * TONE_AMPLITUDE * gain for freq, gain in zip(frequencies, gains)}
     figures = measure.stopband(
-        _last(vin, TONE_SAMPLES, "ADC samples"), _last(vout, TONE_SAMPLES, "ADC samples"), FS)
+        _last(vin, TONE_SAMPLES, "ADC samples"), _last(vout, TONE_SAMPLES, "ADC samples"), FS,
+        input_floor, output_floor)
     figures["power_uw"] = measure.power_uw(time, phi, data["ivdd"], vdd, periods=TONE_SAMPLES)
     return list(figures.items())
 
@@ -129,10 +169,7 @@ def step_samples(data, vdd):
     _check_rate(edges)
 
     # The filter runs its difference equation only from the first whole period after RST.
-    released = measure.crossings(time, data["rst"], 0.5 * vdd, rising=False)
-    if released.size != 1:
-        raise MeasurementError(f"{released.size} falling edges of RST in the step record, exactly 1 needed")
-    running = edges > released[0] + 1 / FS
+    running = edges > _released(data, vdd, "step") + 1 / FS
     return edges[running], vin[running], vout[running]
 
 
@@ -144,30 +181,51 @@ def step(data, vdd):
         raise MeasurementError("output is inverted against the input (negative DC gain)")
 
     # Settling, up to the instant the next branch samples the output
-    settle_int1, _ = measure.settle_phases(
+    settle_int1, step_int1 = measure.settle_phases(
         time, data["phi1"], data["v1p"] - data["v1n"], vdd, early=data["phi1e"])
-    settle_int2, _ = measure.settle_phases(
+    settle_int2, step_int2 = measure.settle_phases(
         time, data["phi2"], data["voutp"] - data["voutn"], vdd, early=data["phi2e"])
+    full_int1, full_int2 = design.full_scale_steps(design.design_counts(), STEP_SPAN)
     return [
         ("f3db_hz", fit["f3db_hz"]),
         ("dc_gain_db", fit["dc_gain_db"]),
         ("q", fit["q"]),
         ("settle_int1_us", settle_int1 * 1e6),
+        ("step_int1_mv", step_int1 * 1e3),
         ("settle_int2_us", settle_int2 * 1e6),
+        ("step_int2_mv", step_int2 * 1e3),
         ("settle_us", settle_int1 * 1e6),
         ("settle_us", settle_int2 * 1e6),
+        ("step_share", abs(step_int1) / full_int1),
+        ("step_share", abs(step_int2) / full_int2),
     ]
+
+
+def int1_settle(data, vdd):
+    """Settling of the first integrator alone, each integration a full-scale step of (a1 + a4) 0.3 V."""
+    time = data["time"]
+    running = time > _released(data, vdd, "int1_settle")
+    if np.count_nonzero(measure.crossings(time[running], data["phi1"][running], 0.5 * vdd, rising=True)) < 3:
+        raise MeasurementError("fewer than 3 integrations after the fall of RST")
+    settle, step = measure.settle_phases(
+        time[running], data["phi1"][running], data["v1p"][running] - data["v1n"][running], vdd,
+        early=data["phi1e"][running])
+    a1, _, a4, _ = design.coefficients(design.design_counts())
+    full = (a1 + a4) * STEP_SPAN / 2
+    return [("settle_us", settle * 1e6), ("step_mv", step * 1e3), ("step_share", abs(step) / full)]
 
 
 def thd(data, vdd):
     edges, vout = measure.adc_samples(
         data["time"], data["phi1"], data["voutp"] - data["voutn"], vdd)
+    _planned(edges, _released(data, vdd, "thd"), THD_RECORD)
     _check_rate(_last(edges, THD_SAMPLES, "ADC samples"))
-    return [("thd_db", measure.thd(_last(vout, THD_SAMPLES, "ADC samples"), FS, 500.0))]
+    floor = SIGNAL_SHARE * THD_AMPLITUDE * design.design_gain(500.0)
+    return [("thd_db", measure.thd(_last(vout, THD_SAMPLES, "ADC samples"), FS, 500.0, floor))]
 
 
 def startup_run(data, vdd):
-    """Start-up time of one run and the tail currents at its end."""
+    """Start-up time of one run, the tail currents at its end and the steady output common modes."""
     time = data["time"]
 
     def at(name, instants):
@@ -188,22 +246,34 @@ def startup_run(data, vdd):
         "OTA2 output common mode": common("out2p", "out2n", "vcm"),
     }
     start = measure.startup_time(
-        time, data["pd"], (data["phi1"], data["phi2"]), data["rst"], checks, vdd)
-    return start, data["tail1"][-1], data["tail2"][-1]
+        time, data["pd"], (data["phi1"], data["phi2"]), data["rst"], checks, vdd,
+        periods_after_rst=STARTUP_PERIODS)
+
+    # Steady output common mode against VCM
+    common_modes = {}
+    for cell, (p, n) in (("int1", ("out1p", "out1n")), ("int2", ("out2p", "out2n"))):
+        error = 0.5 * (data[p] + data[n]) - data["vcm"]
+        for phase in ("phi1", "phi2"):
+            common_modes[f"{cell}_{phase}"] = measure.phase_end_average(
+                time, data[phase], error, vdd, CM_PERIODS)
+    return start, data["tail1"][-1], data["tail2"][-1], common_modes
 
 
 def startup(directory, vdd):
-    results, tails = [], None
+    results, tails, errors = [], None, []
     for run in STARTUP_RUNS:
         data = read_wrdata(os.path.join(directory, f"startup_{run}.dat"), COLUMNS["startup"])
-        start, tail1, tail2 = startup_run(data, vdd)
+        start, tail1, tail2, common_modes = startup_run(data, vdd)
         results.append((f"startup_{run}_us", start * 1e6))
         tails = tails or [("tail1_ua", tail1 * 1e6), ("tail2_ua", tail2 * 1e6)]
+        errors += [(f"cm_{name}_mv", value * 1e3) for name, value in common_modes.items()]
+        worst = max(common_modes.values(), key=abs)
+        errors.append(("cm_error_mv", abs(worst) * 1e3))
     rows = [("startup_us", value) for _, value in results]
-    return results + rows + tails
+    return results + rows + tails + errors
 
 
-BENCHES = {"tones": tones, "step": step, "thd": thd, "startup": startup}
+BENCHES = {"tones": tones, "step": step, "thd": thd, "startup": startup, "int1_settle": int1_settle}
 
 
 # COMMAND LINE
@@ -233,7 +303,7 @@ def main(argv=None):
         if not vdd > 0:
             raise MeasurementError(f"SIGNOFF_VDD = {vdd} is not positive")
         results = figures(argv[0], directory, vdd)
-    except (MeasurementError, np.linalg.LinAlgError) as error:
+    except (ValueError, np.linalg.LinAlgError) as error:
         print(f"kutla.post {argv[0]}: {error}", file=sys.stderr)
         return 1
 

@@ -74,20 +74,31 @@ def settled_after(tau, length, tol):
     return -tau * np.log(tol * (1 - tail) + tail)
 
 
-def step_record(case):
+def loop_states(case):
+    """V1 and V2 at the end of each period of the filter model, and the step time."""
     a6, k, _ = filter.tuned_coefficients(case["f3db_hz"], case["q"])
     periods = case["periods"]
-    rise1, fall1 = phase_edges(periods, 0)
-    rise2, fall2 = phase_edges(periods, 16)
+    rise1, _ = phase_edges(periods, 0)
     step_time = START + (case["periods_before"] + 0.5) * PERIOD
-
-    # Loop of the filter model
     drive = case["amplitude"] * (rise1 >= step_time)
     v1 = np.zeros(periods)
     v2 = np.zeros(periods)
     for n in range(periods):
         v1[n] = (v1[n - 1] if n else 0.0) + k * drive[n] - k * (v2[n - 1] if n else 0.0)
         v2[n] = (1 - a6) * (v2[n - 1] if n else 0.0) + k * v1[n]
+    return v1, v2, step_time
+
+
+def largest_step(states):
+    steps = np.diff(np.concatenate([[0.0], states]))
+    return steps[np.argmax(np.abs(steps))]
+
+
+def step_record(case):
+    periods = case["periods"]
+    rise1, fall1 = phase_edges(periods, 0)
+    rise2, fall2 = phase_edges(periods, 16)
+    v1, v2, step_time = loop_states(case)
 
     early1, early2 = fall1 - CLOCK, fall2 - CLOCK
     # RST falls as the first period starts
@@ -125,21 +136,38 @@ def pulse_points(instants):
     return np.concatenate([instants + offset for offset in (0.0, 50e-9, 100e-9)])
 
 
+def reset(time, falls=(START - 0.5 * CLOCK,)):
+    """RST high from the start of the record, falling at each of falls and rising again between them."""
+    level = np.full(time.shape, VDD)
+    for index, fall in enumerate(falls):
+        low = np.interp(time, [fall - EDGE / 2, fall + EDGE / 2], [0.0, 1.0])
+        if index + 1 < len(falls):
+            rise = 0.5 * (fall + falls[index + 1])
+            low = low * np.interp(time, [rise - EDGE / 2, rise + EDGE / 2], [1.0, 0.0])
+        level -= VDD * low
+    return level
+
+
 def tones_record(case):
+    """Tones at the input and, where gain_db is given, at the output. RST falls before the first period."""
     periods = case["periods"]
     rise1, fall1 = phase_edges(periods, 0)
     rise2, _ = phase_edges(periods, 16)
-    time = time_grid(0.0, START + periods * PERIOD, 100e-9, rise1, fall1, pulse_points(rise1))
+    time = time_grid(0.0, START + periods * PERIOD, 100e-9, rise1, fall1, pulse_points(rise1),
+                     [START - 0.5 * CLOCK])
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
     for tone in case["tones"]:
         phase = 2 * np.pi * tone["freq"] * time + np.radians(tone["phase_deg"])
         vin += tone["amplitude"] * np.sin(phase)
-        vout += tone["amplitude"] * 10 ** (tone["gain_db"] / 20) * np.sin(phase + np.radians(tone["shift_deg"]))
+        if tone["gain_db"] is not None:
+            vout += (tone["amplitude"] * 10 ** (tone["gain_db"] / 20)
+                     * np.sin(phase + np.radians(tone["shift_deg"])))
     vcm = case["vcm"]
     return {
         "time": time,
         "phi1": clock(time, rise1, fall1),
+        "rst": reset(time),
         "voutp": vcm + vout / 2, "voutn": vcm - vout / 2,
         "vinp": vcm + vin / 2, "vinn": vcm - vin / 2,
         "ivdd": supply_current(time, [(rise1, case["pulse_pc"] * 1e-12)], case["supply_ua"] * 1e-6),
@@ -156,15 +184,19 @@ def thd_samples(case, count=None):
     return samples
 
 
-def thd_record(case, periods=136):
+def thd_record(case, periods=136, noise=None):
+    """Distorted tone, or seeded noise alone. RST falls before the first period."""
     rise1, fall1 = phase_edges(periods, 0)
-    time = time_grid(0.0, START + periods * PERIOD, 200e-9, rise1, fall1)
-    phase = 2 * np.pi * case["f0"] * time
-    vout = case["amplitude"] * np.sin(phase)
-    for harmonic in case["harmonics"]:
-        vout += (case["amplitude"] * 10 ** (harmonic["dbc"] / 20)
-                 * np.sin(harmonic["order"] * phase + np.radians(harmonic["phase_deg"])))
-    return {"time": time, "phi1": clock(time, rise1, fall1),
+    time = time_grid(0.0, START + periods * PERIOD, 200e-9, rise1, fall1, [START - 0.5 * CLOCK])
+    if noise is None:
+        phase = 2 * np.pi * case["f0"] * time
+        vout = case["amplitude"] * np.sin(phase)
+        for harmonic in case["harmonics"]:
+            vout += (case["amplitude"] * 10 ** (harmonic["dbc"] / 20)
+                     * np.sin(harmonic["order"] * phase + np.radians(harmonic["phase_deg"])))
+    else:
+        vout = noise["rms_mv"] * 1e-3 * np.random.default_rng(noise["seed"]).standard_normal(time.size)
+    return {"time": time, "phi1": clock(time, rise1, fall1), "rst": reset(time),
             "voutp": 0.6 + vout / 2, "voutn": 0.6 - vout / 2}
 
 
@@ -240,29 +272,91 @@ def test_adc_rejects_bad_records():
 
 # TONES AND THD
 
-def test_tone_gain_and_stopband():
+def tone_pair():
     n = np.arange(64)
     tone_500 = 0.25 * np.sin(2 * np.pi * 500 * n / 32e3 + 0.3)
     tone_4k = 0.1 * np.cos(2 * np.pi * 4000 * n / 32e3 - 1.1)
+    return tone_500, tone_4k
+
+
+INPUT_FLOOR = {500.0: 0.05, 4000.0: 0.02}
+OUTPUT_FLOOR = {500.0: 0.05, 4000.0: 0.001}
+
+
+def test_tone_gain_and_stopband():
+    tone_500, tone_4k = tone_pair()
     assert measure.tone_gain(tone_500 + tone_4k + 0.02, 32e3, 500) == pytest.approx(0.25, rel=1e-9)
 
     out = 0.5 * np.roll(tone_500, 3) + 0.05 * np.roll(tone_4k, 1)
-    figures = measure.stopband(tone_500 + tone_4k, out, 32e3)
+    figures = measure.stopband(tone_500 + tone_4k, out, 32e3, INPUT_FLOOR, OUTPUT_FLOOR)
     assert figures["gain_500_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
     assert figures["gain_4k_db"] == pytest.approx(20 * np.log10(0.05), abs=1e-6)
     assert figures["stopband_db"] == pytest.approx(figures["gain_500_db"] - figures["gain_4k_db"])
     assert figures["stopband_db"] > 0
 
 
+@pytest.mark.parametrize("side, freq", [("input", 500.0), ("input", 4000.0), ("output", 500.0), ("output", 4000.0)])
+def test_stopband_missing_tone_fails(side, freq):
+    tone_500, tone_4k = tone_pair()
+    tones = {500.0: tone_500, 4000.0: tone_4k}
+    inputs = dict(tones)
+    outputs = {500.0: 0.5 * tone_500, 4000.0: 0.05 * tone_4k}
+    (inputs if side == "input" else outputs)[freq] = 0.0 * tones[freq]
+    with pytest.raises(MeasurementError, match=f"{side} tone at {freq:g} Hz"):
+        measure.stopband(sum(inputs.values()), sum(outputs.values()), 32e3, INPUT_FLOOR, OUTPUT_FLOOR)
+
+
+def test_stopband_floor_is_amplitude():
+    """A tone passes at 1 % over its floor and fails at 1 % under it."""
+    tone_500, tone_4k = tone_pair()
+    for scale, passes in ((1.01, True), (0.99, False)):
+        out = 0.5 * tone_500 + scale * 0.01 * tone_4k  # 4 kHz output of 1 mV amplitude
+        if passes:
+            measure.stopband(tone_500 + tone_4k, out, 32e3, INPUT_FLOOR, OUTPUT_FLOOR)
+        else:
+            with pytest.raises(MeasurementError, match="output tone at 4000 Hz"):
+                measure.stopband(tone_500 + tone_4k, out, 32e3, INPUT_FLOOR, OUTPUT_FLOOR)
+
+
 def test_thd_known_distortion():
     case = load("thd_tone.json")
-    assert measure.thd(thd_samples(case), case["fs"], case["f0"]) == pytest.approx(case["thd_db"], abs=0.1)
+    thd = measure.thd(thd_samples(case), case["fs"], case["f0"], 0.5 * case["amplitude"])
+    assert thd == pytest.approx(case["thd_db"], abs=0.1)
 
 
 def test_thd_rejects_incoherent_record():
     case = load("thd_tone.json")
     with pytest.raises(MeasurementError, match="whole number"):
-        measure.thd(thd_samples(case, count=100), case["fs"], case["f0"])
+        measure.thd(thd_samples(case, count=100), case["fs"], case["f0"], 0.5 * case["amplitude"])
+
+
+def test_thd_fundamental_floor():
+    """The floor is on the amplitude of the fundamental, so a factor of 2 either way shows."""
+    case = load("thd_tone.json")
+    samples = thd_samples(case)
+    measure.thd(samples, case["fs"], case["f0"], 0.99 * case["amplitude"])
+    with pytest.raises(MeasurementError, match="fundamental at 500 Hz"):
+        measure.thd(samples, case["fs"], case["f0"], 1.01 * case["amplitude"])
+
+
+def test_thd_of_noise_alone_fails():
+    noise = load("thd_noise.json")
+    samples = noise["rms_mv"] * 1e-3 * np.random.default_rng(noise["seed"]).standard_normal(64)
+    with pytest.raises(MeasurementError, match=noise["message"]):
+        measure.thd(samples, 32e3, 500.0, 0.25 * post.THD_AMPLITUDE)
+
+
+def test_design_gain_reads_generator(tmp_path, monkeypatch):
+    generator = tmp_path / "gen_caparray.py"
+    generator.write_text("ARRAYS = [('carray_c1', 4, ''), ('carray_c4', 4, ''), ('carray_ca', 40, ''),\n"
+                         "          ('carray_c2', 10, ''), ('carray_cb', 50, ''), ('carray_c6', 8, '')]\n")
+    monkeypatch.setattr(filter, "GENERATOR", generator)
+    assert filter.design_counts() == {"C1": 4, "C4": 4, "CA": 40, "C2": 10, "CB": 50, "C6": 8}
+    expected = np.abs(filter.transfer(4000.0, 0.1, 0.2, 0.1, 0.16)[0])
+    assert filter.design_gain(4000.0) == pytest.approx(expected, rel=1e-12)
+    monkeypatch.setattr(filter, "GENERATOR", tmp_path / "missing.py")
+    with pytest.raises(ValueError, match="missing"):
+        filter.design_counts()
 
 
 # STEP RESPONSE
@@ -315,21 +409,61 @@ def test_settle_time_of_exponential():
     assert step == pytest.approx(0.4, rel=1e-5)
 
 
+def test_settle_time_against_settled_value():
+    """A time constant whose tail is still 0.16 of the band at the end of a 13-cycle phase."""
+    case = load("settle.json")["slow"]
+    time, _, wave = settle_record([case], [0])
+    rises, _ = phase_edges(1, 0)
+    settle, step = measure.settle_time(time, wave, rises[0], rises[0] + case["cycles"] * CLOCK)
+    assert settle * 1e6 == pytest.approx(case["settle_us"], rel=5e-3)
+    assert step == pytest.approx(case["step"], rel=1e-5)
+
+    # Read against the value 10 ns before the edge, the same phase gives 9.80 us.
+    assert settled_after(case["tau_us"], case["cycles"] * CLOCK * 1e6, 1e-3) == pytest.approx(9.80, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_moving_phase_fails(sign):
+    case = load("settle.json")["moving"]
+    time, _, wave = settle_record([case], [0])
+    rises, _ = phase_edges(1, 0)
+    with pytest.raises(MeasurementError, match="still moving"):
+        measure.settle_time(time, sign * wave, rises[0], rises[0] + case["cycles"] * CLOCK)
+
+
+def test_settle_time_of_drifting_phase_fails():
+    """A tail that drifts at a steady rate is no decay toward a settled value."""
+    time, _, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
+    rises, falls = phase_edges(1, 0)
+    drift = 50.0 * np.clip(time - rises[0], 0, None)  # 50 uV/us
+    with pytest.raises(MeasurementError, match="still moving"):
+        measure.settle_time(time, wave + drift, rises[0], falls[0])
+
+
+def test_settle_time_of_flat_tail_with_ripple():
+    """A settled tail with ripple at the simulator's resolution falls back to the value at the end."""
+    time, _, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
+    rises, falls = phase_edges(1, 0)
+    ripple = 0.4 * measure.RESOLUTION * np.sin(2 * np.pi * time / 0.7e-6)
+    settle, step = measure.settle_time(time, wave + ripple, rises[0], falls[0])
+    assert settle == pytest.approx(settled_after(1e-6, 14 * CLOCK, 1e-3), rel=5e-3)
+    assert step == pytest.approx(0.4, rel=1e-4)
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_settle_phases_picks_largest_step(order):
     case = load("settle.json")
     time, phi, wave = settle_record(case["phases"], order)
     settle, step = measure.settle_phases(time, phi, wave, case["vdd"], case["tol"])
     big = case["phases"][0]
-    tau = big["tau_us"] * 1e-6
-    assert step == pytest.approx(big["step"] * (1 - np.exp(-(14 * CLOCK - 10e-9) / tau)), rel=1e-4)
-    assert settle == pytest.approx(settled_after(tau, 14 * CLOCK, case["tol"]), rel=5e-3)
+    assert step == pytest.approx(big["step"], rel=1e-5)
+    assert settle == pytest.approx(big["tau_us"] * 1e-6 * np.log(1 / case["tol"]), rel=5e-3)
 
 
 def test_settle_phases_on_wrong_phase_differs():
     case = load("settle.json")
     time, phi, wave = settle_record(case["phases"], (0, 1))
-    expected = settled_after(case["phases"][0]["tau_us"] * 1e-6, 14 * CLOCK, case["tol"])
+    expected = case["phases"][0]["tau_us"] * 1e-6 * np.log(1 / case["tol"])
     try:
         settle, _ = measure.settle_phases(time, VDD - phi, wave, case["vdd"], case["tol"])
     except MeasurementError:
@@ -388,6 +522,44 @@ def test_post_tones(tmp_path, monkeypatch, capsys):
     assert figures["power_uw"][0] == pytest.approx(case["power_uw"], rel=1e-3)
 
 
+def test_post_tones_missing_4k_output_fails(tmp_path, monkeypatch, capsys):
+    case = load("tones_missing_4k.json")
+    write_wrdata(tmp_path / "tones.dat", tones_record(case))
+    assert_fails("tones", tmp_path, monkeypatch, capsys, case["message"])
+
+
+@pytest.mark.parametrize("share, passes", [(0.3, True), (0.2, False)])
+def test_post_tones_output_floor(tmp_path, monkeypatch, capsys, share, passes):
+    """The 4 kHz output must reach a quarter of 0.15 V times the designed |H|."""
+    case = load("tones.json")
+    expected = filter.design_gain(4000.0)
+    case["tones"][1]["gain_db"] = 20 * np.log10(share * expected)
+    write_wrdata(tmp_path / "tones.dat", tones_record(case))
+    if passes:
+        status, figures, _ = run_post("tones", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+        assert status == 0
+        assert figures["gain_4k_db"][0] == pytest.approx(20 * np.log10(share * expected), abs=1e-3)
+    else:
+        assert_fails("tones", tmp_path, monkeypatch, capsys, "output tone at 4000 Hz")
+
+
+def test_post_tones_short_after_rst_fails(tmp_path, monkeypatch, capsys):
+    case = dict(load("tones.json"), periods=post.TONE_RECORD - 1)
+    write_wrdata(tmp_path / "tones.dat", tones_record(case))
+    assert_fails("tones", tmp_path, monkeypatch, capsys,
+                 f"short record: {post.TONE_RECORD - 1} ADC samples after the fall of RST")
+
+
+@pytest.mark.parametrize("bench", ["tones", "thd"])
+@pytest.mark.parametrize("falls", [0, 2])
+def test_post_needs_one_fall_of_rst(tmp_path, monkeypatch, capsys, bench, falls):
+    record = tones_record(load("tones.json")) if bench == "tones" else thd_record(load("thd_tone.json"))
+    time = record["time"]
+    record["rst"] = reset(time, [START - 0.5 * CLOCK, START + 3.5 * PERIOD][:falls]) if falls else np.zeros_like(time)
+    write_wrdata(tmp_path / f"{bench}.dat", record)
+    assert_fails(bench, tmp_path, monkeypatch, capsys, f"{falls} falling edges of RST")
+
+
 def test_post_step(tmp_path, monkeypatch, capsys):
     case = load("step.json")
     write_wrdata(tmp_path / "step.dat", step_record(case))
@@ -401,6 +573,23 @@ def test_post_step(tmp_path, monkeypatch, capsys):
     assert figures["settle_int1_us"][0] == pytest.approx(int1, rel=5e-3)
     assert figures["settle_int2_us"][0] == pytest.approx(int2, rel=5e-3)
     assert figures["settle_us"] == pytest.approx([int1, int2], rel=5e-3)
+
+    # Steps are differential and signed, in mV.
+    v1, v2, _ = loop_states(case)
+    assert figures["step_int1_mv"][0] == pytest.approx(1e3 * largest_step(v1), rel=1e-3)
+    assert figures["step_int2_mv"][0] == pytest.approx(1e3 * largest_step(v2), rel=1e-3)
+    assert figures["step_int1_mv"][0] > 0
+
+
+def test_post_step_of_falling_input(tmp_path, monkeypatch, capsys):
+    case = dict(load("step.json"), amplitude=-load("step.json")["amplitude"])
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+    assert status == 0
+    v1, v2, _ = loop_states(case)
+    assert figures["step_int1_mv"][0] == pytest.approx(1e3 * largest_step(v1), rel=1e-3)
+    assert figures["step_int2_mv"][0] == pytest.approx(1e3 * largest_step(v2), rel=1e-3)
+    assert figures["step_int1_mv"][0] < 0
 
 
 def test_post_step_swapped_polarity_fails(tmp_path, monkeypatch, capsys):
@@ -427,6 +616,22 @@ def test_post_thd(tmp_path, monkeypatch, capsys):
     status, figures, _ = run_post("thd", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["thd_db"][0] == pytest.approx(case["thd_db"], abs=0.1)
+
+
+def test_post_thd_of_noise_alone_fails(tmp_path, monkeypatch, capsys):
+    noise = load("thd_noise.json")
+    write_wrdata(tmp_path / "thd.dat", thd_record(None, periods=noise["periods"], noise=noise))
+    assert_fails("thd", tmp_path, monkeypatch, capsys, noise["message"])
+
+
+def test_post_thd_cut_at_line_boundary_fails(tmp_path, monkeypatch, capsys):
+    cut = load("thd_cut.json")
+    write_wrdata(tmp_path / "thd.dat", thd_record(load("thd_tone.json"), periods=cut["periods"]))
+    lines = (tmp_path / "thd.dat").read_text().splitlines(keepends=True)
+    end = START + cut["kept_periods"] * PERIOD
+    kept = [line for index, line in enumerate(lines) if index == 0 or float(line.split()[0]) < end]
+    (tmp_path / "thd.dat").write_text("".join(kept))
+    assert_fails("thd", tmp_path, monkeypatch, capsys, cut["message"])
 
 
 @pytest.mark.parametrize("name, message", [
@@ -478,88 +683,196 @@ def test_post_without_supply_fails(tmp_path, monkeypatch, capsys):
 
 # START-UP
 
-def startup_record(case, stuck=None):
-    """PD release, RST for two periods, tails and common modes that settle exponentially."""
+CHECKS = {
+    "tail1": "tail of OTA1",
+    "tail2": "tail of OTA2",
+    "in1": "OTA1 input common mode",
+    "out1": "OTA1 output common mode",
+    "in2": "OTA2 input common mode",
+    "out2": "OTA2 output common mode",
+}
+
+
+def startup_record(case, stuck=None, steady_mv=None):
+    """PD release, RST for two periods, tails and common modes that settle exponentially.
+
+    stuck is a column and where it sticks, at its first or its last value.
+    steady_mv holds each integrator's output common mode against VCM at the end of each phase.
+    """
     pd_fall = case["pd_fall_us"] * 1e-6
     first = pd_fall + 3 * CLOCK
     periods = case["periods"]
     rises1, falls1 = phase_edges(periods, 0, start=first)
     rises2, falls2 = phase_edges(periods, 16, start=first)
-    rst_fall = first + case["rst_periods"] * PERIOD
+    rst_fall = first + case["rst_periods"] * PERIOD - CLOCK
     time = time_grid(0.0, first + periods * PERIOD, 50e-9, rises1, falls1, rises2, falls2,
                      [pd_fall, rst_fall])
     since = np.clip(time - pd_fall, 0, None)
+    phi1 = clock(time, rises1, falls1)
     columns = {
         "time": time,
         "pd": np.interp(time, [pd_fall - EDGE / 2, pd_fall + EDGE / 2], [VDD, 0.0]),
-        "phi1": clock(time, rises1, falls1),
+        "phi1": phi1,
         "phi2": clock(time, rises2, falls2),
         "rst": np.interp(time, [rst_fall - EDGE / 2, rst_fall + EDGE / 2], [VDD, 0.0]),
         "vicm": np.full(time.shape, 0.8),
         "vcm": np.full(time.shape, 0.6),
     }
-    offset = case["cm_offset_mv"] * 1e-3 * np.exp(-since / (case["cm_tau_us"] * 1e-6))
+
+    def offset(name):
+        return case["cm_offset_mv"] * 1e-3 * np.exp(-since / (case["cm_tau_us"][name] * 1e-6))
+
     for side in ("1", "2"):
-        columns[f"in{side}p"] = 0.8 + offset
-        columns[f"in{side}n"] = 0.8 + offset
-        columns[f"out{side}p"] = 0.65 - offset
-        columns[f"out{side}n"] = 0.55 - offset
-    for name, tau in zip(("tail1", "tail2"), case["tail_tau_us"]):
+        steady = np.zeros(time.shape)
+        if steady_mv:
+            steady = 1e-3 * np.where(phi1 > VDD / 2, steady_mv[f"int{side}_phi1"], steady_mv[f"int{side}_phi2"])
+        columns[f"in{side}p"] = 0.8 + offset(f"in{side}")
+        columns[f"in{side}n"] = 0.8 + offset(f"in{side}")
+        columns[f"out{side}p"] = 0.65 - offset(f"out{side}") + steady
+        columns[f"out{side}n"] = 0.55 - offset(f"out{side}") + steady
+    for name, tau in case["tail_tau_us"].items():
         columns[name] = post.TAIL_DESIGN[name] * (1 - np.exp(-since / (tau * 1e-6)))
     if stuck:
-        columns[stuck] = columns[stuck] + 0.02
+        column, value = stuck
+        columns[column] = np.full(time.shape, columns[column][0 if value == "start" else -1])
     ends = np.sort(np.concatenate([falls1, falls2])) - 10e-9
     return columns, pd_fall, ends
 
 
-def expected_startup(case, pd_fall, ends):
-    """First end of phase after which every condition of the case holds."""
+def expected_startup(case, pd_fall, ends, settled=None):
+    """First end of phase after which every condition of the case holds.
+
+    A tail stuck at its settled value holds from the start, and a common-mode
+    column stuck there leaves half the offset on its check.
+    """
+    need = {name: np.log(1 / 0.05) * tau for name, tau in case["tail_tau_us"].items()}
+    for name, tau in case["cm_tau_us"].items():
+        offset = case["cm_offset_mv"] / (2 if settled == name else 1)
+        need[name] = np.log(offset / 10.0) * tau
+    if settled in need:
+        del need[settled]
     since = ends - pd_fall
-    need = max(np.log(1 / 0.05) * max(case["tail_tau_us"]),
-               np.log(case["cm_offset_mv"] / 10.0) * case["cm_tau_us"]) * 1e-6
-    return since[since >= need][0]
+    return since[since >= max(need.values()) * 1e-6][0]
 
 
 def test_startup_known_settling():
     case = load("startup.json")
     columns, pd_fall, ends = startup_record(case)
-    start, _, _ = post.startup_run(columns, VDD)
+    start, _, _, _ = post.startup_run(columns, VDD)
     assert start == pytest.approx(expected_startup(case, pd_fall, ends), abs=1e-9)
     assert 40e-6 < start < 60e-6
 
 
-def test_startup_slower_tail_moves_figure():
+@pytest.mark.parametrize("tail", ["tail1", "tail2"])
+def test_startup_slower_tail_moves_figure(tail):
     case = load("startup.json")
-    slow = dict(case, tail_tau_us=[case["tail_tau_us"][0], 2 * case["tail_tau_us"][1]])
-    for order in (case, slow), (slow, case):
-        results = [post.startup_run(startup_record(c)[0], VDD)[0] for c in order]
-        assert results[0] != results[1]
-    fast, slower = (post.startup_run(startup_record(c)[0], VDD)[0] for c in (case, slow))
-    assert slower > fast
+    slow = dict(case, tail_tau_us=dict(case["tail_tau_us"], **{tail: 2.5 * case["tail_tau_us"][tail]}))
+    starts = {}
+    for name, chosen in (("base", case), ("slow", slow)):
+        columns, pd_fall, ends = startup_record(chosen)
+        starts[name] = post.startup_run(columns, VDD)[0]
+        assert starts[name] == pytest.approx(expected_startup(chosen, pd_fall, ends), abs=1e-9)
+    assert starts["slow"] > starts["base"]
+
+
+@pytest.mark.parametrize("column, check", [
+    ("tail1", "tail1"), ("tail2", "tail2"), ("in1n", "in1"), ("out1p", "out1"), ("in2p", "in2"), ("out2n", "out2"),
+])
+def test_startup_stuck_column(column, check):
+    """Each column, slowest of its record, stuck at its first value fails and at its last moves the figure."""
+    case = load("startup.json")
+    if check.startswith("tail"):
+        case = dict(case, tail_tau_us=dict(case["tail_tau_us"], **{check: 20.0}))
+    else:
+        case = dict(case, cm_tau_us=dict(case["cm_tau_us"], **{check: 40.0}))
+
+    columns, pd_fall, ends = startup_record(case)
+    running = post.startup_run(columns, VDD)[0]
+    assert running == pytest.approx(expected_startup(case, pd_fall, ends), abs=1e-9)
+
+    columns, _, _ = startup_record(case, stuck=(column, "start"))
+    with pytest.raises(MeasurementError, match=CHECKS[check]):
+        post.startup_run(columns, VDD)
+
+    columns, _, _ = startup_record(case, stuck=(column, "settled"))
+    held = post.startup_run(columns, VDD)[0]
+    assert held == pytest.approx(expected_startup(case, pd_fall, ends, settled=check), abs=1e-9)
+    assert held < running - PERIOD / 4
 
 
 def test_startup_stuck_common_mode_fails():
-    case = load("startup.json")
-    columns, _, _ = startup_record(case, stuck="in2p")
+    columns, _, _ = startup_record(load("startup.json"))
+    columns["in2p"] = columns["in2p"] + 0.02
     with pytest.raises(MeasurementError, match="OTA2 input common mode"):
         post.startup_run(columns, VDD)
 
 
-def test_startup_needs_periods_after_rst():
-    case = dict(load("startup.json"), periods=3)
+def test_startup_tails_of_design():
+    """Tails that settle 10 % under the design currents never start."""
+    columns, _, _ = startup_record(load("startup.json"))
+    for name, check in (("tail1", "tail of OTA1"), ("tail2", "tail of OTA2")):
+        low = dict(columns, **{name: 0.9 * columns[name]})
+        with pytest.raises(MeasurementError, match=check):
+            post.startup_run(low, VDD)
+    assert post.TAIL_DESIGN == pytest.approx({"tail1": 1.0e-6, "tail2": 1.8e-6})
+
+
+@pytest.mark.parametrize("after, passes", [(7, False), (8, True)])
+def test_startup_needs_periods_after_rst(after, passes):
+    case = load("startup.json")
+    case = dict(case, periods=case["rst_periods"] + after)
     columns, _, _ = startup_record(case)
-    with pytest.raises(MeasurementError, match="after RST"):
+    if passes:
         post.startup_run(columns, VDD)
+    else:
+        with pytest.raises(MeasurementError, match="7 periods after RST"):
+            post.startup_run(columns, VDD)
+
+
+def test_startup_needs_a_whole_period():
+    """Checks that come to hold only in the last period of the record are no start-up."""
+    case = load("startup.json")
+    _, pd_fall, ends = startup_record(case)
+    since = ends - pd_fall
+    need = 0.5 * (since[-3] + since[-2])
+    case = dict(case, tail_tau_us=dict(case["tail_tau_us"], tail2=need / np.log(20) * 1e6))
+    columns, _, _ = startup_record(case)
+    with pytest.raises(MeasurementError, match="less than a whole period.*tail of OTA2"):
+        post.startup_run(columns, VDD)
+
+
+def reversed_steady(steady):
+    names = list(steady)
+    return dict(zip(names, reversed(list(steady.values()))))
+
+
+@pytest.mark.parametrize("order", ["given", "reversed", "negated"])
+def test_startup_common_mode_error(order):
+    cm = load("startup_cm.json")
+    steady = cm["steady_mv"]
+    if order == "reversed":
+        steady = reversed_steady(steady)
+    elif order == "negated":
+        steady = {name: -value for name, value in steady.items()}
+    columns, _, _ = startup_record(load("startup.json"), steady_mv=steady)
+    _, _, _, common_modes = post.startup_run(columns, VDD)
+    assert {name: 1e3 * value for name, value in common_modes.items()} == pytest.approx(steady, abs=1e-3)
 
 
 def test_post_startup(tmp_path, monkeypatch, capsys):
     case = load("startup.json")
+    cm = load("startup_cm.json")
+    steady = {"low": cm["steady_mv"], "high": reversed_steady(cm["steady_mv"])}
     for run in post.STARTUP_RUNS:
-        columns, _, _ = startup_record(case)
+        columns, _, _ = startup_record(case, steady_mv=steady[run])
         write_wrdata(tmp_path / f"startup_{run}.dat", columns)
     status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert len(figures["startup_us"]) == 2
+    for name in cm["steady_mv"]:
+        assert figures[f"cm_{name}_mv"] == pytest.approx([steady["low"][name], steady["high"][name]], abs=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx([cm["worst_mv"], cm["worst_mv"]], abs=1e-3)
+
     (tmp_path / "startup_high.dat").unlink()
     assert_fails("startup", tmp_path, monkeypatch, capsys, "startup_high.dat")
 
@@ -594,3 +907,65 @@ def test_post_step_ignores_samples_during_rst(tmp_path, monkeypatch, capsys):
 def run_post_record(bench, record, directory, monkeypatch, capsys):
     write_wrdata(directory / f"{bench}.dat", record)
     return run_post(bench, directory, monkeypatch, capsys)
+
+
+# FULL-SCALE STEPS
+
+def test_full_scale_steps_known_answer():
+    counts = filter.design_counts()
+    a1, a2, a4, a6 = filter.coefficients(counts)
+    int1, int2 = filter.full_scale_steps(counts, 0.6)
+    # From a settled state the first integration of INT1 takes the whole input change.
+    assert int1 == pytest.approx(a1 * 0.6, rel=1e-9)
+    assert a2 * a1 * 0.6 <= int2 < a1 * 0.6
+    half = filter.full_scale_steps(counts, 0.3)
+    assert half == pytest.approx((int1 / 2, int2 / 2), rel=1e-9)
+
+
+def test_post_step_share(tmp_path, monkeypatch, capsys):
+    case = load("step.json")
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+    assert status == 0
+    full = filter.full_scale_steps(filter.design_counts(), post.STEP_SPAN)
+    shares = [abs(figures["step_int1_mv"][0]) / 1e3 / full[0], abs(figures["step_int2_mv"][0]) / 1e3 / full[1]]
+    assert figures["step_share"] == pytest.approx(shares, rel=1e-3)
+
+
+def int1_settle_record(tau_us, periods=6, share=1.0):
+    """V1 alternating between 0 and a full-scale step each PHI1, RST falling before the first."""
+    a1, _, a4, _ = filter.coefficients(filter.design_counts())
+    full = share * (a1 + a4) * post.STEP_SPAN / 2
+    rises, falls = phase_edges(periods, 0)
+    time = time_grid(0.0, START + periods * PERIOD, 10e-9, rises, falls, falls - CLOCK)
+    targets = np.array([-full if index % 2 == 0 else 0.0 for index in range(periods)])
+    v1 = integrator(time, rises, falls, targets, tau_us * 1e-6)
+    return {
+        "time": time, "phi1": clock(time, rises, falls), "phi1e": clock(time, rises, falls - CLOCK),
+        "rst": reset(time), "v1p": 0.6 + v1 / 2, "v1n": 0.6 - v1 / 2,
+    }
+
+
+@pytest.mark.parametrize("tau_us", [0.6, 0.9])
+def test_post_int1_settle(tmp_path, monkeypatch, capsys, tau_us):
+    status, figures, _ = run_post_record("int1_settle", int1_settle_record(tau_us), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["settle_us"][0] == pytest.approx(tau_us * np.log(1e3), rel=5e-3)
+    assert figures["step_share"][0] == pytest.approx(1.0, rel=1e-3)
+    assert figures["step_mv"][0] < 0
+
+
+def test_post_int1_settle_small_step_shows(tmp_path, monkeypatch, capsys):
+    status, figures, _ = run_post_record("int1_settle", int1_settle_record(0.6, share=0.5), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["step_share"][0] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_post_int1_settle_needs_integrations_after_rst(tmp_path, monkeypatch, capsys):
+    record = int1_settle_record(0.6, periods=2)
+    write_wrdata(tmp_path / "int1_settle.dat", record)
+    assert_fails("int1_settle", tmp_path, monkeypatch, capsys, "fewer than 3 integrations")
+    record = int1_settle_record(0.6)
+    record["rst"] = np.full(record["time"].shape, VDD)
+    write_wrdata(tmp_path / "int1_settle.dat", record)
+    assert_fails("int1_settle", tmp_path, monkeypatch, capsys, "falling edges of RST")

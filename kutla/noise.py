@@ -1,0 +1,94 @@
+import numpy as np
+
+from kutla import filter as design
+from kutla import netlist
+from kutla.measure import MeasurementError, noise_total
+
+BOLTZMANN = 1.380649e-23
+BRANCHES = ("C1", "C4", "C2", "C6")
+TRANSFER = {"C1": "int1", "C4": "int1", "C2": "int2", "C6": "int2"}  # the OTA that transfers each branch
+
+# Plates of each array in its integrator, top plate first, p side then n side
+ARRAY_NETS = {
+    "int1": {
+        "C1": (("c1tp", "c1bp"), ("c1tn", "c1bn")),
+        "C4": (("c4tp", "c4bp"), ("c4tn", "c4bn")),
+        "CA": (("inn", "v1p"), ("inp", "v1n")),
+    },
+    "int2": {
+        "C2": (("c2tp", "c2bp"), ("c2tn", "c2bn")),
+        "C6": (("c6tp", "c6bp"), ("c6tn", "c6bn")),
+        "CB": (("inn", "voutp"), ("inp", "voutn")),
+    },
+}
+
+
+# UNIT COUNTS
+
+def unit_counts(subcircuits):
+    """Units of each array, counted by its nets in int1 and int2, equal on both sides."""
+    counts = {}
+    for cell, arrays in ARRAY_NETS.items():
+        flat = netlist.flatten(subcircuits, cell)
+        for name, sides in arrays.items():
+            found = [flat.mim_units(*plates) for plates in sides]
+            if found[0] != found[1]:
+                raise MeasurementError(
+                    f"{cell}: {name} holds {found[0]:g} units on the p side and {found[1]:g} on the n side")
+            if not found[0] > 0:
+                raise MeasurementError(f"{cell}: no cap_cmim units between {sides[0][0]} and {sides[0][1]}")
+            counts[name] = found[0]
+    return counts
+
+
+# SAMPLED NOISE
+
+def noise_factor(gm_load, gm_in):
+    """n_f = 1 + gm_load / gm_in of a telescopic OTA."""
+    if not (np.isfinite(gm_load) and np.isfinite(gm_in) and gm_load >= 0 and gm_in > 0):
+        raise MeasurementError(f"gm_load {gm_load:.4g} S and gm_in {gm_in:.4g} S give no noise factor")
+    return 1.0 + gm_load / gm_in
+
+
+def sampled_noise(cap, nf, kelvin):
+    """Noise power in V^2 that one side of a switched branch leaves on its capacitor."""
+    if not (cap > 0 and nf >= 1 and kelvin > 0):
+        raise MeasurementError(f"no sampled noise for C = {cap:.4g} F, n_f = {nf:.4g}, T = {kelvin:.4g} K")
+    return (1 + 4 * nf / 3) * BOLTZMANN * kelvin / cap
+
+
+def branch_terms(counts, unit_cap, nf, temp_c):
+    """uVrms at the differential output of each branch, for n_f of each OTA and temp_c in C.
+
+    Both sides add, so the differential output sees twice the per-side power
+    times the sum of the squared impulse response from the branch to VOUT.
+    """
+    gains = design.branch_noise_gains(*design.coefficients(counts))
+    kelvin = temp_c + 273.15
+    terms = {}
+    for branch in BRANCHES:
+        per_side = sampled_noise(counts[branch] * unit_cap, nf[TRANSFER[branch]], kelvin)
+        terms[branch] = float(np.sqrt(2 * per_side * gains[branch]) * 1e6)
+    return terms
+
+
+def total(terms):
+    """Root-sum-square of uVrms terms."""
+    return noise_total(list(terms.values()))
+
+
+# IN-BAND OTA NOISE
+
+def inband_term(f, density, gain):
+    """uVrms at the output of an input-referred density (V/sqrt(Hz)) shaped by gain, over the sweep f."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if f.ndim != 1 or f.size < 2 or density.shape != f.shape or gain.shape != f.shape:
+        raise MeasurementError("noise density, gain and frequency differ in length or hold fewer than 2 points")
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(gain)) and np.all(np.diff(f) > 0)):
+        raise MeasurementError("noise density sweep is not finite and rising in frequency")
+    if np.any(density < 0) or np.any(gain < 0):
+        raise MeasurementError("negative noise density or gain")
+    power = (density * gain) ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f))) * 1e6)
