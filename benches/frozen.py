@@ -1,4 +1,4 @@
-"""Whole-filter circuits frozen in one phase, for the loop and noise benches."""
+"""Whole-filter circuits frozen in one state of the phases, for the loop and noise benches."""
 
 import os
 import re
@@ -11,21 +11,37 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kutla import measure, post  # noqa: E402
+from kutla import measure, netlist, post  # noqa: E402
+
 BENCHES = ROOT / "benches"
 PERIOD = 31.25e-6
 CLOCK = PERIOD / 32
+CLOCK_EDGE = 102.5e-9  # mid-rise of the bench clock's first edge
+PD_FALL = 20e-6
 OP_TOLERANCE = 5e-3
+STOP_LEAD = 0.3e-6
 LOGIC = "build/logic/phasegen.vvp"
 
-# output and cmfb nets of each integrator, as the top names them
-OUTPUTS = {"int1": ("xdut.v1p", "xdut.v1n"), "int2": ("voutp", "voutn")}
+INTEGRATORS = ("int1", "int2")
+# output ports of each integrator, and the top-level nets they drive
+OUTPUTS = {"int1": ("v1p", "v1n"), "int2": ("voutp", "voutn")}
+TOP_OUTPUTS = {"int1": ("xdut.v1p", "xdut.v1n"), "int2": ("voutp", "voutn")}
+CASCODE_BIAS = ("vbp_cas", "vbn_cas")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Phase levels of each frozen state, the phase line whose edge ends it (a fall, or a rise after a
+# gap), and that edge in clocks after PHI1 rises. The ADC samples in phi1_late, where C6's top
+# plate is open.
 STATES = {
-    "phi1": {"phi1_in": 1, "phi1e_in": 1, "phi2_in": 0, "phi2e_in": 0},
-    "phi2": {"phi1_in": 0, "phi1e_in": 0, "phi2_in": 1, "phi2e_in": 1},
+    "phi1": ({"phi1": 1, "phi1e": 1, "phi2": 0, "phi2e": 0}, "phi1e", 13),
+    "phi1_late": ({"phi1": 1, "phi1e": 0, "phi2": 0, "phi2e": 0}, "phi1", 14),
+    "gap1": ({"phi1": 0, "phi1e": 0, "phi2": 0, "phi2e": 0}, "phi2", 16),
+    "phi2": ({"phi1": 0, "phi1e": 0, "phi2": 1, "phi2e": 1}, "phi2e", 29),
+    "phi2_late": ({"phi1": 0, "phi1e": 0, "phi2": 1, "phi2e": 0}, "phi2", 30),
+    "gap2": ({"phi1": 0, "phi1e": 0, "phi2": 0, "phi2e": 0}, "phi1", 32),
 }
-# the integrator that integrates in each frozen phase; the other holds
-INTEGRATES = {"phi1": "int1", "phi2": "int2"}
+GAPS = ("gap1", "gap2")
+TOP_PHASES = {"phi1": "xdut.p1", "phi1e": "xdut.p1e", "phi2": "xdut.p2", "phi2e": "xdut.p2e"}
 
 
 class BenchError(RuntimeError):
@@ -35,6 +51,11 @@ class BenchError(RuntimeError):
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def role(state, cell):
+    integrating = {"phi1": "int1", "phi1_late": "int1", "phi2": "int2", "phi2_late": "int2"}
+    return "integrate" if integrating.get(state) == cell else "hold"
 
 
 # ENVIRONMENT
@@ -47,17 +68,20 @@ class Run:
             self.dir = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.pdk = Path(os.environ["PDK_ROOT"])
         except (KeyError, ValueError) as error:
-            raise BenchError(f"signoff environment incomplete: {error}")
+            raise BenchError(f"environment incomplete: {error}")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
+        self.subcircuits = netlist.read(self.netlist)
         self.cells = split_subcircuits(self.netlist.read_text())
+        self.flat = {cell: netlist.flatten(self.subcircuits, cell) for cell in INTEGRATORS}
         self.top = top_subcircuit()
         self.write_spiceinit()
 
     def write_spiceinit(self):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        osdi = self.pdk / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
         lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -80,6 +104,16 @@ class Run:
         """CPU time of every ngspice run of this bench so far."""
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         return usage.ru_utime + usage.ru_stime
+
+    def cell_lines(self, edits=None):
+        """Every subcircuit of the netlist, with the integrators flat and edited by edits(cell, flat)."""
+        lines = []
+        for name, cell in self.cells.items():
+            if name in INTEGRATORS:
+                lines += flat_subcircuit(self.flat[name], edits(name, self.flat[name]) if edits else {})
+            else:
+                lines += cell
+        return lines
 
     def preamble(self, title, cells):
         return [title, f".include {self.header}", *cells, *self.top]
@@ -109,48 +143,116 @@ def fixture():
     return (BENCHES / "fixture.inc").read_text().splitlines()
 
 
-def ota_line(lines):
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == "xota":
-            return index, words
-    raise BenchError("no XOTA instance in an integrator")
+# FLAT INTEGRATORS
+
+def spice_net(net):
+    """A net of a flattened cell as a node name: x1/n becomes x1_n, as the extraction names it."""
+    return net.replace("/", "_")
+
+
+def flat_subcircuit(flat, edits):
+    """A flattened integrator as a subcircuit; edits maps a device path to its new nets, and
+    the key 'extra' holds lines to add."""
+    lines = [f".subckt {flat.cell} {' '.join(flat.ports)}"]
+    for device in flat.devices:
+        nets = edits.get(device.path, device.nets)
+        params = " ".join(f"{key}={value}" for key, value in device.params.items())
+        name = "_".join(device.path)
+        lines.append(f"{name} {' '.join(spice_net(net) for net in nets)} {device.model} {params}".rstrip())
+    lines += edits.get("extra", [])
+    lines.append(f".ends {flat.cell}")
+    return lines
+
+
+def cascodes(flat, output):
+    """The cascode devices whose channel ends on an output net: (device, index of that terminal)."""
+    found = []
+    for device in flat.devices:
+        if device.model not in MOS or device.nets[1] not in CASCODE_BIAS:
+            continue
+        for index in (0, 2):
+            if device.nets[index] == output:
+                found.append((device, index))
+    if len(found) < 2:
+        raise BenchError(f"{flat.cell}: {len(found)} cascode devices end on {output}, at least 2 needed")
+    return found
+
+
+def switch_states(flat, levels):
+    """Channel-connected groups of nets with every switch set by the phase levels.
+
+    A switch is a MOS whose gate is a phase line. Every other MOS conducts, and
+    capacitors and gates carry no DC."""
+    line_level = {"rst": 0, "rstb": 1}
+    for line, level in levels.items():
+        line_level[line] = level
+        line_level[line + "b"] = 1 - level
+    parent = {net: net for net in flat.nets}
+
+    def root(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in flat.devices:
+        if device.model not in MOS:
+            continue
+        drain, gate, source, _ = device.nets
+        if gate in line_level:
+            on = line_level[gate] if device.model.endswith("nmos") else 1 - line_level[gate]
+            if not on:
+                continue
+        parent[root(drain)] = root(source)
+    return root
+
+
+def floating_nets(flat, levels):
+    """One net of each group that no port reaches through a conducting channel."""
+    root = switch_states(flat, levels)
+    driven = {root(port) for port in flat.ports}
+    groups = {}
+    for net in sorted(flat.nets):
+        if root(net) not in driven:
+            groups.setdefault(root(net), []).append(net)
+    return [min(nets, key=lambda net: (net.count("/"), len(net), net)) for nets in groups.values()]
 
 
 # REFERENCE TRANSIENT
 
-def reference(run):
-    """Node voltages at the end of PHI1 and of PHI2, four periods after RST, quiet input.
+def first_phi1():
+    """PHI1's first rise: the third bench clock edge after PD falls."""
+    edges_before = np.floor((PD_FALL - CLOCK_EDGE) / CLOCK) + 1
+    return CLOCK_EDGE + (edges_before + 2) * CLOCK
 
-    The run stops 0.3 us before each phase ends and writes every node voltage,
-    which later seeds the operating point of the frozen circuit. Without that
-    seed the operating point of the bias cell fails and ngspice falls back to
-    a transient operating point far from the running one."""
-    pd_fall = 2e-6
-    # the first PHI1 rises two synchroniser clocks and one count after PD falls
-    first_rise = 4.011e-6
-    ends = {"phi1": first_rise + 4 * PERIOD + 14 * CLOCK, "phi2": first_rise + 4 * PERIOD + 30 * CLOCK}
-    stops = {state: end - 0.3e-6 for state, end in ends.items()}
-    t_end = ends["phi2"] + 0.5e-6
-    nodes = {"phi1": "xdut.p1", "phi2": "xdut.p2"}
-    for cell, (outp, outn) in OUTPUTS.items():
-        _, words = ota_line(run.cells[cell])
+
+def reference(run, periods=3):
+    """Node voltages at the end of every frozen state, periods after the first full period after RST, quiet input.
+
+    The run stops STOP_LEAD before each state ends and writes every node voltage,
+    which seeds the operating point of the frozen circuit and sets its DC servos."""
+    start = first_phi1() + (3 + periods) * PERIOD
+    ends = {state: start + clocks * CLOCK for state, (_, _, clocks) in STATES.items()}
+    order = sorted(ends, key=ends.get)
+    t_end = ends[order[-1]] + 0.5e-6
+    nodes = {line: TOP_PHASES[line] for line in TOP_PHASES}
+    for cell in INTEGRATORS:
         prefix = f"xdut.x{cell}."
-        nodes[f"{cell}_inp"] = prefix + words[1]
-        nodes[f"{cell}_inn"] = prefix + words[2]
-        nodes[f"{cell}_outp"] = outp
-        nodes[f"{cell}_outn"] = outn
-        nodes[f"{cell}_cmfb"] = prefix + words[5]
+        for net in ("inp", "inn", "cmfb"):
+            nodes[f"{cell}_{net}"] = prefix + net
+        nodes[f"{cell}_outp"], nodes[f"{cell}_outn"] = TOP_OUTPUTS[cell]
+
     clock = (BENCHES / "phasegen.inc").read_text().replace(f"$ROOT/{LOGIC}", link_logic(run)).splitlines()
-    deck = run.preamble("reference transient, quiet input", [f".include {run.netlist}"])
-    deck += [f".param pd_fall={pd_fall}", *clock, *fixture(), "VDDA vdda 0 {vdd}"]
-    deck += ["VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}", ".option method=gear reltol=1e-4"]
+    deck = run.preamble("reference transient, quiet input", run.cell_lines())
+    deck += [f".param pd_fall={PD_FALL}", *clock, *fixture(), "VDDA vdda 0 pwl(0 0 5u {vdd})"]
+    deck += ["VSP sigp 0 pwl(0 0 5u {vdd/2})", "VSN sign 0 pwl(0 0 5u {vdd/2})", ".option method=gear reltol=1e-4"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(f"v({node})" for node in nodes.values()),
-             f"stop when time > {stops['phi1']:.6e}",
-             f"tran 50n {t_end:.6e} 0 200n",
-             "wrnodev phi1.ic", "delete all", f"stop when time > {stops['phi2']:.6e}", "resume",
-             "wrnodev phi2.ic", "delete all", "resume"]
+             "save " + " ".join(f"v({node})" for node in nodes.values())]
+    for index, state in enumerate(order):
+        deck.append(f"stop when time > {ends[state] - STOP_LEAD:.6e}")
+        deck.append(f"tran 50n {t_end:.6e} 0 200n" if index == 0 else "resume")
+        deck += [f"wrnodev {state}.ic", "delete all"]
+    deck.append("resume")
     deck += [f"let {name} = v({node})" for name, node in nodes.items()]
     deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
     run.ngspice("reference", "\n".join(deck) + "\n")
@@ -160,15 +262,17 @@ def reference(run):
         raise BenchError(str(error)) from None
     if data["time"][-1] < 0.999 * t_end:
         raise BenchError(f"reference transient ended at {data['time'][-1] * 1e6:.2f} us of {t_end * 1e6:.2f} us")
+
     values = {}
-    for state in ("phi1", "phi2"):
-        edge = last_falling_edge(data["time"], data[state], run.vdd / 2)
-        if not 0.05e-6 < edge - stops[state] < 0.6e-6:
-            raise BenchError(f"{state} ends at {edge * 1e6:.3f} us, not just after the stop at "
-                             f"{stops[state] * 1e6:.3f} us; the phase timing has moved")
-        at = edge - 10e-9
+    for state, (_, line, _) in STATES.items():
+        edges = measure.crossings(data["time"], data[line], run.vdd / 2, rising=state in GAPS)
+        edges = edges[edges > ends[state] - STOP_LEAD]
+        if edges.size == 0 or not 0.05e-6 < edges[0] - (ends[state] - STOP_LEAD) < 0.6e-6:
+            raise BenchError(f"{state} does not end just after the stop at {(ends[state] - STOP_LEAD) * 1e6:.3f} us; "
+                             "the phase timing has moved")
+        at = edges[0] - 10e-9
         values[state] = {name: float(np.interp(at, data["time"], data[name])) for name in nodes}
-        values[state]["nodeset"] = nodesets(run.dir / f"{state}.ic")
+        values[state]["ic"] = node_voltages(run.dir / f"{state}.ic")
     return values
 
 
@@ -187,98 +291,130 @@ def link_logic(run):
     return "./phasegen.vvp"
 
 
-def nodesets(path):
-    """The written node voltages of the DUT, as .nodeset lines."""
+def node_voltages(path):
+    """The written node voltages by node name."""
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
-    lines = []
+    found = {}
     for line in path.read_text().splitlines():
-        match = re.match(r"\.ic\s+v\((xdut\.[^)]+)\)\s*=\s*(\S+)", line, re.I)
+        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line, re.I)
         if match:
-            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
-    if len(lines) < 50:
-        raise BenchError(f"{path.name} holds only {len(lines)} node voltages of the filter")
-    return lines
-
-
-def last_falling_edge(time, wave, threshold):
-    edges = measure.crossings(time, wave, threshold, rising=False)
-    if edges.size == 0:
-        raise BenchError("no falling edge of the phase in the reference transient")
-    return edges[-1]
+            found[match.group(1).lower()] = float(match.group(2))
+    if sum(node.startswith("xdut.") for node in found) < 50:
+        raise BenchError(f"{path.name} holds only {len(found)} node voltages of the filter")
+    return found
 
 
 # FROZEN CIRCUIT
 
-def frozen_cells(run):
-    """Integrator subcircuits with loop probes and the bench-only DC servos.
+def servo(index, node, target, reference=None):
+    """A bench-only DC path that holds v(node), or v(node) - v(reference), at target.
 
-    Every node that only capacitors hold in the frozen phase (the OTA inputs and
-    the CMFB node) gets a servo that holds its capacitor at the voltage of the
-    reference transient. Each servo integrates its error through 1e12 s, so it
-    is exact at DC and open above a picohertz, and it adds no noise. Plain
-    resistors of 1 TOhm left the operating point to the switches' leakage:
-    Newton failed, and at 1 GOhm the CMFB node still sat 14 mV off."""
-    lines = []
-    for name, cell in run.cells.items():
-        if name not in OUTPUTS:
-            lines += cell
-            continue
-        index, words = ota_line(cell)
-        inp, inn, outp, outn, cmfb = words[1:6]
-        words = list(words)
-        words[3], words[4] = "probe_xp", "probe_xn"
-        body = list(cell)
-        body[index] = " ".join(words)
+    It integrates its error through 1e12 s, so it is exact at DC, open above a
+    picohertz and noiseless."""
+    held = f"v({node})" if reference is None else f"(v({node}) - {reference})"
+    return [
+        f"BSE{index} se{index} 0 v = {target:.9g} - {held}",
+        f"RSE{index} se{index} sf{index} 1e12 noisy=0",
+        f"CSE{index} sf{index} 0 1",
+        f"GSE{index} 0 {node} sf{index} 0 1e-6",
+    ]
+
+
+def frozen_cells(run, state, values, vg_resistance=None, input_probe=False):
+    """The netlist with both integrators flat, loop probes at their outputs and DC servos.
+
+    The loop is broken where the cascodes meet each output, so CA, Cc, the
+    switches and the wiring stay on the network side. Every node that only
+    capacitors and open switches hold in this state gets a servo: the virtual
+    grounds against their output, the CMFB node against the output common mode,
+    every other floating plate at its voltage in the reference transient.
+    vg_resistance, where given, adds a noiseless resistor from each virtual
+    ground to its reference voltage, the mean resistance T/C of its switched
+    branches, so that the input pair's gate current cannot integrate.
+    input_probe puts a source VNQ in series with the gates on inn, for the
+    input-referred noise of each OTA."""
+    levels, _, _ = STATES[state]
+    ic = values[state]["ic"]
+
+    def edits(cell, flat):
+        outp, outn = OUTPUTS[cell]
+        top_p, top_n = (ic[node] for node in TOP_OUTPUTS[cell])
+        changes = {}
+        for output, probe in ((outp, "probe_xp"), (outn, "probe_xn")):
+            for device, index in cascodes(flat, output):
+                nets = list(changes.get(device.path, device.nets))
+                nets[index] = probe
+                changes[device.path] = nets
         extra = [
             f"VTP probe_xp {outp} dc 0 ac 0",
             f"VTN probe_xn {outn} dc 0 ac 0",
             f"ITP 0 {outp} dc 0 ac 0",
             f"ITN 0 {outn} dc 0 ac 0",
         ]
-        # the CMFB node is held against the output common mode, so no two servos act on one freedom
-        held = [(inn, f"v({outp})", "k1"), (inp, f"v({outn})", "k2"),
-                (cmfb, f"0.5 * (v({outp}) + v({outn}))", "k3")]
-        for index, (node, plate, key) in enumerate(held, start=1):
-            extra += [
-                f"BSE{index} se{index} 0 v = {{{name}_{key}}} - (v({node}) - {plate})",
-                f"RSE{index} se{index} sf{index} 1e12 noisy=0",
-                f"CSE{index} sf{index} 0 1",
-                f"GSE{index} 0 {node} sf{index} 0 1e-6",
-            ]
-        lines += body[:-1] + extra + body[-1:]
-    return lines
+        for count, net in enumerate(floating_nets(flat, levels), start=1):
+            node = spice_net(net)
+            path = f"xdut.x{cell}.{node}"
+            if path not in ic:
+                raise BenchError(f"{state}: no reference voltage for {path}")
+            if net == "inn":
+                target, reference = ic[path] - top_p, f"v({outp})"
+            elif net == "inp":
+                target, reference = ic[path] - top_n, f"v({outn})"
+            elif net == "cmfb":
+                target, reference = ic[path] - 0.5 * (top_p + top_n), f"0.5 * (v({outp}) + v({outn}))"
+            else:
+                target, reference = ic[path], None
+            extra += servo(count, node, target, reference)
+        if vg_resistance:
+            for index, net in enumerate(("inn", "inp"), start=1):
+                extra += [f"VRQ{index} vgref{index} 0 {ic[f'xdut.x{cell}.{net}']:.9g}",
+                          f"RRQ{index} {net} vgref{index} {vg_resistance[cell]:.6g} noisy=0"]
+        if input_probe:
+            for device in flat.devices:
+                if device.model in MOS and device.nets[1] == "inn":
+                    nets = list(changes.get(device.path, device.nets))
+                    nets[1] = "probe_gn"
+                    changes[device.path] = nets
+            extra.append("VNQ inn probe_gn dc 0 ac 0")
+        changes["extra"] = extra
+        return changes
+
+    return run.cell_lines(edits)
 
 
-def frozen_deck(run, state, values, title):
-    v = values[state]
-    params = []
-    for cell in OUTPUTS:
-        params.append(f".param {cell}_k1={v[cell + '_inn'] - v[cell + '_outp']:.9g}")
-        params.append(f".param {cell}_k2={v[cell + '_inp'] - v[cell + '_outn']:.9g}")
-        outcm = 0.5 * (v[cell + '_outp'] + v[cell + '_outn'])
-        params.append(f".param {cell}_k3={v[cell + '_cmfb'] - outcm:.9g}")
-    phases = [f"VF_{node} {node} 0 {{{level}*vdd}}" for node, level in STATES[state].items()]
-    deck = run.preamble(title, frozen_cells(run))
-    deck += params + fixture() + phases + values[state]["nodeset"]
+def frozen_deck(run, state, values, title, vg_resistance=None, input_probe=False):
+    levels, _, _ = STATES[state]
+    phases = [f"VF_{line} {line}_in 0 {{{level}*vdd}}" for line, level in levels.items()]
+    deck = run.preamble(title, frozen_cells(run, state, values, vg_resistance, input_probe))
+    deck += fixture() + phases
+    deck += [f".nodeset v({node})={voltage:.9g}" for node, voltage in values[state]["ic"].items()
+             if node.startswith("xdut.")]
     deck += ["VDDA vdda 0 {vdd}", "VFRST rst_in 0 0", "VFPD pd 0 0", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
     return deck
 
 
-def op_check(run, state, values, text):
-    """Common modes of the frozen operating point against the transient."""
+def op_lines():
+    lines = []
+    for cell in INTEGRATORS:
+        outp, outn = TOP_OUTPUTS[cell]
+        lines.append(f"let op_{cell}_incm = 0.5 * (v(xdut.x{cell}.inp) + v(xdut.x{cell}.inn))")
+        lines.append(f"let op_{cell}_outcm = 0.5 * (v({outp}) + v({outn}))")
+        lines.append(f"print op_{cell}_incm op_{cell}_outcm")
+    return lines
+
+
+def op_check(state, values, text):
+    """Common modes of the frozen operating point against the transient; prints both and returns the worst error."""
     found = printed(text)
+    tran = values[state]
     worst = 0.0
-    for cell in OUTPUTS:
+    for cell in INTEGRATORS:
         for part in ("in", "out"):
             key = f"op_{cell}_{part}cm"
             if key not in found:
                 raise BenchError(f"{state}: {key} not printed")
-            tran = values[state]
-            if part == "in":
-                ref = 0.5 * (tran[f"{cell}_inp"] + tran[f"{cell}_inn"])
-            else:
-                ref = 0.5 * (tran[f"{cell}_outp"] + tran[f"{cell}_outn"])
+            ref = 0.5 * (tran[f"{cell}_{part}p"] + tran[f"{cell}_{part}n"])
             error = found[key] - ref
             print(f"{state}_{cell}_{part}cm_v = {found[key]:.5f}")
             print(f"{state}_{cell}_{part}cm_error_mv = {error * 1e3:.3f}")
@@ -290,14 +426,3 @@ def printed(text):
     """Values that ngspice printed as 'name = number' lines of a log."""
     return {name.lower(): float(value) for name, value in
             re.findall(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M | re.I)}
-
-
-def op_lines(run):
-    lines = []
-    for cell, (outp, outn) in OUTPUTS.items():
-        _, words = ota_line(run.cells[cell])
-        prefix = f"xdut.x{cell}."
-        lines.append(f"let op_{cell}_incm = 0.5 * (v({prefix}{words[1]}) + v({prefix}{words[2]}))")
-        lines.append(f"let op_{cell}_outcm = 0.5 * (v({outp}) + v({outn}))")
-        lines.append(f"print op_{cell}_incm op_{cell}_outcm")
-    return lines
