@@ -23,6 +23,46 @@ $(LOGIC_DIR)/phasegen.vvp: $(LOGIC_SOURCES)
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_SOURCES)
 
+# LAYOUT
+# The script places the kit's PCells, which KLayout's Python module finds through KLAYOUT_PATH.
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_DIR := build/gds
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/int1.gds
+
+$(LAYOUT_DIR)/int1.gds: layout/int1.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/int1.py $@
+
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT_DIR)/int1.gds int1
+
+# CROSSINGS
+# Each block bench once at every crossing of process, supply and temperature, outside CI.
+# Every run is made and timed before the target fails on any that broke.
+CROSSINGS_CONFIG := crossings/kutla_biquad_crossings.toml
+CROSSINGS := slow_cold slow_hot fast_cold fast_hot_low slow_small_passives fast_large_passives
+CROSSING_BENCHES ?= ota_gain tgate_rc bias_start clkdrv_edges
+CROSSINGS_DIR := build/crossings
+
+.PHONY: crossings
+crossings: logic
+	@mkdir -p $(CROSSINGS_DIR)
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    run=$(CROSSINGS_DIR)/$$bench.$$corner; \
+	    if /usr/bin/time -f "cpu_s = %U + %S" -o $$run.cpu \
+	      signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $$run -j 1 > $$run.log 2>&1; \
+	    then status=ran; else status=FAILED; failed="$$failed $$bench.$$corner"; fi; \
+	    echo "$$bench $$corner $$status, $$(cat $$run.cpu) s of CPU"; \
+	    grep "^$$bench $$corner" $$run.log; \
+	  done; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
+
 # TESTS, MAIN JOB AND SIGN-OFF
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,15 +72,16 @@ MAIN_DIR := build/signoff/kutla_biquad.sim
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-main: logic
+main: logic layout
 	signoff sim signoff/kutla_biquad.toml step --corner typ --samples 0
 	signoff sim signoff/kutla_biquad.toml tones --corner typ
 	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_DIR).step/spec/step/typ/step.dat build/main/response.png
 
-signoff: logic
+signoff: logic layout
+	@test -n "$(CONFIGS)" || { echo "signoff/ holds no configuration"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
