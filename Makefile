@@ -44,7 +44,7 @@ rules: layout
 # Every run is made and timed before the target fails on any that broke.
 CROSSINGS_CONFIG := crossings/kutla_biquad_crossings.toml
 CROSSINGS := slow_cold slow_hot fast_cold fast_hot_low slow_small_passives fast_large_passives
-CROSSING_BENCHES ?= ota_gain tgate_rc bias_start clkdrv_edges
+CROSSING_BENCHES ?= ota_gain tgate_rc bias_start clkdrv_edges # loops also needs make layout
 CROSSINGS_DIR := build/crossings
 
 .PHONY: crossings
@@ -57,7 +57,7 @@ crossings: logic
 	    if /usr/bin/time -f "cpu_s = %U + %S" -o $$run.cpu \
 	      signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --out $$run -j 1 > $$run.log 2>&1; \
 	    then status=ran; else status=FAILED; failed="$$failed $$bench.$$corner"; fi; \
-	    echo "$$bench $$corner $$status, $$(cat $$run.cpu) s of CPU"; \
+	    echo "$$bench $$corner $$status, $$(tail -n 1 $$run.cpu) s of CPU"; \
 	    grep "^$$bench $$corner" $$run.log; \
 	  done; \
 	done; \

@@ -1,4 +1,5 @@
 Bias start-up from zero current after PD release
+.include ../spice/ota.spice
 * PD falls at 20 us and RST stays high for 62.5 us after it
 
 * SUPPLY, REFERENCE AND CONTROLS
@@ -16,11 +17,26 @@ RRSTB rstbs rstb 1k
 XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
 CVICM vicm 0 57p ; OTA-input plates of CA and CB, both sides, and decoupling
 
-.options method=gear reltol=1e-4
+* OTA LOADS
+* Both OTAs load the bias lines with their gates. Their inputs sit at VICM and their
+* outputs are held at VCM in place of the CMFB, so every device works at its own level.
+* They have their own supply, so the supply current below is the bias cell's alone.
+VDDO vddo 0 pwl 0 0 10u {vdd}
+VCM vcm 0 pwl 0 0 10u {vdd/2}
+XOTA1 vicm vicm vcm vcm vbn_load vbp_tail vbp_cas vbn_cas vbn_load vddo 0 ota1
+XOTA2 vicm vicm vcm vcm vbn_load vbp_tail vbp_cas vbn_cas vbn_load vddo 0 ota2
+
+* The default charge tolerance of 10 fC is more than any small node of the bias cell holds, so
+* the step control did not see them and stalled on the PD edge near 70 C at slow.
+.options method=gear reltol=1e-4 chgtol=1e-16
 .save v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
 
 .control
 tran 20n 250u 0 100n
+if time[length(time) - 1] lt 250u
+  echo the transient stopped early and no figure is printed
+  quit 1
+end
 linearize v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
 
 * settling, last time each output is outside max(1 %, 5 mV) of its final value

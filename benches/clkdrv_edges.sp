@@ -1,7 +1,12 @@
 switch driver edges and phase timing, phasegen in d_cosim
 
-.param pd_fall=2u
+.param pd_fall=2u pd_rise=166u
 .include $ROOT/benches/phasegen.inc
+
+* PD ASSERTED AGAIN
+* The pad source falls only once, so a current into the pad's 1 kOhm raises PD at the
+* end and gives RST its rising edge.
+IPDRISE 0 pd pwl(0 0 {pd_rise} 0 {pd_rise+5n} {vddd/1k})
 
 * SUPPLIES
 VDRV vdda 0 {vdd}
@@ -40,7 +45,7 @@ XWRSTB rstb 0 cparasitic c=100f
 set num_threads=1
 save v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(phi2e) v(phi2eb) v(rst) v(rstb)
 + v(pd) v(vdda) i(vdrv)
-tran 10n 165u
+tran 10n 170u
 
 * LEVELS
 let supply = v(vdda)[0]
@@ -106,15 +111,27 @@ foreach line phi1 phi1e phi2 phi2e
   let edge = max(edge, max(max(true_up, true_down), max(comp_up, comp_down)))
   let skew = max(skew, max(abs(true_up_mid - comp_down_mid), abs(true_down_mid - comp_up_mid)))
 end
+* RST falls at the release and rises when PD is asserted again.
+let pd_assert = -1
+meas tran pd_assert when v(pd)=$&mid rise=1 td=$&rst_release
 let rst_down = -1
+let rst_up = -1
 let rstb_up = -1
+let rstb_down = -1
+let rst_up_mid = -1
 let rstb_up_mid = -1
+let rstb_down_mid = -1
 meas tran rst_down trig v(rst) val=$&high fall=1 td=$&pd_release targ v(rst) val=$&low fall=1 td=$&pd_release
 meas tran rstb_up trig v(rstb) val=$&low rise=1 td=$&pd_release targ v(rstb) val=$&high rise=1 td=$&pd_release
+meas tran rst_up trig v(rst) val=$&low rise=1 td=$&pd_assert targ v(rst) val=$&high rise=1 td=$&pd_assert
+meas tran rstb_down trig v(rstb) val=$&high fall=1 td=$&pd_assert targ v(rstb) val=$&low fall=1 td=$&pd_assert
 meas tran rstb_up_mid when v(rstb)=$&mid rise=1 td=$&pd_release
-let checked = min(checked, min(rst_down, min(rstb_up, rstb_up_mid)))
-let edge = max(edge, max(rst_down, rstb_up))
-let skew = max(skew, abs(rst_release - rstb_up_mid))
+meas tran rst_up_mid when v(rst)=$&mid rise=1 td=$&pd_assert
+meas tran rstb_down_mid when v(rstb)=$&mid fall=1 td=$&pd_assert
+let checked = min(checked, min(pd_assert, min(min(rst_down, rstb_up), min(rst_up, rstb_down))))
+let checked = min(checked, min(rstb_up_mid, min(rst_up_mid, rstb_down_mid)))
+let edge = max(edge, max(max(rst_down, rstb_up), max(rst_up, rstb_down)))
+let skew = max(skew, max(abs(rst_release - rstb_up_mid), abs(rst_up_mid - rstb_down_mid)))
 let edge_ns = edge * 1e9
 let skew_ns = skew * 1e9
 

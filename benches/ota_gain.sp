@@ -78,6 +78,48 @@ foreach ota 1 2
   echo "ota{$ota}_a0_swing_db = $&a0_swing_db"
 end
 
+* SATURATION MARGINS
+* Vds minus Vdsat in mV at each swing end, the worse device of each pair. The top
+* figure is the worst of tail, input pair and PMOS cascode over both ends.
+foreach ota 1 2
+  set top = 1
+  set bottom = 1
+  foreach level -0.3 0.3
+    if $level < 0
+      set side = low
+    else
+      set side = high
+    end
+    alter vtarget dc=$level
+    op
+    let tail = @n.xota{$ota}.xmt.nsg13_lv_pmos[vds] - @n.xota{$ota}.xmt.nsg13_lv_pmos[vdss]
+    let pair = min(@n.xota{$ota}.xm1.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm1.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm2.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm2.nsg13_lv_pmos[vdss])
+    let pcas = min(@n.xota{$ota}.xm3.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm3.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm4.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm4.nsg13_lv_pmos[vdss])
+    let ncas = min(@n.xota{$ota}.xm5.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm5.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm6.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm6.nsg13_lv_nmos[vdss])
+    let fixed = min(@n.xota{$ota}.xm7.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm7.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm8.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm8.nsg13_lv_nmos[vdss])
+    let steered = min(@n.xota{$ota}.xm9.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm9.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm10.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm10.nsg13_lv_nmos[vdss])
+    let load = min(fixed, steered)
+    let worst_top = min($top, min(tail, min(pair, pcas)))
+    let worst_bottom = min($bottom, min(ncas, load))
+    set top = "$&worst_top"
+    set bottom = "$&worst_bottom"
+    let tail_mv = tail * 1e3
+    let pair_mv = pair * 1e3
+    let pcas_mv = pcas * 1e3
+    let ncas_mv = ncas * 1e3
+    let load_mv = load * 1e3
+    echo "ota{$ota}_{$side}_tail_mv = $&tail_mv"
+    echo "ota{$ota}_{$side}_pair_mv = $&pair_mv"
+    echo "ota{$ota}_{$side}_pcas_mv = $&pcas_mv"
+    echo "ota{$ota}_{$side}_ncas_mv = $&ncas_mv"
+    echo "ota{$ota}_{$side}_load_mv = $&load_mv"
+  end
+  let top_mv = $top * 1e3
+  let bottom_mv = $bottom * 1e3
+  echo "ota{$ota}_top_margin_mv = $&top_mv"
+  echo "ota{$ota}_bottom_margin_mv = $&bottom_mv"
+end
+
 * gm from the short-circuit current at VCM, with a 1 F short across the outputs
 alter vtarget dc=0
 alter cs1 c=1

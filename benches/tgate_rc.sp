@@ -1,5 +1,6 @@
 switch time constant of each branch at VCM and VICM
 .include ../spice/tgate.spice
+.include ../spice/caparray.spice
 
 .param vcm={vdd/2}
 
@@ -30,7 +31,16 @@ X2 a2 b2 en enb vdda 0 tgate
 X3 a3 b3 en enb vdda 0 tgate
 X4 a4 b4x en enb vdda 0 tgate
 
+* ONE CAPACITOR UNIT
+* Its capacitance at the corner comes from the AC current at 1 MHz.
+VCU cu 0 dc 0 ac 1
+XCU cu 0 cunit
+
 .control
+ac lin 1 1meg 1meg
+let unit_c = mag(i(vcu)) / (2 * pi * 1e6)
+set unit = "$&unit_c"
+
 op
 let rlow = 1e-3 / abs(i(vb1))
 let rmid = 1e-3 / abs(i(vb2))
@@ -38,11 +48,12 @@ let rhigh = 1e-3 / abs(i(vb3))
 let rvicm = 1e-3 / abs(i(vb4x))
 let rbottom = max(max(rlow, rmid), rhigh)
 let rseries = rbottom + rvicm
-* branch capacitors, caps at their nominal 200 fF unit
-let tau_c1 = rseries * 10 * 200e-15
+* branch capacitors in units, C2 the largest
+let tau_c1 = rseries * 10 * $unit
 let tau_c4 = tau_c1
-let tau_c2 = rseries * 17 * 200e-15
-let tau_c6 = rseries * 16 * 200e-15
+let tau_c2 = rseries * 21 * $unit
+let tau_c6 = rseries * 20 * $unit
+let unit_ff = $unit * 1e15
 let r_vcm_kohm = rbottom / 1e3
 let r_vicm_kohm = rvicm / 1e3
 let tau_c1_us = tau_c1 * 1e6
@@ -50,6 +61,6 @@ let tau_c2_us = tau_c2 * 1e6
 let tau_c6_us = tau_c6 * 1e6
 let tau_us = tau_c2_us
 let vicm_v = v(vicm)
-print vicm_v r_vcm_kohm r_vicm_kohm tau_c1_us tau_c2_us tau_c6_us tau_us
+print unit_ff vicm_v r_vcm_kohm r_vicm_kohm tau_c1_us tau_c2_us tau_c6_us tau_us
 .endc
 .end

@@ -6,35 +6,50 @@ from pathlib import Path
 LINES = ["phi1", "phi1e", "phi2", "phi2e", "rst"]
 NMOS = "sg13_lv_nmos w=0.15u l=0.13u"
 PMOS = "sg13_lv_pmos w=0.3u l=0.13u"
+NMOS_COMPLEMENT = "sg13_lv_nmos w={nmos} l=0.13u"
+PMOS_COMPLEMENT = "sg13_lv_pmos w={pmos} l=0.13u"
+
+# The complement line carries the PMOS halves of the switches, about 1.3 times the
+# load of the true line, so its output stage is wider to keep the two edges together.
+COMPLEMENT_WIDTHS = {"nmos": "0.2u", "pmos": "0.4u"}
+
 NOTE = {
     "drive": "minimum, drives one output stage",
-    "gate": "minimum, one gate of load",
+    "pass": "always on, stands in for the first inverter",
     "out": "minimum, meets the edge with margin",
+    "out_complement": "sized to the heavier complement load",
     "pmos": "twice the NMOS for equal edges",
 }
 
 
-def inverter(name, out, inp, role):
+def inverter(name, out, inp, nmos, pmos, role):
     return [
-        (f"X{name}N", f"{out} {inp} vssa vssa {NMOS}", NOTE[role]),
-        (f"X{name}P", f"{out} {inp} vdda vdda {PMOS}", NOTE["pmos"]),
+        (f"X{name}N", f"{out} {inp} vssa vssa {nmos}", NOTE[role]),
+        (f"X{name}P", f"{out} {inp} vdda vdda {pmos}", NOTE["pmos"]),
     ]
+
+
+def pass_gate(name, out, inp):
+    return [
+        (f"X{name}N", f"{out} vdda {inp} vssa {NMOS}", NOTE["pass"]),
+        (f"X{name}P", f"{out} vssa {inp} vdda {PMOS}", NOTE["pass"]),
+    ]
+
+
+def numbered(rows, index):
+    return [(f"{name}{index}", body, note) for name, body, note in rows]
 
 
 def group(line):
     upper = line.upper()
-    rows = inverter(f"{upper}", f"{line}_pre", f"{line}_in", "drive")
-    rows = [(f"{rows[0][0]}1", *rows[0][1:]), (f"{rows[1][0]}1", *rows[1][1:])]
-    true_out = inverter(upper, line, f"{line}_pre", "out")
-    rows += [(f"{name}2", body, note) for name, body, note in true_out]
-    stages = [
-        (f"{line}b_pre1", f"{line}_in", "gate"),
-        (f"{line}b_pre2", f"{line}b_pre1", "drive"),
-        (f"{line}b", f"{line}b_pre2", "out"),
-    ]
-    for index, (out, inp, role) in enumerate(stages, start=1):
-        pair = inverter(f"{upper}B", out, inp, role)
-        rows += [(f"{pair[0][0][:-1]}N{index}", *pair[0][1:]), (f"{pair[1][0][:-1]}P{index}", *pair[1][1:])]
+    complement_nmos = NMOS_COMPLEMENT.format(**COMPLEMENT_WIDTHS)
+    complement_pmos = PMOS_COMPLEMENT.format(**COMPLEMENT_WIDTHS)
+    rows = numbered(inverter(upper, f"{line}_pre", f"{line}_in", NMOS, PMOS, "drive"), 1)
+    rows += numbered(inverter(upper, line, f"{line}_pre", NMOS, PMOS, "out"), 2)
+    rows += numbered(pass_gate(f"{upper}B", f"{line}b_pre", f"{line}_in"), 1)
+    rows += numbered(
+        inverter(f"{upper}B", f"{line}b", f"{line}b_pre", complement_nmos, complement_pmos, "out_complement"), 2
+    )
     width = max(len(f"{name} {body}") for name, body, _ in rows) + 2
     return [f"* {upper}"] + [f"{name} {body}".ljust(width) + f"; {note}" for name, body, note in rows]
 
@@ -48,9 +63,9 @@ def main():
         f".subckt clkdrv {inputs} {ports.split(' phi2 ')[0]}",
         f"+ phi2 {ports.split(' phi2 ')[1]} vdda vssa",
         "",
-        "* Every device is minimum size, because even then the worst edge into 24 gates",
-        "* and 0.1 pF is near 5 ns at the slow corner. The complement takes one inverter",
-        "* more than the true output, and that extra stage adds under 1 ns of skew.",
+        "* Each output passes two stages. The true output takes two inverters, and the",
+        "* complement an always-on transmission gate and one inverter, so neither lags",
+        "* the other by a stage.",
     ]
     for line in LINES:
         text += [""] + group(line)
