@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second review of
-the plan added four cases later. This table keeps each failing case, how
-serious it was, what we changed, and the run that covers it now. Where a run
-does not exist yet, the item stands in ``signoff/pending``.
+The plan had two reviews, the first build one, and the revised plan one
+more. Each table keeps the failing case, how serious it was, what we changed
+(or why nothing), and the test or run that covers it now. Where a run does
+not exist yet, the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -43,7 +43,8 @@ First review
      - serious
      - Gates of L = 0.5 um (NMOS 1 um, PMOS 2 um wide). The series time
        constant of the largest branch is budgeted at 0.15 us.
-     - tgate_rc, at VCM and at VICM, slow and fast, and fast at 1.08 V
+     - tgate_rc, at VCM and at VICM, in every signoff run at typ, slow and
+       fast (row switch_tau), and in ``make crossings``
    * - DR-4
      - The loop and noise benches had no DC path at the virtual grounds or
        the CMFB node, so the OTAs sat at an arbitrary bias point.
@@ -92,7 +93,9 @@ First review
        of a top-plate switch conducts.
      - minor
      - The PMOS half is twice the NMOS width.
-     - tgate_rc at fast, and at fast with 1.08 V
+     - tgate_rc at fast in every signoff run, and at fast with 1.08 V (the
+       crossings fast_hot_low and fast_large_passives of ``make crossings``,
+       doc/notes/crossings.rst), which also became a project row
    * - DR-11
      - The CPU aim of the plan broke inside its own tolerance.
      - minor
@@ -148,3 +151,178 @@ Second review
      - INT2 integrates while INT1 holds. C2 and C4 each sample an output
        that finished its phase, and the loop keeps one delay.
      - step (settling row at slow)
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - At fast, INT1's output common mode stood 7 to 15 mV above VCM at the
+       end of PHI1, steady, so start-up never entered the 10 mV band.
+     - serious
+     - OTA1's tail is 10 bias units and its loads 5 fingers a side of the
+       reference's 0.25u/16u, so they sum to the tail. The switches on the
+       low CMFB nodes are single NMOS devices, and Cc and Cs are two units
+       each. Half-size dummies were tried and over-cancelled
+       (doc/notes/cmfb_offset.rst).
+     - startup, 8 periods past RST with its checks over a whole period;
+       its steady error per integrator and phase (row cm_error, 10 mV,
+       both runs, every corner)
+   * - RB-2
+     - Off-grid widths (0.3125, 1.333 and 0.889 um), a 9-finger input pair,
+       CA of 77 units and no dummies in the schematic.
+     - serious
+     - Every width on the 5 nm grid, even finger counts on matched pairs,
+       counts C1 = C4 = 10, CA = 76, C2 = 21, CB = 83, C6 = 20 (ideal corner
+       1001.4 Hz, Q 0.709), OTA2's tail at 18 units, and every drawn dummy
+       (input pair and load row ends, the ring of 60 units round the array)
+       an instance of the schematic.
+     - lvs of signoff/int1.toml; step (f3db, q, settling); the f3db rows
+       with int1 extracted
+   * - RB-3
+     - The noise estimate left out the OTAs' in-band noise and froze the
+       hold term with PHI1E high.
+     - serious
+     - The hold term is taken with PHI1E low, as the ADC sees it, and each
+       OTA adds an in-band term from its input-referred .noise density,
+       1 Hz to 16 kHz, shaped by its noise gain and the loop. README says
+       what the estimate counts.
+     - noise (noise_int1_inband_uvrms, noise_int2_inband_uvrms,
+       noise_hold_uvrms); tests of kutla.noise.inband_term and
+       kutla.filter.ota_noise_gain
+   * - RB-4
+     - A missing 4 kHz tone gave -158 dB, thd() of noise +20 dB, a record
+       cut at a line boundary passed, and the bench arithmetic had no tests.
+     - serious
+     - Amplitude floors on every fitted tone, record lengths counted after
+       RST, the loop, noise and netlist arithmetic moved into kutla.
+     - tests/test_measure.py with the three cases of tests/cases/,
+       tests/test_loops.py, tests/test_noise.py, tests/test_netlist.py,
+       each start-up column stuck
+   * - RB-5
+     - Claims with no run behind them: tgate_rc at fast with 1.08 V, an
+       order of work that the history does not show, a typed 200 fF unit.
+     - serious
+     - The crossings run tgate_rc at fast with 1.08 V and became a row; the
+       unit is measured at the corner; the claims on the order of work are
+       gone.
+     - ``make crossings`` (doc/notes/crossings.rst); row
+       switch_tau_low_supply
+   * - RB-6
+     - The input pair had 17 mV above saturation at slow, set by two
+       unrelated triode drops.
+     - minor
+     - The VBP_CAS diode hangs from the replica of the tail node, and the
+       tail unit is 4u/4u. At slow the tail keeps 31.6 mV and the input pair
+       and cascode 28.8 and 24.7 mV (53.5 mV together). 40 mV on each
+       device is out of reach (doc/notes/input_pair_headroom.rst) and is
+       listed in signoff/pending.
+     - ota_gain at every corner and crossing (top_margin_mv)
+   * - RB-7
+     - RST fell on the edge on which PHI1 rose.
+     - minor
+     - RST falls on the edge that starts count 31, one clock before PHI1.
+     - startup (row rst_in_gap, 0.5 to 1.95 us); the record shows the first
+       integration after RST
+   * - RB-8
+     - Each complement output passed one inverter more than its true output.
+     - minor
+     - Each complement passes an always-on transmission gate and one
+       inverter, so both outputs have two stages.
+     - clkdrv_edges (skew_ns, both edges of every line)
+   * - RB-9
+     - Settling was read against the value 10 ns before the early edge, and
+       each integrator saw about 77 % of its full-scale step.
+     - minor
+     - Settling is measured against the value extrapolated from the tail of
+       the phase, a phase still moving at its end fails, and the input sits
+       16 periods after RST before the step.
+     - step (row step_share, 0.95, and the settling row); int1_settle;
+       tests of kutla.measure.settle_time
+   * - RB-10
+     - The frozen states missed the gaps and the intervals with the early
+       phase low.
+     - minor
+     - loops freezes six states (each phase early and late, and both gaps)
+       and noise freezes PHI1 with PHI1E low.
+     - loops (24 loops per corner)
+   * - RB-11
+     - CI printed the open items only on success, passed with no
+       configuration and fell back to a machine path.
+     - minor
+     - .ci/run prints signoff/pending on every exit, fails without a
+       configuration, PDK_ROOT or a klayout module.
+     - .ci/run
+   * - RB-12
+     - Benches reached devices inside int1 by instance name.
+     - minor
+     - Every device and MIM unit is found by its nets in the flattened
+       integrator (kutla/netlist.py), for the schematic and the extraction
+       alike. See RP-1.
+     - loops, noise and startup with int1 extracted
+   * - RB-13
+     - The whole-filter decks reached their operating point only through
+       ngspice's transient fallback.
+     - minor
+     - The supply, VCM and the input common mode ramp from zero with PD
+       high, so the operating point is the unpowered circuit and converges
+       without stepping. The second start-up filter starts with its supply
+       up and PD high on purpose; its floating plates take dynamic gmin
+       stepping.
+     - tones, step, thd (no transient fallback in their logs)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP-1
+     - Extracting int1 voided the loops, noise and startup rows, because
+       they found the OTA by its instance line.
+     - serious
+     - The benches flatten both integrators and find devices by nets: the
+       loop probe moves the channel terminals of the cascodes on each output
+       onto probe nets, the start-up sums the fingers gated by vbp_tail, the
+       MIM units are counted between their plates, and every plate that only
+       capacitors and open switches hold gets a DC servo.
+     - loops, noise and startup in the signoff run with int1 extracted;
+       tests/test_netlist.py with a flat and a hierarchical netlist
+   * - RP-2
+     - OTA1's tail of 9 units could not be split into whole-unit loads.
+     - serious
+     - Tail of 10 units, 5 load fingers a side (2 fixed, 3 on the CMFB
+       node), input pair of 10 fingers a side.
+     - startup (cm_error); lvs of int1
+   * - RP-3
+     - CA could not become even alone without moving the corner by 1.3 %.
+     - serious
+     - The counts of RB-2, retuned together, and OTA2's tail at 18 units.
+     - step (f3db, q, settling at slow)
+   * - RP-4
+     - The model fault as planned cannot be caught, because the model and
+       the transistors read the same netlist.
+     - serious
+     - The model's own corner rows and a fault in an array of int2 belong
+       to the model, which is not built yet.
+     - signoff/pending (model_bench, fault_circuit_model)
+   * - RP-5
+     - Counted at the ADC instant and with both in-band terms, the noise is
+       near 88 uVrms at fast.
+     - serious
+     - Counted so, with the retuned counts.
+     - noise at every corner (row noise, 100 uVrms; budget 90 uVrms)

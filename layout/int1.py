@@ -437,6 +437,7 @@ VSSA_Y = VDDA_Y - 1.0
 OTA_TOP = VSSA_Y - 0.8
 PAIR_Y = OTA_TOP - 7.8
 TAIL_Y = PAIR_Y + 3.0
+TAIL_FINGER = 4.0                       # the tail's row and ring grow up from TAIL_Y, under the supply lines
 PMOS_CASCODE_Y = PAIR_Y - 10.03
 NMOS_CASCODE_Y = PMOS_CASCODE_Y - 6.4
 LOAD_Y = NMOS_CASCODE_Y - 4.5
@@ -537,13 +538,14 @@ def draw_ota():
     tail_right = left - TAP_GAP
     tail_x = tail_right - 1.8 - 44.1
     tail_y = TAIL_Y
-    place(mos("pmos", 10, 4, 10), tail_x, tail_y)
+    gates = tail_y + TAIL_FINGER
+    place(mos("pmos", 10 * TAIL_FINGER, 4, 10), tail_x, tail_y)
     for k in range(10):
         g = tail_x + 0.34 + 2.0 + 4.38 * k
-        box("GatPoly", g - 2.0, tail_y + 1.0, g + 2.0, tail_y + 1.53)
-        box("Cont", g - 0.08, tail_y + 1.3, g + 0.08, tail_y + 1.46)
-    hwire("Metal1", tail_x + 2.34 - 0.13, tail_x + 2.34 + 4.38 * 9 + 0.13, tail_y + 1.45, 0.4)
-    label("Metal1", "vbp_tail", tail_x + 10, tail_y + 1.45)
+        box("GatPoly", g - 2.0, gates, g + 2.0, gates + 0.53)
+        box("Cont", g - 0.08, gates + 0.3, g + 0.08, gates + 0.46)
+    hwire("Metal1", tail_x + 2.34 - 0.13, tail_x + 2.34 + 4.38 * 9 + 0.13, gates + 0.45, 0.4)
+    label("Metal1", "vbp_tail", tail_x + 10, gates + 0.45)
     for k in range(11):
         x = tail_x + 0.15 + 4.38 * k
         if k % 2:
@@ -554,7 +556,7 @@ def draw_ota():
     hwire("Metal2", tail_x + 4.38 - 0.2, middle + 0.4, tail_y + 0.6, 0.8)
     vwire("Metal2", middle, y + PAIR_LINES["tail"] - 0.4, tail_y + 1.0, 0.8)
     hwire("Metal2", middle - 0.4, right - 0.3, y + PAIR_LINES["tail"], 0.8)
-    ring(tail_x - 1.8, tail_y - 2.0, tail_right, tail_y + 3.1)
+    ring(tail_x - 1.8, TAIL_RING_BOTTOM, tail_right, TAIL_RING_TOP)
 
     # PMOS CASCODES
     cascode_y = PMOS_CASCODE_Y
@@ -756,7 +758,7 @@ def draw_cmfb():
 
 EDGE = 2.0
 TAIL_RING_X = 30.0                      # where VDDA drops to the tail's ring
-TAIL_RING_TOP = TAIL_Y + 3.1
+TAIL_RING_TOP = TAIL_Y + TAIL_FINGER + 2.1
 TAIL_RING_BOTTOM = TAIL_Y - 2.0
 
 
@@ -786,12 +788,15 @@ def draw_supplies():
     hwire("Metal1", EDGE, width - EDGE, LOAD_Y - 2.5, 0.6)
 
     # VDDA DOWN TO THE TAIL RING AND THE PMOS CASCODE RING, ON METAL2 UNDER VSSA
-    for x, y in ((TAIL_RING_X, TAIL_RING_TOP - 0.5), (AXIS - 6.36, PMOS_CASCODE_Y + 3.8)):
-        via(x, VDDA_Y, "Metal2", "Metal3")
-        vwire("Metal2", x, VSSA_Y - 0.7, VDDA_Y, 0.4)
-        via(x, VSSA_Y - 0.7, "Metal2", "Metal3")
-        vwire("Metal3", x, y, VSSA_Y - 0.7, 0.4)
-        via(x, y, "Metal1", "Metal3")
+    via(TAIL_RING_X, VDDA_Y, "Metal2", "Metal3")
+    vwire("Metal2", TAIL_RING_X, TAIL_RING_TOP - 0.5, VDDA_Y, 0.4)
+    via(TAIL_RING_X, TAIL_RING_TOP - 0.5, "Metal1", "Metal2")
+    x, y = AXIS - 6.36, PMOS_CASCODE_Y + 3.8
+    via(x, VDDA_Y, "Metal2", "Metal3")
+    vwire("Metal2", x, VSSA_Y - 0.7, VDDA_Y, 0.4)
+    via(x, VSSA_Y - 0.7, "Metal2", "Metal3")
+    vwire("Metal3", x, y, VSSA_Y - 0.7, 0.4)
+    via(x, y, "Metal1", "Metal3")
 
 
 draw_array()

@@ -1,7 +1,7 @@
 .subckt ota1 inp inn outp outn cmfb vbp_tail vbp_cas vbn_cas vbn_load vdda vssa
 
 * TAIL
-XMT tail vbp_tail vdda vdda sg13_lv_pmos w=10u l=4u ng=10 ; ten bias units of 1u/4u at 0.1 uA
+XMT tail vbp_tail vdda vdda sg13_lv_pmos w=40u l=4u ng=10 ; ten bias units of 4u/4u at 0.1 uA, wide for a low Vdsat
 
 * INPUT PAIR
 * inn drives outp, so outp rises with inp
@@ -32,7 +32,7 @@ XMD4 vssa vssa vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1
 .subckt ota2 inp inn outp outn cmfb vbp_tail vbp_cas vbn_cas vbn_load vdda vssa
 
 * TAIL
-XMT tail vbp_tail vdda vdda sg13_lv_pmos w=18u l=4u ng=18 ; eighteen bias units
+XMT tail vbp_tail vdda vdda sg13_lv_pmos w=72u l=4u ng=18 ; eighteen bias units
 
 * INPUT PAIR
 XM1 xn inp tail tail sg13_lv_pmos w=90u l=2.5u ng=18 ; same density as ota1, so one VICM serves both

@@ -41,20 +41,52 @@ The before column is a `signoff sim` of ota_gain with the previous bias
 cell, the after column the `make crossings` run recorded in crossings.rst.
 The bottom of the stack is unchanged (28.7 mV worst at slow).
 
-The 40 mV target is out of reach
---------------------------------
+Wider tail
+----------
 
-At slow the saturation voltages of the top three are 124.7 mV (tail),
-95.5 mV (input pair) and 106.0 mV (cascode), 326 mV in all, which leaves
-64 mV for the three margins together, so 21 mV each at best. The input pair
+The tail's saturation voltage was the largest of the three (124.7 mV at
+slow) because its bias unit was 1u/4u at 0.1 uA, well into strong
+inversion. The unit is now 4u/4u in both OTAs and in the two replicas of
+the bias cell, which lowers the tail's saturation voltage by about 21 mV
+at slow. XP3A went to 2.6u/8u and XP4A to 0.55u/8u to share the gain. At
+slow the tail has 31.6 mV, the input pair 28.8 mV and the PMOS cascode
+24.7 mV (OTA1; OTA2 31.6, 27.4 and 25.9 mV), and the swing gain rose to
+72.2 dB. ota_gain at slow, typ and fast and at the four voltage and
+temperature crossings, on the schematic, gave the worst top margin of OTA1
+as below, against the bias cell with 1u/4u tail units.
+
+=====================  ===========  ==========
+Crossing               1u/4u tail   4u/4u tail
+=====================  ===========  ==========
+slow_cold (slow)       20.1 mV      24.7 mV
+typ (1.2 V, 27 C)      not run      24.6 mV
+fast                   11.7 mV      17.3 mV
+fast_cold (1.32 V)     14.9 mV      20.0 mV
+slow_hot (1.08 V)      -51.7 mV     -46.7 mV
+fast_hot_low (1.08 V)  -34.1 mV     -29.2 mV
+=====================  ===========  ==========
+
+The plan's headroom table gives the tail its 30 mV VICM margin and the top
+of the stack 40 mV beyond the saturation voltages of the input pair and the
+cascode. Both now hold at slow (31.6 mV, and 28.8 + 24.7 = 53.5 mV). The
+drawn int1 follows the wider tail finger for finger.
+
+40 mV on each device is out of reach
+------------------------------------
+
+With the 1u/4u tail units the saturation voltages of the top three at slow
+were 124.7 mV (tail), 95.5 mV (input pair) and 106.0 mV (cascode), 326 mV
+in all, which left 64 mV for the three margins together, so 21 mV each at
+best. The wider tail leaves about 85 mV, so 28 mV each at best. The input pair
 and the cascode are in weak inversion, where Vdsat does not fall below
 about 4 kT/q (94 mV at 0 C), so even three devices in deep weak inversion
-would leave 36 mV each. 40 mV on each needs the OTA output common mode at
-least 57 mV below VCM at the present densities, which the bottom of the
-stack (93 mV of margin in all at slow) cannot give, or another stack.
+would leave 36 mV each. With the 1u/4u tail, 40 mV on each needed the OTA
+output common mode at least 57 mV below VCM, which the bottom of the stack
+(93 mV of margin in all at slow) cannot give, or another stack.
 
 At 1.08 V and 70 C the three saturation voltages add up to 400 mV, more
 than the 390 mV available, so no bias keeps the top in saturation there.
 The drops of both replicas rise with temperature like the saturation
 voltages they track, so the cascode takes the whole deficit. The swing gain
-stays at 59.2 dB or more, against the 50 dB budget.
+stays at 61.6 dB or more with the wider tail (59.2 dB with the narrow one),
+against the 50 dB budget.
