@@ -1,10 +1,9 @@
 Error budget
 ============
 
-We size kutla-biquad from four budgets, written down before any device was
-drawn: noise, settling, finite gain and capacitor ratio. Each budget below
-gives the figure it asks for, and the table at the end sets it against the
-bench that measures it. Numbers of the design come from ``kutla/filter.py``
+We size kutla-biquad from four budgets: noise, settling, finite gain and
+capacitor ratio. Each budget below gives the figure it asks for, and the
+table at the end sets it against the bench that measures it. Numbers of the design come from ``kutla/filter.py``
 (the loop equations) and ``spice/gen_caparray.py`` (the unit counts).
 
 Loop and phases
@@ -20,10 +19,10 @@ Branch  Samples                     Delivers                  Coefficient   Unit
 ======  ==========================  ========================  ============  =====
 C1      VIN in PHI2                 into INT1 in PHI1         a1 = C1/CA    10
 C4      VOUT in PHI2, crossed       into INT1 in PHI1         a4 = C4/CA    10
-CA      integrating, INT1                                                   77
-C2      V1 in PHI1                  into INT2 in PHI2         a2 = C2/CB    17
-C6      VOUT in PHI1, crossed       into INT2 in PHI2         a6 = C6/CB    16
-CB      integrating, INT2                                                   66
+CA      integrating, INT1                                                   76
+C2      V1 in PHI1                  into INT2 in PHI2         a2 = C2/CB    21
+C6      VOUT in PHI1, crossed       into INT2 in PHI2         a6 = C6/CB    20
+CB      integrating, INT2                                                   83
 CO      output, VOUT to VSSA                                                30
 ======  ==========================  ========================  ============  =====
 
@@ -43,14 +42,17 @@ finished in PHI1 of the same period. C6 damps with a delay, because it
 samples VOUT while INT2 holds and returns it in the next PHI2.
 
 The poles of a 996.8 Hz, Q = 0.7071 analog pair, mapped by z = exp(sT), need
-a6 = 0.2418 and a2 a4 = 0.03336. These put the -3 dB point of the realized
-the magnitude of H(e^jwT) at 1000.0 Hz and the 4 kHz attenuation at 23.4 dB against 500 Hz.
-The unit counts give a6 = 0.2424 and a2 a4 = 0.03345, which is 1000.25 Hz and
-Q = 0.7061, so quantization moves the corner by 0.025 %. C1 and C4 have equal
-counts, so the DC gain is exactly a1/a4 = 1.
+a6 = 0.2418 and a2 a4 = 0.03336. These put the -3 dB point of the magnitude
+of the realized H(e^jwT) at 1000.0 Hz and the 4 kHz attenuation at 23.4 dB
+against 500 Hz. The drawn INT1 shares one common-centroid array between both
+sides of C1, C4 and CA, so CA needs an even count, and CA alone at 76 or 78
+moves the corner by 1.3 %. All counts were retuned together: they give
+a6 = 0.2410 and a2 a4 = 0.03329, which is 1001.4 Hz and Q = 0.709, so
+quantization moves the corner by 0.14 %, inside the 0.3 % budget. C1 and C4
+have equal counts, so the DC gain is exactly a1/a4 = 1.
 
-V1/VIN peaks at 0.968 near 483 Hz with CA at 77 units, so a full-scale input
-(0.6 Vpp differential) keeps V1 within 0.145 V per side, inside the 0.15 V that
+V1/VIN peaks at 0.982 near 491 Hz with CA at 76 units, so a full-scale input
+(0.6 Vpp differential) keeps V1 within 0.147 V per side, inside the 0.15 V that
 the OTA stack allows at 1.08 V.
 
 Capacitor unit
@@ -74,30 +76,38 @@ Branch  C        sum of h^2     uVrms
 ======  =======  =============  ===========
 C1      2.0 pF   0.0697         31.1
 C4      2.0 pF   0.0697         31.1
-C2      3.4 pF   0.1572         35.8
-C6      3.2 pF   0.1393         34.8
-total                           66.6
+C2      4.2 pF   0.1525         31.8
+C6      4.0 pF   0.1383         31.0
+total                           62.5
 ======  =======  =============  ===========
 
-VOUT itself is noisy while the ADC samples it in PHI1, and the ADC folds that
-noise wideband. OTA2 adds (4/3) n_f kT/(beta C_L,hold) with beta near 0.96,
-because the tops of C2 and C6 sit at VICM in PHI1. The switches of C6, which
-samples VOUT in PHI1, and the CMFB switches add kT/C-like terms of their own,
-and all of them fall with the load on VOUT. CO of 30 units (6 pF per side)
-brings that load to about 12 pF with the ADC (2 pF), C6's bottom plate
-(3.2 pF) and the CMFB, so the hold term is budgeted at 40 uVrms and the total
-at 76 uVrms, 80 uVrms with the capacitors at bcs. The design target is
-85 uVrms against the specification's 100 uVrms.
+VOUT itself is noisy while the ADC samples it at the end of PHI1, after
+PHI1E has fallen, and the ADC folds that noise wideband. OTA2 adds
+(4/3) n_f kT/(beta C_L,hold), and the switches and the CMFB that load VOUT
+add kT/C-like terms of their own; all of them fall with the load on VOUT.
+With C6's top plate open in that last clock, VOUT carries CO (6 pF per
+side), the ADC (2 pF) and the CMFB, about 8.4 pF, and the hold term is
+budgeted at 45 uVrms. Each OTA's own noise inside the band, flicker and
+white from 1 Hz, reaches VOUT through the noise gain of its integrator and
+the loop: for OTA1 the virtual ground error enters INT1 as
+(1 + a1 + a4) e(n) - e(n-1), which is 2 e at low frequency, and for OTA2 the
+loop takes out the error at DC and passes it near the corner. We budget the
+two in-band terms at 21 and 15 uVrms. The total is then 82 uVrms, and the
+design target 90 uVrms against the specification's 100 uVrms.
 
-The noise bench computes the same sum from the netlist: the unit capacitance
-at the corner, the counts, n_f = 1 + gm_load/gm_in of each OTA at its
-operating point, and .noise of the circuit frozen in PHI1 from fs/2 to 1 GHz
-for the hold term. Below fs/2 the frozen circuit is no longer the SC loop
-(C6 is off the virtual ground, so the gate-current noise of the input pair
-integrates on CB without damping), so flicker and gate-current noise inside
-the band are not counted. The OTA bench derives n_f from the input-referred
-noise instead and finds 1.45 to 1.48, which would raise the branch terms by
-about 3 %.
+The noise bench computes the same sum from the netlist: the unit
+capacitance at the corner, the counts by nets, n_f = 1 + gm_load/gm_in of
+each OTA at its operating point, .noise of the circuit frozen as the ADC
+sees it (PHI1 high, PHI1E low) from fs/2 to 1 GHz for the hold term, and the
+input-referred .noise density of each OTA from 1 Hz to 16 kHz for the
+in-band terms, shaped as above. In the frozen circuit the virtual grounds
+carry a noiseless resistor of T/C of their branches, so that the gate
+current of the input pair sees the loop's impedance instead of integrating
+on CA or CB. The estimate does not count noise below 1 Hz, the noise of the
+driver ahead of the filter, or the part of an OTA's wideband output noise
+that the next branch samples at its own instant beyond what the branch
+terms carry. The OTA bench derives n_f from the input-referred noise and
+finds 1.45 to 1.48, which would raise the branch terms by about 3 %.
 
 Settling
 --------
@@ -111,25 +121,28 @@ which sets the gm of each OTA.
 =================  ============================  ============================
 beta               CA / (CA + C1 + C4 + Cin)     CB / (CB + C2 + C6 + Cin)
                    = 0.78                        = 0.65
-C_L,eff            C2 3.4, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
-                   series 3.4, about 7.5 pF      CMFB 0.4, CB in series 4.6,
-                                                 about 15.7 pF
-gm for 1.0 us      9.6 uS                        24 uS (17.5 uS before CO
-                                                 grew)
-tail               0.9 uA                        1.6 uA
+C_L,eff            C2 4.2, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
+                   series 3.4, about 8.0 pF      CMFB 0.4, CB in series 5.8,
+                                                 about 16.2 pF
+gm for 1.0 us      10.3 uS                       25 uS
+tail               1.0 uA (10 units)             1.8 uA (18 units)
 =================  ============================  ============================
 
 The feedthrough through CA starts each step up to 2.6 times its size in the
 wrong direction, so 0.1 % takes ln(2600) tau = 7.9 tau, and 8.5 us with slew
-and clock-edge delay. The OTA bench finds 13.9 uS and 24.8 uS at the slow
-corner, so tau is 0.7 us for INT1 and about 1.0 us for INT2, where CO now
-costs most of the margin. A phase ends, for settling, when the early phase
+and clock-edge delay. A phase ends, for settling, when the early phase
 falls and the next branch opens its top plate, because that is when the
-output is sampled. The step bench measures each integrator's largest step
-of a full-scale input step at the slow corner. The series resistance of the
-two switches of a branch adds its own time constant, budgeted at 0.15 us for
-the largest branch (C2, 3.4 pF) at 0 C and 1.08 V, which the tgate_rc bench
-checks at VCM and at VICM.
+output is sampled, and it is read against the value that the phase settles
+to. The step bench holds the input 16 periods after RST before a full-scale
+step, so each integrator sees at least 98 % of its full-scale step (78.9 mV
+for INT1 and 53.6 mV for INT2 by the loop equations), and measures each
+integrator's largest step at the slow corner. int1_settle steps INT1 alone,
+extracted, by its full-scale step every period into its C2 load, from V1 at
+zero, where nothing offsets the feedthrough; it is the slower case. The
+series resistance of the two switches of a branch adds its own time
+constant, budgeted at 0.15 us for the largest branch (C2, 4.2 pF) at 0 C
+and 1.08 V, which the tgate_rc bench checks at VCM and at VICM with the unit
+measured at the corner.
 
 Finite gain
 -----------
@@ -142,7 +155,7 @@ which moves the corner by less than 0.5 % and the DC gain by less than
 Capacitor ratio
 ---------------
 
-Quantization moves the corner by 0.025 %. Every array is built of the same
+Quantization moves the corner by 0.14 %. Every array is built of the same
 unit, so the ratios follow the unit counts to within the random mismatch of
 the units, which the step bench covers with 8 fixed-seed mismatch samples at
 the typical corner. Top-plate parasitics add to the input node and lower beta,
@@ -154,12 +167,12 @@ Power
 ===========================  ==========
 Branch                       at 1.2 V
 ===========================  ==========
-OTA1 tail                    0.90 uA
-OTA2 tail                    1.60 uA
+OTA1 tail                    1.00 uA
+OTA2 tail                    1.80 uA
 bias generator and replica   0.40 uA
 IBIAS reference              0.10 uA
 clock drivers                0.04 uA
-total                        3.04 uA, 3.65 uW
+total                        3.34 uA, 4.0 uW
 ===========================  ==========
 
 Budget against simulation

@@ -33,3 +33,21 @@ Attempts on the noise row:
 #. CO of 30 units, hold term from 1 Hz: 94.4 uVrms at typical, met; 130.9
    uVrms at fast, missed.
 #. CO of 30 units, hold term from fs/2: 80.7 uVrms at fast, met.
+
+At the ADC instant
+------------------
+
+The ADC samples VOUT at the end of PHI1, after PHI1E has fallen, so C6's top
+plate is open and VOUT carries less capacitance than with PHI1E high. The
+hold term is now taken in that state (phi1_late of the frozen benches). The
+estimate also counts each OTA's own noise inside the band: the input-referred
+.noise density of each OTA from 1 Hz to 16 kHz, shaped by the noise gain of
+its integrator and the loop (kutla.filter.ota_noise_gain). That gain is 2 at
+low frequency for OTA1 and falls above the corner. For OTA2 it is zero at DC,
+because the loop takes out an error at INT2's virtual ground, and rises to
+about 2.3 near the corner and 1.4 above it. For that density the virtual grounds carry a
+noiseless resistor of T/C of their branches, so the gate current of the input
+pair sees the impedance of the running loop instead of integrating on CA or
+CB. At fast and 70 C with int1 extracted the two in-band terms came to 21.1
+and 14.1 uVrms and the total to 80.8 uVrms (noise bench, lead run before the
+final CI run; the final figures are in README).

@@ -25,6 +25,12 @@ Attempts on the start-up row:
    modes climbed by 15 mV over four periods and had not settled 130 us after
    RST. Reverted.
 
-Next: measure the balance point of each OTA against Vbn_load over corners and
-trim the split of the loads between the fixed and the CMFB part, and try
-larger Cc and Cs with dummy switches for charge cancellation.
+#. Loads of whole bias fingers summing to the tail, single NMOS switches of
+   0.3u/0.5u on the low nodes and Cc = Cs = 2 units (doc/notes/cmfb_offset.rst),
+   with RST released in the gap before PHI1: 31.8 us at fast, and a steady
+   common-mode error of 5.9 mV at worst (startup bench with int1 extracted,
+   lead run before the final CI run). Met.
+
+The startup bench now runs 8 periods past RST and prints the steady error of
+each integrator at the end of each phase, which a project row holds within
+10 mV at every corner.
