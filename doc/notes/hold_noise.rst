@@ -49,5 +49,5 @@ about 2.3 near the corner and 1.4 above it. For that density the virtual grounds
 noiseless resistor of T/C of their branches, so the gate current of the input
 pair sees the impedance of the running loop instead of integrating on CA or
 CB. At fast and 70 C with int1 extracted the two in-band terms came to 21.1
-and 14.1 uVrms and the total to 80.8 uVrms (noise bench, lead run before the
+and 14.1 uVrms and the total to 80.8 uVrms (noise bench, a run of 2026-12-25 before the
 final CI run; the final figures are in README).

@@ -29,7 +29,7 @@ Attempts on the start-up row:
    0.3u/0.5u on the low nodes and Cc = Cs = 2 units (doc/notes/cmfb_offset.rst),
    with RST released in the gap before PHI1: 31.8 us at fast, and a steady
    common-mode error of 5.9 mV at worst (startup bench with int1 extracted,
-   lead run before the final CI run). Met.
+   a run of 2026-12-25 before the final CI run). Met.
 
 The startup bench now runs 8 periods past RST and prints the steady error of
 each integrator at the end of each phase, which a project row holds within
