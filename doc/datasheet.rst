@@ -4,13 +4,14 @@ kutla-biquad datasheet
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
 and sampling at 32 kS/s. It drives the sampler of a 10-bit ADC and draws
-under 4 uW from 1.2 V. It is built in IHP SG13G2 with sg13_lv MOS devices and
+about 4 uW from 1.2 V. It is built in IHP SG13G2 with sg13_lv MOS devices and
 cap_cmim capacitors.
 
-Every figure below comes from the schematic of the whole filter (transistors,
-MIM arrays with estimated wire loads, the phase generator in co-simulation),
-from the signoff run named in the table. No layout has been drawn and no
-extracted netlist simulated yet. The real-number model does not exist yet.
+Every figure below comes from the whole filter with its first integrator
+extracted from the drawn layout (capacitance only), the second integrator,
+the bias cell and the clock drivers on the schematic, and the phase
+generator in co-simulation, from the run named in the table. The
+real-number model does not exist yet.
 
 .. image:: response.png
    :alt: fitted and designed response, and the step at the ADC instant
@@ -55,38 +56,43 @@ fast        ff        1.32 V    70 C      bcs    bcs
 Performance
 -----------
 
-Schematic, signoff run of ``.ci/run`` on 2026-12-25. Noise is an estimate
-from .noise plus sampled kT/C.
+CI run of ``.ci/run`` on commit 55e8830, on a clean clone, 2026-12-25;
+int1 extracted. Noise is an estimate from .noise plus sampled kT/C (README
+says what it counts).
 
 =============================================  ===============  ==========  ==========  ==========
 Parameter                                      Limit            typ         slow        fast
 =============================================  ===============  ==========  ==========  ==========
--3 dB corner, fitted from a full-scale step    960 to 1040 Hz   999.7 Hz    999.8 Hz    999.3 Hz
--3 dB corner, 8 mismatch samples at typ        960 to 1040 Hz   999.2 to
-                                                                999.9 Hz
-DC gain                                        within 0.3 dB    -0.004 dB   -0.004 dB   -0.007 dB
-pole Q                                                          0.706       0.706       0.706
-attenuation at 4 kHz against 500 Hz            20 dB or more    23.41 dB    23.41 dB    23.41 dB
-THD, 0.6 Vpp differential at 500 Hz            -50 dB           -93.0 dB    -91.9 dB    -90.4 dB
-output noise, 0 to 16 kHz, 70 C (estimate)     100 uVrms        76.7        73.1        80.7
-settling to 0.1 %, INT1 / INT2                 10 us at slow    5.5 / 7.8   5.7 / 7.9   5.6 / 8.3
-supply power with IBIAS                        5 uW at typ      3.66 uW     3.28 uW     4.04 uW
-differential phase margin, worst loop          60 deg           84.2 deg    85.6 deg    84.0 deg
-common-mode phase margin, worst loop           45 deg           78.0 deg    78.6 deg    76.6 deg
-start-up after PD falls                        100 us           47.5 us     63.1 us     125.6 us
+-3 dB corner, fitted from a full-scale step    960 to 1040 Hz   1000.3 Hz   1000.2 Hz   1000.0 Hz
+-3 dB corner, 8 mismatch samples at typ        960 to 1040 Hz   999.7 to
+                                                                1000.8 Hz
+DC gain                                        within 0.3 dB    -0.005 dB   -0.004 dB   -0.008 dB
+pole Q                                         0.686 to 0.728   0.709       0.709       0.708
+attenuation at 4 kHz against 500 Hz            20 dB or more    23.46 dB    23.46 dB    23.46 dB
+THD, 0.6 Vpp differential at 500 Hz            -50 dB           -91.5 dB    -92.6 dB    -89.5 dB
+output noise, 0 to 16 kHz, 70 C (estimate)     100 uVrms        77.1        74.2        80.7
+settling to 0.1 %, INT1 / INT2 (us)            10 us at slow    5.2 / 7.5   5.3 / 7.7   5.3 / 7.7
+supply power with IBIAS                        5 uW at typ      4.03 uW     3.62 uW     4.44 uW
+differential phase margin, worst of 12         60 deg           85.3 deg    85.2 deg    85.5 deg
+common-mode phase margin, worst of 12          45 deg           82.2 deg    82.2 deg    82.2 deg
+start-up after PD falls                        100 us           63.1 us     78.7 us     31.9 us
+output common-mode error after RST             10 mV            4.7 mV      1.3 mV      5.8 mV
 =============================================  ===============  ==========  ==========  ==========
 
-The start-up time at fast misses the specification: after RST, the output
-common mode of INT1 sits up to 11 mV above VCM at the end of PHI1, outside the
-10 mV band of the definition. The filter response itself is not affected.
+The drawn int1 covers 63,416 um² (signoff run of signoff/int1.toml in the
+same CI run) and passes DRC and LVS.
+
+.. image:: int1.png
+   :alt: the drawn first integrator
 
 Not run yet
 -----------
 
-- Layout of INT1, its DRC, LVS and extraction, and the rows on the extracted
-  netlist.
 - The real-number model and its agreement with the transistors.
 - The self-checking bench of the phase generator, its reset test and its
   OpenROAD flow.
-- The planted faults.
+- The planted faults of the model and of the logic. Two planted faults run
+  and are caught: an open in int1's layout (lvs) and an OTA2 cascode-bias
+  slip (ota_gain).
 - Long-record THD and SNR, which belong to the model.
+- The noise stretch goal of 70 uVrms is missed (80.7 uVrms at fast).

@@ -273,11 +273,19 @@ Review of the first build
        ngspice's transient fallback.
      - minor
      - The supply, VCM and the input common mode ramp from zero with PD
-       high, so the operating point is the unpowered circuit and converges
-       without stepping. The second start-up filter starts with its supply
-       up and PD high on purpose; its floating plates take dynamic gmin
-       stepping.
-     - tones, step, thd (no transient fallback in their logs)
+       high, so tones, step and thd start from the unpowered circuit. In
+       the final CI run their operating point converged directly or through
+       dynamic gmin stepping, and none took the transient fallback. The
+       startup deck also holds a second filter that starts with its supply
+       up and PD high, as after a long power-down. Its floating plates have
+       no DC path, so that deck's operating point took the transient
+       fallback at typ and slow (not at fast). That is kept and not seeded:
+       the charge of those plates after a long power-down is set by
+       leakage, which no run here fixes, and the bench then shows that
+       both filters leave whatever state they start from within 10 mV of
+       their common modes after RST.
+     - tones, step, thd (the gmin and fallback notes of their ngspice logs
+       in the final CI run); startup (rows startup and cm_error)
 
 Review of the revised plan
 --------------------------

@@ -178,30 +178,33 @@ total                        3.34 uA, 4.0 uW
 Budget against simulation
 -------------------------
 
-The figures below are from the signoff run of ``.ci/run`` on 2026-12-25,
-on the schematic, and from the block benches (ota_gain, tgate_rc) at the same
-corners. The noise figures are estimates.
+The figures below are from the CI run of ``.ci/run`` on commit 55e8830 on
+2026-12-25, on the whole filter with int1 extracted (benches step, tones,
+thd, noise, loops, startup) and on the schematic blocks (ota_gain,
+tgate_rc, bias_start) at the same corners. The noise figures are
+estimates.
 
 ==================================  ========================  ==============================
 Quantity                            Budget                    Simulated
 ==================================  ========================  ==============================
-noise at 70 C                       76 uVrms typ, 85 target   76.7 typ, 73.1 slow, 80.7 fast
-C1, C4, C2, C6 terms at typ         31.1, 31.1, 35.8, 34.8    30.2, 30.2, 34.8, 33.8
-hold term at typ                    40 uVrms                  41.3 (43.2 at fast)
-n_f                                 1.4 to 1.55               1.33 from gm, 1.45 from noise
-gm of OTA1, OTA2 at slow            9.6, 24 uS                13.9, 24.8 uS
-settling INT1, INT2 at slow         8.5 us                    5.70, 7.89 us
-switch time constant of C2, slow    0.15 us                   0.086 us
-A0 at +-0.15 V per side, slow       50 dB                     71.2, 71.8 dB
--3 dB corner                        +-2 %                     -0.07 % (999.3 Hz at fast)
-DC gain                             +-0.1 dB                  -0.007 dB
-THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -91.9 dB slow, -93.0 dB typ
-power at 1.2 V, typ                 3.65 uW (4.0 target)      3.66 uW
-bias start-up                       60 us                     22.3 us at slow
+noise at 70 C                       82 uVrms, 90 target       77.1 typ, 74.2 slow, 80.7 fast
+C1, C4, C2, C6 terms at typ         31.1, 31.1, 31.8, 31.0    30.2, 30.2, 30.8, 30.1
+hold term at typ                    45 uVrms                  40.5 (42.2 at fast)
+in-band OTA1, OTA2 at typ           21, 15 uVrms              20.8, 14.0
+n_f                                 1.4 to 1.55               1.32 to 1.33 from gm, 1.45 to 1.47 from noise
+gm of OTA1, OTA2 at slow            10.3, 25 uS               15.6, 28.0 uS
+settling INT1, INT2 at slow         8.5 us                    5.30, 7.71 us
+switch time constant of C2, slow    0.15 us                   0.121 us
+A0 at +-0.15 V per side, slow       50 dB                     72.2, 72.9 dB
+-3 dB corner                        +-2 %                     +0.03 % (1000.3 Hz at typ)
+DC gain                             +-0.1 dB                  -0.008 dB
+THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -92.6 dB slow, -91.5 dB typ
+power at 1.2 V, typ                 4.0 uW (3.34 uA)          4.03 uW (3.36 uA)
+bias start-up                       60 us                     36.4 us at slow
 ==================================  ========================  ==============================
 
-Every budgeted figure is met. The n_f defined as 1 + gm_load/gm_in
-comes out lower than the budget, while the noise-referred
-value of the OTA bench sits inside it. The start-up row of the specification
-is missed at the fast corner (125.6 us against 100 us), for a reason outside
-these budgets (doc/notes/startup_fast.rst).
+Every budgeted figure is met but the power, which is 0.8 % over its budget
+(4.03 uW against 4.0 uW) and 0.97 uW under the specification's 5 uW. The n_f defined as
+1 + gm_load/gm_in comes out lower than the budget, while the noise-referred
+value of the OTA bench sits inside it. Every row of the specification that
+is built is met (README).

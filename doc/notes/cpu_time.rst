@@ -54,3 +54,39 @@ Whole `.ci/run` on a fresh clone with an empty HOME, 8 cores, 2026-12-25:
 The longest single simulations are the thd runs (about 18 min each), which
 set the tail of the run. The block benches (tgate_rc, ota_gain, bias_start,
 clkdrv_edges) add about 30 CPU seconds a corner.
+
+With int1 extracted
+-------------------
+
+Wall time of each simulation in the CI run of 55e8830 (2026-12-25), from
+the times of its command and log files; each ran on one thread on 8 cores,
+with up to 8 side by side, so wall time stands for CPU time here. ngspice
+prints no CPU time of its own in these logs.
+
+==============  ========  =============  ===========  ==============
+Bench           Corner    Simulated      Wall         per ms
+==============  ========  =============  ===========  ==============
+step            typ       1.0 ms         221 s        221 s
+step            slow      1.0 ms         337 s        337 s (1e-5)
+step            fast      1.0 ms         222 s        222 s
+tones           typ       3.12 ms        667 s        214 s
+tones           slow      3.12 ms        650 s        208 s
+thd             typ       4.12 ms        882 s        214 s
+thd             fast      4.12 ms        896 s        217 s
+==============  ========  =============  ===========  ==============
+
+The command benches print their own CPU time (user plus system of ngspice)
+in the same run: startup 186 to 205 s a corner, loops 60 to 70 s, noise
+50 s. int1's own settling row took 54 s of its spec check. The extracted
+int1 holds 328 devices and 2,308 fF of wiring; the whole filter runs a
+little faster per simulated millisecond than on the schematic before
+(about 215 s/ms at reltol 1e-4 against 260 s/ms; the step at slow runs
+at 1e-5), but the runs differ in more than the
+extraction (the retuned counts, the tails and a quieter machine), so this
+does not measure the extraction's cost.
+
+Final `.ci/run` of 55e8830 on a clean clone with an empty HOME, 8 cores,
+nothing else running: 24 min 55 s of wall time and 8,244 CPU seconds
+(8,153 user, 91 system), of which the spec check of the filter took
+1,417 s and that of int1 54 s. The make crossings runs are outside CI: the
+four block benches take 2 to 22 s a crossing, loops 60 to 127 s.

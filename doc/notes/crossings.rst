@@ -10,10 +10,12 @@ cells and benches as the signoff configuration and no rows. `make crossings`
 runs every block bench at every crossing with `signoff sim`, one thread a
 run, into build/crossings/, and prints each run's figures and CPU time.
 
-All figures below come from the schematic (the bias and clkdrv cells and
-the OTA, switch and capacitor netlists of spice/) and from one `make
-crossings` run, unless a line names another run. CPU is user plus system
-time of each `signoff sim`.
+The block benches run on the schematic (the bias and clkdrv cells and the
+OTA, switch and capacitor netlists of spice/); loops runs on the whole
+filter with int1 extracted from the drawn layout. All figures below come
+from the `make crossings` runs of 2026-12-25 on the tail units of 4u/4u and
+the retuned counts, unless a line names another run. CPU is user plus
+system time of each `signoff sim`, one thread a run.
 
 Crossings
 ---------
@@ -55,12 +57,12 @@ of +-0.15 V per side, against the budget of 50 dB at every crossing.
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
 Crossing             A0 mid (dB)  A0 swing (dB)  gm (uS)      n_f          tail (uA)    bias (uA)  VICM (V)  CPU (s)
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
-slow_cold            73.1 / 73.9  71.5 / 72.2    15.5 / 27.9  1.45 / 1.45  1.00 / 1.79  0.400      0.568     9.3
-slow_hot             70.9 / 71.4  59.4 / 59.2    12.5 / 22.4  1.47 / 1.47  1.00 / 1.79  0.400      0.597     6.1
-fast_cold            73.9 / 74.7  73.3 / 74.2    15.6 / 28.0  1.45 / 1.45  1.00 / 1.79  0.401      0.911     4.2
-fast_hot_low         70.0 / 70.6  61.5 / 61.5    12.4 / 22.3  1.47 / 1.47  0.99 / 1.78  0.399      0.703     3.8
-slow_small_passives  70.9 / 71.4  59.4 / 59.2    12.5 / 22.4  1.47 / 1.47  1.00 / 1.79  0.400      0.597     5.5
-fast_large_passives  70.0 / 70.6  61.5 / 61.5    12.4 / 22.3  1.47 / 1.47  0.99 / 1.78  0.399      0.703     4.3
+slow_cold            73.4 / 74.2  72.2 / 72.9    15.6 / 28.0  1.45 / 1.45  1.00 / 1.79  0.400      0.579     5.7
+slow_hot             71.3 / 71.9  61.9 / 61.6    12.5 / 22.5  1.47 / 1.47  1.00 / 1.79  0.399      0.609     6.7
+fast_cold            74.1 / 75.0  73.6 / 74.5    15.6 / 28.1  1.45 / 1.45  1.00 / 1.79  0.400      0.920     6.5
+fast_hot_low         70.4 / 71.1  63.6 / 63.7    12.4 / 22.3  1.47 / 1.47  0.99 / 1.78  0.399      0.714     1.9
+slow_small_passives  71.3 / 71.9  61.9 / 61.6    12.5 / 22.5  1.47 / 1.47  1.00 / 1.79  0.399      0.609     6.1
+fast_large_passives  70.4 / 71.1  63.6 / 63.7    12.4 / 22.3  1.47 / 1.47  0.99 / 1.78  0.399      0.714     1.6
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
 
 Margins above saturation (Vds minus Vdsat, mV) at the swing ends. The low
@@ -71,24 +73,28 @@ the worst of NMOS cascode and load.
 ===================  ====  ====  ====  =========  =========  ====  =====  ======
 Crossing             OTA   tail  pair  PMOS cas.  NMOS cas.  load  top    bottom
 ===================  ====  ====  ====  =========  =========  ====  =====  ======
-slow_cold            OTA1  20.6  23.0  20.1       64.8       28.7  20.1   28.7
-slow_cold            OTA2  20.6  21.6  21.3       53.6       39.8  20.6   39.8
-slow_hot             OTA1  25.1  16.8  -51.7      -9.5       38.5  -51.7  -9.5
-slow_hot             OTA2  25.1  15.3  -50.4      -20.6      49.4  -50.4  -20.6
-fast_cold            OTA1  14.9  15.2  155.1      198.5      20.1  14.9   20.1
-fast_cold            OTA2  14.9  12.8  157.4      189.6      28.9  12.8   28.9
-fast_hot_low         OTA1  18.1  9.2   -34.1      8.6        26.2  -34.1  8.6
-fast_hot_low         OTA2  18.0  6.7   -31.7      -0.5       35.1  -31.7  -0.5
-slow_small_passives  OTA1  25.1  16.8  -51.7      -9.5       38.5  -51.7  -9.5
-slow_small_passives  OTA2  25.1  15.3  -50.4      -20.6      49.4  -50.4  -20.6
-fast_large_passives  OTA1  18.1  9.2   -34.1      8.6        26.2  -34.1  8.6
-fast_large_passives  OTA2  18.0  6.7   -31.7      -0.5       35.1  -31.7  -0.5
+slow_cold            OTA1  31.6  28.8  24.7       65.2       28.3  24.7   28.3
+slow_cold            OTA2  31.6  27.4  25.9       54.0       39.3  25.9   39.3
+slow_hot             OTA1  35.6  24.1  -46.7      -9.0       38.0  -46.7  -9.0
+slow_hot             OTA2  35.6  22.6  -45.4      -20.2      49.0  -45.4  -20.2
+fast_cold            OTA1  26.2  20.0  159.5      199.1      19.5  20.0   19.5
+fast_cold            OTA2  26.2  17.6  161.8      190.2      28.3  17.6   28.3
+fast_hot_low         OTA1  28.6  15.1  -29.2      9.2        25.5  -29.2  9.2
+fast_hot_low         OTA2  28.5  12.6  -26.8      0.1        34.5  -26.8  0.1
+slow_small_passives  OTA1  35.6  24.1  -46.7      -9.0       38.0  -46.7  -9.0
+slow_small_passives  OTA2  35.6  22.6  -45.4      -20.2      49.0  -45.4  -20.2
+fast_large_passives  OTA1  28.6  15.1  -29.2      9.2        25.5  -29.2  9.2
+fast_large_passives  OTA2  28.5  12.6  -26.8      0.1        34.5  -26.8  0.1
 ===================  ====  ====  ====  =========  =========  ====  =====  ======
 
-The top of the stack keeps 20.1 mV at slow_cold, short of the 40 mV aim,
-and cannot be in saturation at 1.08 V and 70 C. input_pair_headroom.rst
-gives the arithmetic. The gain holds the budget everywhere, 59.2 dB at
-worst (slow_hot).
+The top of the stack keeps 24.7 mV on its worst device at slow_cold, short
+of 40 mV on each device (listed on signoff/pending as headroom_each_device);
+the tail keeps 31.6 mV and the input pair and cascode 53.5 mV together.
+At 1.08 V and 70 C the PMOS cascode is out of saturation at the swing ends
+(-46.7 mV at slow_hot), and the NMOS cascode comes close to it, yet the
+swing gain holds 61.6 dB there against the 50 dB budget; the project rows
+ota1_gain_swing_hot and ota2_gain_swing_hot hold it at every signoff run.
+input_pair_headroom.rst gives the arithmetic.
 
 tgate_rc
 --------
@@ -100,12 +106,12 @@ C2 = 21). The budget is 0.15 us for C2, the largest branch.
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
 Crossing             unit (fF)  VICM (V)  R at VCM (kOhm)  R at VICM (kOhm)  tau C1 (us)  tau C6 (us)  tau C2 (us)  CPU (s)
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
-slow_cold            220.0      0.568     12.70            12.90             0.056        0.113        0.118        2.2
-slow_hot             220.1      0.597     12.07            11.86             0.053        0.105        0.111        2.1
-fast_cold            180.4      0.910     3.76             4.27              0.014        0.029        0.030        1.8
-fast_hot_low         180.4      0.702     6.38             6.43              0.023        0.046        0.049        1.7
-slow_small_passives  180.4      0.597     12.07            11.86             0.043        0.086        0.091        2.3
-fast_large_passives  220.1      0.702     6.38             6.43              0.028        0.056        0.059        2.0
+slow_cold            220.0      0.578     12.70            13.47             0.058        0.115        0.121        1.3
+slow_hot             220.1      0.609     12.07            12.12             0.053        0.106        0.112        1.7
+fast_cold            180.4      0.919     3.76             4.30              0.015        0.029        0.031        1.8
+fast_hot_low         180.4      0.713     6.38             6.47              0.023        0.046        0.049        1.7
+slow_small_passives  180.4      0.609     12.07            12.12             0.044        0.087        0.092        1.7
+fast_large_passives  220.1      0.713     6.38             6.47              0.028        0.057        0.059        1.6
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
 
 bias_start
@@ -118,13 +124,16 @@ VICM replica, budgeted at 0.6 uA.
 ===================  =============  ========  =========  =======
 Crossing             start-up (us)  VICM (V)  bias (uA)  CPU (s)
 ===================  =============  ========  =========  =======
-slow_cold            32.8           0.568     0.400      3.6
-slow_hot             33.7           0.597     0.399      3.6
-fast_cold            24.6           0.911     0.400      4.0
-fast_hot_low         22.4           0.703     0.398      5.1
-slow_small_passives  30.9           0.597     0.399      4.0
-fast_large_passives  24.4           0.703     0.398      3.6
+slow_cold            36.4           0.579     0.399      3.6
+slow_hot             36.4           0.609     0.399      3.5
+fast_cold            27.2           0.920     0.400      5.2
+fast_hot_low         25.0           0.714     0.398      4.5
+slow_small_passives  33.8           0.609     0.399      3.7
+fast_large_passives  26.8           0.714     0.398      3.5
 ===================  =============  ========  =========  =======
+
+The wider tail units add about 3.6 us at slow against the 1u/4u units
+(32.8 us at slow_cold), since the replicas now hold more gate charge.
 
 Before the fixes, two runs of `signoff sim` failed:
 
@@ -146,29 +155,68 @@ skew read 0.96 ns at slow.
 ===================  =========  =========  ===========  =========  ========  ==========  ========  ===========  =======
 Crossing             edge (ns)  skew (ns)  period (us)  PHI1 (us)  gap (us)  early (us)  RST (us)  driver (uA)  CPU (s)
 ===================  =========  =========  ===========  =========  ========  ==========  ========  ===========  =======
-slow_cold            4.20       0.32       31.252       13.67      1.954     0.975       63.53     0.039        17.7
-slow_hot             4.38       0.28       31.248       13.67      1.953     0.976       63.53     0.039        15.4
-fast_cold            1.69       0.09       31.249       13.67      1.954     0.975       63.53     0.046        16.3
-fast_hot_low         2.39       0.17       31.250       13.67      1.952     0.976       63.53     0.044        18.7
-slow_small_passives  3.71       0.23       31.251       13.67      1.952     0.977       63.53     0.034        16.6
-fast_large_passives  2.78       0.16       31.250       13.67      1.952     0.975       63.53     0.050        14.0
+slow_cold            4.20       0.32       31.252       13.67      1.954     0.975       63.53     0.039        17.2
+slow_hot             4.38       0.28       31.248       13.67      1.953     0.976       63.53     0.039        13.7
+fast_cold            1.69       0.09       31.249       13.67      1.954     0.975       63.53     0.046        14.5
+fast_hot_low         2.39       0.17       31.250       13.67      1.952     0.976       63.53     0.044        17.4
+slow_small_passives  3.71       0.23       31.251       13.67      1.952     0.977       63.53     0.034        20.3
+fast_large_passives  2.78       0.16       31.250       13.67      1.952     0.975       63.53     0.050        21.7
 ===================  =========  =========  ===========  =========  ========  ==========  ========  ===========  =======
+
+loops
+-----
+
+The whole filter with int1 extracted from the drawn layout: a reference
+transient, then the loop gain of each integrator's differential and
+common-mode loop frozen in each of the six states (PHI1, PHI2, both gaps,
+and PHI1 and PHI2 with the early phase low), 12 margins of each kind. The
+out CM error is the largest distance of an integrator's output common mode
+from VCM in the reference transient at the end of any state. The
+specification asks for 60 degrees on the differential margins and 45 on
+the common-mode margins.
+
+===================  ==============  =========  ==============  =========  =================  =======
+Crossing             worst DM (deg)  where      worst CM (deg)  where      out CM error (mV)  CPU (s)
+===================  ==============  =========  ==============  =========  =================  =======
+slow_cold            85.16           int1 gap1  82.24           not kept   0.36               113.0
+slow_hot             85.62           not kept   82.39           not kept   0.44               126.6
+fast_cold            84.97           not kept   82.08           int1 gap2  0.86               115.7
+fast_hot_low         85.51           int1 gap1  82.25           int1 gap2  1.24               60.5
+slow_small_passives  85.41           int1 gap1  82.62           int1 gap2  0.49               64.0
+fast_large_passives  85.71           int1 gap1  82.03           int1 gap2  1.26               61.2
+===================  ==============  =========  ==============  =========  =================  =======
+
+The first three ran beside the four block benches and a CI run on the same
+8 cores and took about twice the CPU time of the last three, which ran
+three at a time on an otherwise idle machine; the shared cores are the
+likely cause, which no run has isolated. The build folders of those three were lost
+with the machine before every place of a worst margin had been written
+down; 'not kept' marks the places that were not. The CI run of 55e8830 at
+slow, the same corner as slow_cold, gave the same two margins, both in
+int1's gap1 (85.16 and 82.24 degrees).
+
+At fast_hot_low, where the first build held INT1's output common mode at
+0.556 V in PHI1, 16 mV above VCM, it now stands 0.70 mV from VCM at the end
+of PHI1 and 0.27 mV at the end of PHI1 with the early phase low; the
+largest error of any state there is 1.24 mV (INT2 at the end of PHI2).
+The CMFB fix is in cmfb_offset.rst.
 
 Cases for project rows
 ----------------------
 
 Every budget holds at every crossing. These cases read worst away from the
-signoff corners and are proposed as project rows, each with its `at`:
+signoff corners and are project rows of signoff/kutla_biquad.toml, each
+with its `at`:
 
-- ota1_gain_swing and ota2_gain_swing at slow with temp = 70 (ss, 1.08 V,
-  70 C), the lowest swing gain (59.2 dB).
-- bias_start at slow with temp = 70, where the step control failed before.
-- switch_tau at fast with vdd = 1.08 (DR-10), 0.049 us with bcs passives.
-- clock_edges at slow with temp = 70, the slowest edge (4.38 ns).
+- ota1_gain_swing_hot and ota2_gain_swing_hot at slow with temp = 70 (ss,
+  1.08 V, 70 C), the lowest swing gain (61.6 dB).
+- bias_start_hot at slow with temp = 70, where the step control failed
+  before.
+- switch_tau_low_supply at fast with vdd = 1.08 (DR-10), 0.049 us with bcs
+  passives.
+- clock_edges_hot at slow with temp = 70, the slowest edge (4.38 ns).
 
-Not run
--------
-
-loops is in the configuration but was not run at the crossings, since the
-whole-filter schematic is still changing. `make crossings
-CROSSING_BENCHES=loops` runs it, after `make layout` for the drawn int1.
+No loops case is a row: the worst margins at the crossings (84.97 and
+82.03 degrees) sit within 0.2 degree of those of the signoff corners in the
+same CI run (85.16 and 82.22 degrees), and 25 and 37 degrees above the
+specification.
