@@ -27,6 +27,9 @@ from kutla.measure import MeasurementError
 
 STATE = "phi1_late"
 BAND = (1.0, 16e3)
+# The virtual-ground resistors only set the impedance that the input pair's gate current
+# sees, and the deck that measures the unit at the corner is the one that needs them, so
+# they take the nominal unit.
 NOMINAL_UNIT = 200e-15
 VG_BRANCHES = {"int1": ("C1", "C4"), "int2": ("C2", "C6")}
 MODELS = {"in": "sg13_lv_pmos", "load": "sg13_lv_nmos"}
