@@ -422,6 +422,12 @@ def op_check(state, values, text):
     return worst
 
 
+def op_limit(worst):
+    """Fails the bench where a frozen operating point strays from the transient by more than OP_TOLERANCE."""
+    if worst > OP_TOLERANCE:
+        fail(f"frozen operating point {worst * 1e3:.2f} mV from the transient (limit {OP_TOLERANCE * 1e3:g} mV)")
+
+
 def printed(text):
     """Values that ngspice printed as 'name = number' lines of a log."""
     return {name.lower(): float(value) for name, value in

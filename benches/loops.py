@@ -101,8 +101,7 @@ def main():
         print(f"op_error_mv = {worst_op * 1e3:.3f}")
         if failures:
             frozen.fail("; ".join(failures))
-        if worst_op > frozen.OP_TOLERANCE:
-            frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
+        frozen.op_limit(worst_op)
         print(f"cpu_s = {run.cpu_seconds():.1f}")
     except (frozen.BenchError, MeasurementError) as error:
         frozen.fail(str(error))

@@ -115,8 +115,7 @@ def main():
             print(f"noise_{name.lower()}_uvrms = {term:.2f}")
         total = sampled.total(terms)
         print(f"op_error_mv = {worst_op * 1e3:.3f}")
-        if worst_op > frozen.OP_TOLERANCE:
-            frozen.fail(f"frozen operating point {worst_op * 1e3:.2f} mV from the transient (limit 5 mV)")
+        frozen.op_limit(worst_op)
         print(f"noise_uvrms = {total:.2f}")
         print(f"cpu_s = {run.cpu_seconds():.1f}")
     except (frozen.BenchError, MeasurementError, KeyError, ValueError, ZeroDivisionError) as error:

@@ -89,11 +89,11 @@ def deck(run):
 def rst_lead(run):
     """Time from the fall of RST to the next rise of PHI1, which shows that RST is released in a gap."""
     data = post.read_wrdata(run.dir / "startup_low.dat", ("time", "phi1", "rst"))
-    falls = measure.crossings(data["time"], data["rst"], run.vdd / 2, rising=False)
+    released = post.rst_release(data, run.vdd, "startup")
     rises = measure.crossings(data["time"], data["phi1"], run.vdd / 2, rising=True)
-    if falls.size != 1 or not np.any(rises > falls[0]):
-        raise MeasurementError(f"{falls.size} falls of RST, or no PHI1 after it")
-    return rises[rises > falls[0]][0] - falls[0]
+    if not np.any(rises > released):
+        raise MeasurementError("no rise of PHI1 after the fall of RST")
+    return rises[rises > released][0] - released
 
 
 def main():

@@ -50,10 +50,15 @@ def denominator(a2, a4, a6):
     return np.array([1.0, -(2.0 - a6 - a2 * a4), 1.0 - a6])
 
 
+def denominator_at(zi, a2, a4, a6):
+    """1 + d1 z^-1 + d2 z^-2 at the values zi of z^-1."""
+    return 1.0 - (2.0 - a6 - a2 * a4) * zi + (1.0 - a6) * zi ** 2
+
+
 def transfer(f, a1, a2, a4, a6):
     """VOUT/VIN and V1/VIN at frequencies f, sampled at FS."""
     zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
-    d = 1.0 - (2.0 - a6 - a2 * a4) * zi + (1.0 - a6) * zi ** 2
+    d = denominator_at(zi, a2, a4, a6)
     vout = a1 * a2 * zi / d
     v1 = a1 * zi * (1.0 - (1.0 - a6) * zi) / d
     return vout, v1
@@ -165,7 +170,7 @@ def ota_noise_gain(f, counts, cell):
     int1 is (a1 + a4) / a4, and the loop takes out int2's."""
     a1, a2, a4, a6 = coefficients(counts)
     zi = np.exp(-2j * np.pi * np.asarray(f, dtype=float) / FS)
-    d = 1.0 - (2.0 - a6 - a2 * a4) * zi + (1.0 - a6) * zi ** 2
+    d = denominator_at(zi, a2, a4, a6)
     if cell == "int1":
         return np.abs(a2 * ((1.0 + a1 + a4) - zi) / d)
     if cell == "int2":

@@ -125,7 +125,7 @@ def _check_rate(edges):
         raise MeasurementError(f"ADC period {period * 1e6:.4g} us does not match {FS:g} S/s")
 
 
-def _released(data, vdd, bench):
+def rst_release(data, vdd, bench):
     """Time at which RST falls, which it must do exactly once."""
     falls = measure.crossings(data["time"], data["rst"], 0.5 * vdd, rising=False)
     if falls.size != 1:
@@ -146,7 +146,7 @@ def tones(data, vdd):
     time, phi = data["time"], data["phi1"]
     edges, vout = measure.adc_samples(time, phi, data["voutp"] - data["voutn"], vdd)
     _, vin = measure.adc_samples(time, phi, data["vinp"] - data["vinn"], vdd)
-    _planned(edges, _released(data, vdd, "tones"), TONE_RECORD)
+    _planned(edges, rst_release(data, vdd, "tones"), TONE_RECORD)
     edges = _last(edges, TONE_SAMPLES, "ADC samples")
     _check_rate(edges)
 
@@ -169,7 +169,7 @@ def step_samples(data, vdd):
     _check_rate(edges)
 
     # The filter runs its difference equation only from the first whole period after RST.
-    running = edges > _released(data, vdd, "step") + 1 / FS
+    running = edges > rst_release(data, vdd, "step") + 1 / FS
     return edges[running], vin[running], vout[running]
 
 
@@ -204,7 +204,7 @@ def step(data, vdd):
 def int1_settle(data, vdd):
     """Settling of the first integrator alone, each integration a full-scale step of (a1 + a4) 0.3 V."""
     time = data["time"]
-    running = time > _released(data, vdd, "int1_settle")
+    running = time > rst_release(data, vdd, "int1_settle")
     if np.count_nonzero(measure.crossings(time[running], data["phi1"][running], 0.5 * vdd, rising=True)) < 3:
         raise MeasurementError("fewer than 3 integrations after the fall of RST")
     settle, step = measure.settle_phases(
@@ -218,7 +218,7 @@ def int1_settle(data, vdd):
 def thd(data, vdd):
     edges, vout = measure.adc_samples(
         data["time"], data["phi1"], data["voutp"] - data["voutn"], vdd)
-    _planned(edges, _released(data, vdd, "thd"), THD_RECORD)
+    _planned(edges, rst_release(data, vdd, "thd"), THD_RECORD)
     _check_rate(_last(edges, THD_SAMPLES, "ADC samples"))
     floor = SIGNAL_SHARE * THD_AMPLITUDE * design.design_gain(500.0)
     return [("thd_db", measure.thd(_last(vout, THD_SAMPLES, "ADC samples"), FS, 500.0, floor))]
