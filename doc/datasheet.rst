@@ -4,8 +4,9 @@ kutla-biquad datasheet
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
 and sampling at 32 kS/s. It drives the sampler of a 10-bit ADC and draws
-about 4 uW from 1.2 V. It is built in IHP SG13G2 with sg13_lv MOS devices and
-cap_cmim capacitors.
+about 4 uW from 1.2 V (4.03 uW at typ in the run of the performance
+table). It is built in IHP SG13G2 with sg13_lv MOS devices and cap_cmim
+capacitors.
 
 Every figure below comes from the whole filter with its first integrator
 extracted from the drawn layout (capacitance only), the second integrator,

@@ -107,7 +107,8 @@ on CA or CB. The estimate does not count noise below 1 Hz, the noise of the
 driver ahead of the filter, or the part of an OTA's wideband output noise
 that the next branch samples at its own instant beyond what the branch
 terms carry. The OTA bench derives n_f from the input-referred noise and
-finds 1.45 to 1.48, which would raise the branch terms by about 3 %.
+finds 1.45 to 1.47 over the corners (CI run of 55e8830, schematic), which
+would raise the branch terms by about 3 %.
 
 Settling
 --------

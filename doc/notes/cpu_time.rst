@@ -90,3 +90,8 @@ nothing else running: 24 min 55 s of wall time and 8,244 CPU seconds
 (8,153 user, 91 system), of which the spec check of the filter took
 1,417 s and that of int1 54 s. The make crossings runs are outside CI: the
 four block benches take 2 to 22 s a crossing, loops 60 to 127 s.
+
+After a change that only moved code (c059ee4), `.ci/run` ran again on a
+clean clone with an empty HOME: 24 min 10 s of wall time and 8,056 CPU
+seconds (7,969 user, 87 system), the spec check of the filter 1,368 s. Every
+figure of both report.json files equalled those of the run of 55e8830.

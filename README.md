@@ -3,13 +3,15 @@
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass for the acoustic channel of a wearable sensor chip. It
 sits ahead of a 10-bit ADC, has its -3 dB corner at 1.00 kHz, runs at
-32 kS/s from a 1.024 MHz clock and draws about 4 uW. It is built in IHP
+32 kS/s from a 1.024 MHz clock and draws about 4 uW (4.03 uW at typ, int1
+extracted, in the CI run of Results). It is built in IHP
 SG13G2 with sg13_lv MOS devices and cap_cmim capacitors. The sampling
 capacitors and the OTA currents follow from a written noise and settling
 budget ([doc/error_budget.rst](doc/error_budget.rst)), the OTAs are telescopic
 cascodes whose loads run at large overdrive so that their noise factor stays
-near 1.45 (ota_gain bench, schematic, 1.45 to 1.48 over the corners), and the OTA inputs sit at a replica-derived level VICM instead of
-VCM, so the stack keeps its headroom at 1.08 V and 0 C.
+near 1.45 (ota_gain bench, schematic, 1.45 to 1.47 over the corners in the
+CI run of Results), and the OTA inputs sit at a replica-derived level VICM
+instead of VCM, so the stack keeps its headroom at 1.08 V and 0 C.
 
 ```
              +------------------------------ kutla_biquad ------------------------------+
