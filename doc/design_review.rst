@@ -325,9 +325,12 @@ Review of the revised plan
      - The model fault as planned cannot be caught, because the model and
        the transistors read the same netlist.
      - serious
-     - The model's own corner rows and a fault in an array of int2 belong
-       to the model, which is not built yet.
-     - signoff/pending (model_bench, fault_circuit_model)
+     - Project rows on the model's own corner and Q at every corner
+       (model_f3db, 960 to 1040 Hz, and model_q, 0.686 to 0.728), and the
+       planted slip in C2 of int2, which stays schematic.
+     - model at every corner; fault int2_c2_short, caught by model_f3db
+       (902.3 Hz and Q 0.674 at typ, while the agreement row still
+       passes)
    * - RP-5
      - Counted at the ADC instant and with both in-band terms, the noise is
        near 88 uVrms at fast.
