@@ -63,6 +63,17 @@ crossings: logic
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
+# DATASHEET
+# The performance table, README's results table and the curves of doc/, from the signoff
+# folders of one run, which RUN names.
+SIGNOFF_BUILD ?= build/signoff/kutla_biquad
+
+.PHONY: datasheet
+datasheet: layout
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN='CI run of .ci/run on commit ...'"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/int1.gds build/int1_render.png
+	PYTHONPATH=. $(PYTHON) -m kutla.datasheet $(SIGNOFF_BUILD) "$(RUN)"
+
 # TESTS, MAIN JOB AND SIGN-OFF
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
