@@ -3,23 +3,28 @@ kutla-biquad datasheet
 
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
-and sampling at 32 kS/s. It drives the sampler of a 10-bit ADC and draws
-about 4 uW from 1.2 V (4.03 uW at typ in the run of the performance
-table). It is built in IHP SG13G2 with sg13_lv MOS devices and cap_cmim
-capacitors.
+and sampling at 32 kS/s. It sits ahead of the 10-bit ADC of the acoustic
+channel of a wearable sensor chip, drives the ADC's sampler and draws about
+4 uW from 1.2 V. It is built in IHP SG13G2 with sg13_lv MOS devices and
+cap_cmim capacitors, with no trim.
 
-Every figure below comes from the whole filter with its first integrator
-extracted from the drawn layout (capacitance only), the second integrator,
-the bias cell and the clock drivers on the schematic, and the phase
-generator in co-simulation, from the run named in the table. The
-real-number model does not exist yet.
+The filter is a two-integrator loop. Each integrator uses a telescopic-cascode
+OTA with switched-capacitor common-mode feedback, CMOS transmission-gate
+switches with bottom-plate sampling, and cap_cmim unit arrays of 200 fF. The
+first integrator (int1) is drawn and extracted. A synchronous phase generator
+(rtl/phasegen.sv) divides CLK by 32 and makes the two phases, their early
+copies and the reset.
 
-.. image:: response.png
-   :alt: fitted and designed response, and the step at the ADC instant
+::
 
-The plot is written by ``make main`` (kutla/plot.py) from the step run at the
-typical corner: the response of the second-order model fitted to the ADC
-samples against the designed H(z), and the step itself at the ADC instant.
+                 +--------------------------- kutla_biquad ---------------------------+
+   VINP/VINN --->|--[C1]--> INT1 (OTA1, CMFB, CA) --V1--[C2]--> INT2 (OTA2, CMFB, CB, CO) --+--> VOUTP/VOUTN
+   10 kOhm       |    ^                   ^                      |                    |     2 pF each
+                 |    +------- [C4] ------+---------- [C6] ------+--------------------+
+                 |  bias: IBIAS -> LV cascode mirrors -> OTA and cascode bias, VICM    |
+                 |  clkdrv: inverter drivers of every switch phase                     |
+                 +----------------------------------^-----------------------------------+
+   CLK, PD ---> phasegen (divide by 32) ------------+
 
 Pins
 ----
@@ -31,17 +36,37 @@ VINP, VINN       in         differential input, 0.6 Vpp full scale around VCM
 VOUTP, VOUTN     out        differential output around VCM, 2 pF per side
 VCM              in         VDDA/2, bottom-plate reference and output common mode
 IBIAS            in         100 nA sourced into the pin
-PD               in         power-down, active high
-PHI1, PHI1E,     in         phases from the phase generator, logic level
-PHI2, PHI2E,
-RST
+CLK              in         1.024 MHz, logic level (phase generator)
+PD               in         power-down, active high, the only reset
 VDDA, VSSA       supply     1.08 V to 1.32 V
+VDDD, VSSD       supply     logic supply of the phase generator, equal to VDDA
 ===============  =========  =====================================================
 
-The phase generator (rtl/phasegen.sv) divides CLK by 32. PHI1 is high for
-counts 0 to 13 and PHI2 for 16 to 29. PHI1E and PHI2E fall one CLK cycle
-earlier. RST is high while PD is high and for two periods after it falls.
-VOUT is valid at the falling edge of PHI1, while INT2 holds.
+Operation
+---------
+
+The phase generator counts CLK modulo 32, so one period is 31.25 us.
+
+=========  ==================  =========================================
+Signal     High during counts  Use
+=========  ==================  =========================================
+PHI1       0 to 13             INT1 integrates, C2 and C6 sample
+PHI1E      0 to 12             early copy, opens the top plates first
+PHI2       16 to 29            INT2 integrates, C1 and C4 sample
+PHI2E      16 to 28            early copy
+RST        see below           holds both integrators at zero
+=========  ==================  =========================================
+
+Counts 14, 15, 30 and 31 are the non-overlap gaps. VOUT is valid at the
+falling edge of PHI1, while INT2 holds, which is when the ADC must sample it.
+
+PD is the only reset of the phase generator, and it acts without a clock.
+PD must be high while the supply comes up, so that the logic starts from a
+known state. While PD is high the bias is off, every phase is low and RST is
+high. After PD falls, its release passes two flip-flops, PHI1 first rises on
+the third CLK edge, and RST falls in the gap before the third PHI1. The
+filter is within its start-up limit (every OTA current within 5 % and every
+common mode within 10 mV) in under 100 us.
 
 Operating conditions
 --------------------
@@ -54,46 +79,115 @@ slow        ss        1.08 V    0 C       wcs    wcs
 fast        ff        1.32 V    70 C      bcs    bcs
 ==========  ========  ========  ========  =====  ===========
 
+The noise rows run at 70 C at each corner, and the mismatch row runs 8
+fixed-seed samples of the step at typ.
+
 Performance
 -----------
 
-CI run of ``.ci/run`` on commit 55e8830, on a clean clone, 2026-12-25;
-int1 extracted. Noise is an estimate from .noise plus sampled kT/C (README
-says what it counts).
+Every row of the specification and of the project's own budgets is in the
+table below, at the corners where it is judged. The source column says what
+was simulated:
 
-=============================================  ===============  ==========  ==========  ==========
-Parameter                                      Limit            typ         slow        fast
-=============================================  ===============  ==========  ==========  ==========
--3 dB corner, fitted from a full-scale step    960 to 1040 Hz   1000.3 Hz   1000.2 Hz   1000.0 Hz
--3 dB corner, 8 mismatch samples at typ        960 to 1040 Hz   999.7 to
-                                                                1000.8 Hz
-DC gain                                        within 0.3 dB    -0.005 dB   -0.004 dB   -0.008 dB
-pole Q                                         0.686 to 0.728   0.709       0.709       0.708
-attenuation at 4 kHz against 500 Hz            20 dB or more    23.46 dB    23.46 dB    23.46 dB
-THD, 0.6 Vpp differential at 500 Hz            -50 dB           -91.5 dB    -92.6 dB    -89.5 dB
-output noise, 0 to 16 kHz, 70 C (estimate)     100 uVrms        77.1        74.2        80.7
-settling to 0.1 %, INT1 / INT2 (us)            10 us at slow    5.2 / 7.5   5.3 / 7.7   5.3 / 7.7
-supply power with IBIAS                        5 uW at typ      4.03 uW     3.62 uW     4.44 uW
-differential phase margin, worst of 12         60 deg           85.3 deg    85.2 deg    85.5 deg
-common-mode phase margin, worst of 12          45 deg           82.2 deg    82.2 deg    82.2 deg
-start-up after PD falls                        100 us           63.1 us     78.7 us     31.9 us
-output common-mode error after RST             10 mV            4.7 mV      1.3 mV      5.8 mV
-=============================================  ===============  ==========  ==========  ==========
+- extracted: the whole filter, with int1 extracted from the drawn layout
+  (capacitance only), int2, the bias cell and the clock drivers on the
+  schematic, and the phase generator in co-simulation (d_cosim, Icarus);
+- extracted, estimate: the output noise, an estimate from .noise of the
+  frozen circuit plus the sampled kT/C of each branch, because ngspice has no
+  periodic noise analysis;
+- schematic: a block bench on the schematic of that block;
+- model: the real-number SystemVerilog model, with its parameters measured at
+  the same corner by its own bench;
+- RTL and routed netlist: the phase generator in Icarus, and after the stock
+  OpenROAD flow.
 
-The drawn int1 covers 63,416 um² (signoff run of signoff/int1.toml in the
-same CI run) and passes DRC and LVS.
+.. include:: performance.rst
+
+Curves
+------
+
+.. image:: response.png
+   :alt: magnitude response fitted to the transistor steps, over the designed response
+
+The magnitude response of the second-order model fitted to the transistor
+step at each corner, over the designed response of the unit counts.
+
+.. image:: step_slow.png
+   :alt: both integrators' outputs after the full-scale input step, slow corner
+
+Both integrators after the full-scale input step at the slow corner. V1
+settles in PHI1 and VOUT in PHI2.
+
+.. image:: spectrum.png
+   :alt: spectrum of the model's long record
+
+The spectrum of the model's long record at typ. Its THD counts the noise in
+the 30 harmonic bins, so it cannot read below about 24 dB under the SNR. The
+model bench therefore runs the same record once more with its noise sources
+off, and the THD of that record (in the model table) is the distortion of
+the finite gain and the settling alone.
+
+.. image:: noise.png
+   :alt: output noise estimate by term
+
+The output noise estimate by term at 70 C. The branch terms are the sampled
+(1 + 4 n_f/3) kT/C of each switched capacitor, the wideband term is the noise
+that the ADC folds from VOUT while it samples, and the in-band terms are each
+OTA's own noise from 1 Hz to 16 kHz.
 
 .. image:: int1.png
    :alt: the drawn first integrator
 
-Not run yet
------------
+The drawn int1: the OTA and CMFB rows, the switches, and the common-centroid
+array of C1, C4 and CA with its dummy ring. Its area is in the title, from
+the same run.
 
-- The real-number model and its agreement with the transistors.
-- The self-checking bench of the phase generator, its reset test and its
-  OpenROAD flow.
-- The planted faults of the model and of the logic. Two planted faults run
-  and are caught: an open in int1's layout (lvs) and an OTA2 cascode-bias
-  slip (ota_gain).
-- Long-record THD and SNR, which belong to the model.
-- The noise stretch goal of 70 uVrms is missed (80.7 uVrms at fast).
+Model
+-----
+
+model/kutla_biquad.sv holds one charge-transfer integrator for each stage.
+In its phase each branch's charge moves onto the integrating capacitor with
+the OTA's finite gain, which falls towards the ends of the swing, and the
+output settles with one pole of tau = C_L,eff/(beta gm) after slewing at the
+tail current where the step needs it. Each branch samples (1 + 4 n_f/3) kT/C
+per side, each OTA adds its white and 1/f input noise, and the ADC takes
+OTA2's wideband noise with VOUT, all from generators with a fixed seed. The
+common-mode feedback is not modelled. The model bench measures every
+parameter at its own corner (the OTA blocks on the schematic, every capacitor
+and the wiring of the extracted int1 from the netlist), runs the model's step
+and long record, and runs a transistor step of the whole filter at reltol
+1e-4 for the agreement row.
+
+Planted faults
+--------------
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the
+project, and each must fail its row. All four were caught in the run of the
+performance table.
+
+=====================  ==============================================  ====================================
+Fault                  Slip                                            Caught by
+=====================  ==============================================  ====================================
+ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota2_gain_swing, 48.5 dB at slow
+int1_open              a missing via on vbn_load in the drawn int1     lvs of int1, vbn_load split
+int2_c2_short          C2 typed out with 19 units instead of 21        model_f3db, 902.1 Hz at fast
+phasegen_early_phase   PHI1E decoded from the same counts as PHI1      logic_bench, 42 failures
+=====================  ==============================================  ====================================
+
+Not run, and rows not met
+-------------------------
+
+- The noise stretch goal of 70 uVrms is missed at every corner (the noise
+  row in the table). Reaching it needs about 1.5 times the capacitance and
+  power, or an unswitched damping branch.
+- The plan's 40 mV margin above saturation on each device of the OTA stack
+  is not met at slow (24.7 mV on the schematic); three attempts and the
+  analysis are in doc/notes/input_pair_headroom.rst. It is the project's
+  budget and no row of the specification.
+- Noise is never simulated on the switched circuit. The estimate leaves out
+  noise below 1 Hz, the driver ahead of the filter, and the part below fs/2
+  of the switches, CMFB and bias lines in the frozen circuit.
+- The crossings of process, supply and temperature beyond the three corners
+  run outside CI (make crossings, doc/notes/crossings.rst).
+- Only int1 is drawn. int2, the bias cell, the clock drivers and the routed
+  phase generator are not placed in a top-level layout.

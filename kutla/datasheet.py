@@ -16,6 +16,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+from PIL.PngImagePlugin import PngInfo  # noqa: E402
 
 from kutla import measure, model, post  # noqa: E402
 from kutla import plot as response_plot  # noqa: E402
@@ -85,6 +87,8 @@ def statuses(build):
 
 
 def number(value):
+    if abs(value) >= 100 and value == int(value):
+        return f"{int(value):,}"
     if abs(value) >= 100:
         return f"{value:,.1f}"
     return f"{value:.4g}"
@@ -343,10 +347,25 @@ def plot_int1(render, area_um2, target):
     axis.set_title(f"int1 as drawn, {area_um2:,.0f} um²", fontsize=10)
     save(figure, target)
 
+    # The resampled layout holds thousands of shades, so a palette of 64 keeps the file small.
+    with Image.open(target) as picture:
+        small = picture.convert("RGB").quantize(colors=64)
+    small.save(target, optimize=True, pnginfo=comment())
+
+
+def made_by():
+    return f"Made by python3 -m kutla.datasheet from the {RUN[0]}"
+
+
+def comment():
+    info = PngInfo()
+    info.add_text("Comment", made_by())
+    return info
+
 
 def save(figure, target):
     figure.tight_layout()
-    figure.savefig(target, dpi=90, metadata={"Comment": f"Made by python3 -m kutla.datasheet from the {RUN[0]}"})
+    figure.savefig(target, dpi=90, metadata={"Comment": made_by()})
     plt.close(figure)
 
 

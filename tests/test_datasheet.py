@@ -32,6 +32,7 @@ def test_corner_figures(run_folder):
     assert datasheet.corner_text(CORNER_ROW, found["f3db_mismatch"]) == "999.7 to 1,000.1 (2 samples)"
     assert datasheet.corner_text({"max": 100}, found["noise"]) == "80.74 (temp=70)"
     assert datasheet.corner_text({"max": 10}, found["settling"]) == "7.705"
+    assert datasheet.number(6805.0) == "6,805"
 
 
 def test_limits_and_stretch():

@@ -95,3 +95,25 @@ After a change that only moved code (c059ee4), `.ci/run` ran again on a
 clean clone with an empty HOME: 24 min 10 s of wall time and 8,056 CPU
 seconds (7,969 user, 87 system), the spec check of the filter 1,368 s. Every
 figure of both report.json files equalled those of the run of 55e8830.
+
+With the model and the phase generator's bench and flow
+-------------------------------------------------------
+
+`.ci/run` of 424ac6b on a clean clone with an empty HOME, 8 cores, nothing
+else running (2026-12-25): 33 min 32 s of wall time and 10,306 CPU seconds
+(10,182 user, 124 system), inside the budget of 45 minutes and 13,000 CPU
+seconds. The spec check of the filter took 1,447 s and its faults 482 s.
+
+The new benches print their own CPU time (user plus system of their
+children) in that run:
+
+- model: 232, 223 and 217 s at typ, slow and fast, nearly all of it the
+  transistor step at reltol 1e-4, under the budget of 10 minutes a corner;
+- the planted C2 slip reruns the model bench at the three corners one
+  after the other (237, 235 and 237 s), which is most of the faults' 482 s
+  of wall time;
+- phasegen_flow: 52 s. phasegen_tb prints no CPU time, and took 1.5 s
+  under `signoff sim` alone.
+
+The other benches took the same time as in the run of 55e8830 (startup 163
+to 180 s, loops 62 to 83 s, noise 57 to 61 s).

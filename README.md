@@ -26,32 +26,60 @@ instead of VCM, so the stack keeps its headroom at 1.08 V and 0 C.
 
 ## Results
 
-All figures are from the whole filter with its first integrator (int1)
-extracted from the drawn layout (capacitance only), the second integrator,
-the bias cell and the clock drivers on the schematic, and the phase
-generator co-simulated. They come from the CI run of `.ci/run` on commit
-55e8830, on a clean clone, on 2026-12-25. Noise is an estimate and is
-labelled so. Settling is a row at the slow corner only; the other two
-corners are shown for reference.
+All figures come from one CI run, named above the table. The whole-filter
+rows are simulated with the first integrator (int1) extracted from the drawn
+layout (capacitance only), the second integrator, the bias cell and the
+clock drivers on the schematic, and the phase generator co-simulated. Block
+rows run on the schematic of their block, the model rows on the real-number
+model with its parameters measured at the same corner, and the logic rows on
+the RTL and on the routed netlist. Noise is an estimate and is labelled so.
+The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) holds the same table,
+the model's parameters, the phase generator's figures and the main curves.
 
-| Row (bench) | Limit | typ | slow | fast | |
-|---|---|---|---|---|---|
-| 4 kHz attenuation against 500 Hz (tones) | 20 dB or more | 23.46 dB | 23.46 dB | 23.46 dB | met |
-| -3 dB corner (step fit) | 960 to 1040 Hz | 1000.3 Hz | 1000.2 Hz | 1000.0 Hz | met |
-| -3 dB corner, 8 mismatch samples at typ (step) | 960 to 1040 Hz | 999.7 to 1000.8 Hz | | | met |
-| DC gain (step fit) | within 0.3 dB | -0.005 dB | -0.004 dB | -0.008 dB | met |
-| pole Q, own row (step fit) | 0.686 to 0.728 | 0.709 | 0.709 | 0.708 | met |
-| settling to 0.1 %, INT1 / INT2 (step) | 10 us at slow | 5.15 / 7.47 us | 5.30 / 7.71 us | 5.33 / 7.75 us | met |
-| share of the full-scale step, INT1 / INT2 (step, own row) | 0.95 or more | 0.993 / 0.991 | 0.993 / 0.992 | 0.993 / 0.991 | met |
-| output noise 0 to 16 kHz at 70 C, estimate (noise) | 100 uVrms | 77.1 uVrms | 74.2 uVrms | 80.7 uVrms | met (stretch 70 uVrms missed) |
-| THD, 0.6 Vpp at 500 Hz (thd) | -50 dB | -91.5 dB | -92.6 dB | -89.5 dB | met (stretch -60 dB met) |
-| analog power with IBIAS (tones) | 5 uW at typ | 4.03 uW | 3.62 uW | 4.44 uW | met |
-| differential phase margin, worst of 12 (loops) | 60 deg | 85.3 deg | 85.2 deg | 85.5 deg | met |
-| common-mode phase margin, worst of 12 (loops) | 45 deg | 82.2 deg | 82.2 deg | 82.2 deg | met |
-| start-up after PD (startup) | 100 us | 63.1 us | 78.7 us | 31.9 us | met |
-| steady output common-mode error after RST (startup, own row) | 10 mV | 4.7 mV | 1.3 mV | 5.8 mV | met |
-| model agreement | 2 % | | | | model not built, pending |
-| phase generator bench, slack, routing | | | | | not built, pending |
+<!-- results table, typed out by python3 -m kutla.datasheet -->
+
+Figures of the CI run of .ci/run on commit 424ac6b, on a clean clone with an empty HOME, 2026-12-25.
+
+| Row | Limit | typ | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| 4 kHz attenuation against 500 Hz, whole circuit with its logic, typical | 20 dB or more | 23.46 |  |  | extracted | met |
+| 4 kHz attenuation against 500 Hz, whole circuit with its logic | 20 dB or more | 23.46 | 23.46 | 23.46 | extracted | met |
+| -3 dB corner fitted from the step response | 960 to 1040 Hz | 1,000.3 | 1,000.2 | 1,000.0 | extracted | met |
+| -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.7 to 1,000.8 (8 samples) |  |  | extracted | met |
+| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0047 | -0.0035 | -0.0082 | extracted | met |
+| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.705 |  | extracted | met |
+| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 77.11 (temp=70) | 74.24 (temp=70) | 80.74 (temp=70) | extracted, estimate | met |
+| stretch goal for the output noise, hot | 70 uVrms or less | 77.11 (temp=70) | 74.24 (temp=70) | 80.74 (temp=70) | extracted, estimate | stretch, missed |
+| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -91.5 | -92.65 | -89.45 | extracted | met |
+| stretch goal for THD at typical | -60 dB or less | -91.5 |  |  | extracted | stretch, met |
+| analog supply power from a transient, with the bias reference | 5 uW or less | 4.031 |  |  | extracted | met |
+| differential loop phase margin of each integrator, in both phases | 60 deg or more | 85.27 | 85.16 | 85.51 | extracted | met |
+| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 82.23 | 82.24 | 82.22 | extracted | met |
+| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 63.1 | 78.73 | 31.85 | extracted | met |
+| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.01392 | 0.00693 | 0.00822 | model against extracted | met |
+| self-checking bench and reset test of the phase generator in Icarus | 0 or less | 0 |  |  | RTL | met |
+| setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate | 0 ns or more | 0.1274 |  |  | routed netlist | met |
+| routing violations of the phase generator after the stock flow | 0 or less | 0 |  |  | routed netlist | met |
+| pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7085 | 0.7085 | 0.7084 | extracted | met |
+| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9914 | 0.9915 | 0.9909 | extracted | met |
+| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 4.662 | 1.337 | 5.799 | extracted | met |
+| RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.976 | 0.979 | 0.978 | extracted | met |
+| series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.05562 | 0.1209 | 0.03306 | schematic | met |
+| OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 72.51 | 72.18 | 71.81 | schematic | met |
+| OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 73.27 | 72.92 | 72.46 | schematic | met |
+| worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF | 20 ns or less | 2.645 | 4.199 | 1.827 | schematic | met |
+| bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 31.38 | 36.4 | 24.56 | schematic | met |
+| -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 1,000.1 | 1,000.3 | 1,000.0 | model | met |
+| pole Q of the model's own step | 0.686 to 0.728 | 0.7085 | 0.7085 | 0.7084 | model | met |
+| the self-checking bench and reset test on the flow's netlist with the kit's cell models | 0 or less | 0 |  |  | routed netlist | met |
+| slew, capacitance and fanout violations of the routed phase generator | 0 or less | 0 |  |  | routed netlist | met |
+| OTA1 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 61.89 (temp=70) |  | schematic | met |
+| OTA2 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 61.64 (temp=70) |  | schematic | met |
+| bias generator start-up from zero current, slow and hot | 60 us or less |  | 36.4 (temp=70) |  | schematic | met |
+| series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.04866 (vdd=1.08) | schematic | met |
+| worst switch driver edge, slow and hot | 20 ns or less |  | 4.38 (temp=70) |  | schematic | met |
+
+<!-- end of results table -->
 
 The noise estimate counts the sampled kT/C of C1, C4, C2 and C6, each as
 (1 + 4 n_f / 3) kT/C per side; the wideband noise on VOUT from fs/2 to
@@ -71,17 +99,16 @@ signoff/int1.toml` in the same CI run). It passes DRC and LVS (328 devices
 and 24 ports), the project's own latch-up and wide-metal checks
 (`layout/rules.py`), and its own row: extracted INT1 alone settles to
 0.1 % in 7.27 us at slow on a full-scale step (share 1.002), against 10 us.
+Its extraction holds 2,308 fF of wiring (capacitance only).
+
+The four planted faults of `tests/faults/` were each caught in the same run:
+an open via on vbn_load in the drawn int1 (lvs), an OTA2 cascode gated by
+the wrong bias (ota2_gain_swing, 48.5 dB at slow), C2 of int2 two units
+short a side (model_f3db, 902.1 Hz at fast, while the agreement row still
+passes) and an early phase that falls with its phase (logic_bench, 42
+failures).
 
 ![int1](doc/int1.png)
-
-The project's own rows on the block benches, in the same CI run and on the
-schematic, hold the budgets of the design review: the series switch time
-constant of the largest branch (0.121 us at slow, 0.049 us at fast with
-1.08 V, budget 0.15 us), the OTA gain at +-0.15 V per side (71.8 dB or more
-at the three corners and 61.6 dB at slow with 70 C, budget 50 dB), the
-worst clock edge (4.2 ns at slow, 4.4 ns at slow with 70 C, budget 20 ns),
-the start-up of the bias cell (36.4 us at slow, cold and hot, budget 60 us)
-and RST released in the gap before PHI1 (0.98 us ahead of it).
 
 ## Running it
 
@@ -108,6 +135,14 @@ prints the open items on every exit. `make crossings` runs the block
 benches at the crossings of process, supply and temperature, outside CI
 ([doc/notes/crossings.rst](doc/notes/crossings.rst)).
 
+After a whole `signoff run`, the results table above, the tables of the
+datasheet (`doc/performance.rst`) and its curves are typed out from the
+run's folders with
+
+```
+make datasheet RUN="CI run of .ci/run on commit 1234567, 2026-12-25"
+```
+
 ## Tools
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (the same
@@ -115,7 +150,8 @@ release as ngspice's libvvp), the IHP SG13G2 kit under `PDK_ROOT`, a Python
 with KLayout's `klayout` module in `PYTHON_EXE` (it draws int1 from the
 kit's PCells), Python 3 with numpy, pytest and matplotlib, and `signoff`,
 the sign-off command of this machine, which runs KLayout for DRC, Magic for
-extraction and netgen for LVS. `signoff run` holds every bench to the locked
+extraction and netgen for LVS. The phase generator goes through the stock
+OpenROAD-flow-scripts flow in `FLOW_HOME` with Yosys, OpenROAD and OpenSTA. `signoff run` holds every bench to the locked
 limits in `signoff/kutla_biquad.limits.toml`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands on the pending list `signoff/pending`, with its reason.
@@ -126,10 +162,12 @@ failed stands on the pending list `signoff/pending`, with its reason.
 |---|---|
 | `spice/` | the circuits, one block per file, and the two scripts that type out the capacitor arrays and the clock drivers |
 | `rtl/phasegen.sv` | the phase generator |
+| `model/` | the real-number SystemVerilog model of the filter and its testbench |
+| `flow/phasegen/` | the flow configuration and constraints of the phase generator |
 | `layout/` | `int1.py`, which draws int1 with klayout.db and the kit's PCells; `rules.py`, the project's check of the latch-up tap distance and the wide-metal spacing; `plot.py`, the picture of the drawn int1 |
-| `benches/` | ngspice decks and the command benches for loops, noise and start-up |
-| `kutla/` | the loop equations, the measurement and noise arithmetic, the netlist search on the flat extracted int1, the plot of the main job |
-| `tests/` | pytest of the measurement code and of `layout/rules.py`, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `benches/` | ngspice decks, the command benches for loops, noise, start-up and the model, and the phase generator's testbench and flow script |
+| `kutla/` | the loop equations, the measurement and noise arithmetic, the netlist search on the flat extracted int1, the model's parameters and long-record figures, the plot of the main job and the datasheet's tables and curves |
+| `tests/` | pytest of the measurement, model, datasheet and flow-report code, the phase generator's bench script and `layout/rules.py`, with their inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the filter and of int1, the locked limits and the pending list |
 | `crossings/` | the configuration of `make crossings`, which runs each block bench at the crossings of process, supply and temperature, outside CI |
 | `doc/` | datasheet, error budget, design review, notes on failures, crossings and CPU time |
