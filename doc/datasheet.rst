@@ -177,8 +177,9 @@ phasegen_early_phase   PHI1E decoded from the same counts as PHI1      logic_ben
 Not run, and rows not met
 -------------------------
 
-- The noise stretch goal of 70 uVrms is missed at every corner (the noise
-  row in the table). Reaching it needs about 1.5 times the capacitance and
+- The noise stretch goal of 70 uVrms is missed at every corner, with
+  74.2 uVrms at slow the best and 80.7 uVrms at fast the worst (estimate,
+  int1 extracted). Reaching it needs about 1.5 times the capacitance and
   power, or an unswitched damping branch.
 - The plan's 40 mV margin above saturation on each device of the OTA stack
   is not met at slow (24.7 mV on the schematic); three attempts and the
