@@ -109,11 +109,17 @@ children) in that run:
 
 - model: 232, 223 and 217 s at typ, slow and fast, nearly all of it the
   transistor step at reltol 1e-4, under the budget of 10 minutes a corner;
-- the planted C2 slip reruns the model bench at the three corners one
-  after the other (237, 235 and 237 s), which is most of the faults' 482 s
-  of wall time;
+- the planted C2 slip reruns the model bench at the three corners (237,
+  235 and 237 s), typ and slow side by side and then fast, which is about
+  8 minutes of the faults' 482 s of wall time;
 - phasegen_flow: 52 s. phasegen_tb prints no CPU time, and took 1.5 s
   under `signoff sim` alone.
 
 The other benches took the same time as in the run of 55e8830 (startup 163
 to 180 s, loops 62 to 83 s, noise 57 to 61 s).
+
+`.ci/run` of 71aec0c, which changes only the datasheet, its script and the
+pending list, on a clean clone with an empty HOME: 32 min 45 s of wall time
+and 10,142 CPU seconds (10,022 user, 120 system), the spec check of the
+filter 1,432 s and its faults 464 s. Every value of spec/values.csv equalled
+the run of 424ac6b.
