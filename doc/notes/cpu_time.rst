@@ -118,7 +118,8 @@ children) in that run:
 The other benches took the same time as in the run of 55e8830 (startup 163
 to 180 s, loops 62 to 83 s, noise 57 to 61 s).
 
-`.ci/run` of 71aec0c, which changes only the datasheet, its script and the
+`.ci/run` of 71aec0c, which after 424ac6b changes only the docs, the
+datasheet script and its test, the pin of pillow in requirements.txt and the
 pending list, on a clean clone with an empty HOME: 32 min 45 s of wall time
 and 10,142 CPU seconds (10,022 user, 120 system), the spec check of the
 filter 1,432 s and its faults 464 s. Every value of spec/values.csv equalled
