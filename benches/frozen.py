@@ -143,6 +143,11 @@ def fixture():
     return (BENCHES / "fixture.inc").read_text().splitlines()
 
 
+def clock_lines(run):
+    """The bench clock, PD pad and co-simulated phase generator, with the built logic linked into the run."""
+    return (BENCHES / "phasegen.inc").read_text().replace(f"$ROOT/{LOGIC}", link_logic(run)).splitlines()
+
+
 # FLAT INTEGRATORS
 
 def spice_net(net):
@@ -242,9 +247,8 @@ def reference(run, periods=3):
             nodes[f"{cell}_{net}"] = prefix + net
         nodes[f"{cell}_outp"], nodes[f"{cell}_outn"] = TOP_OUTPUTS[cell]
 
-    clock = (BENCHES / "phasegen.inc").read_text().replace(f"$ROOT/{LOGIC}", link_logic(run)).splitlines()
     deck = run.preamble("reference transient, quiet input", run.cell_lines())
-    deck += [f".param pd_fall={PD_FALL}", *clock, *fixture(), "VDDA vdda 0 pwl(0 0 5u {vdd})"]
+    deck += [f".param pd_fall={PD_FALL}", *clock_lines(run), *fixture(), "VDDA vdda 0 pwl(0 0 5u {vdd})"]
     deck += ["VSP sigp 0 pwl(0 0 5u {vdd/2})", "VSN sign 0 pwl(0 0 5u {vdd/2})", ".option method=gear reltol=1e-4"]
     deck += [".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({node})" for node in nodes.values())]

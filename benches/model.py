@@ -7,7 +7,7 @@ import numpy as np
 
 import frozen
 from kutla import filter as design
-from kutla import measure, post
+from kutla import post
 from kutla import model, netlist
 from kutla import noise as sampled
 from kutla.measure import MeasurementError
@@ -253,20 +253,15 @@ def step_deck(run):
     if dropped != 1:
         raise frozen.BenchError(f"{STEP_DECK.name}: the reltol 1e-5 switch was not found once")
     body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".include")]
-    clock = (frozen.BENCHES / "phasegen.inc").read_text().replace(
-        f"$ROOT/{frozen.LOGIC}", frozen.link_logic(run)).splitlines()
     deck = run.preamble("full-scale step at reltol 1e-4, for the model", run.cell_lines())
-    return "\n".join(deck + clock + frozen.fixture() + body) + "\n"
+    return "\n".join(deck + frozen.clock_lines(run) + frozen.fixture() + body) + "\n"
 
 
 def transistor_step(run):
     run.ngspice("step", step_deck(run))
     data = post.read_wrdata(run.dir / "step.dat", post.COLUMNS["step"])
     _, vin, vout = post.step_samples(data, run.vdd)
-    fit = measure.step_fit(vin, vout, model.FS)
-    if fit["dc_sign"] < 0:
-        raise MeasurementError("transistor output is inverted against the input (negative DC gain)")
-    return fit
+    return post.fit_step(vin, vout, "transistor output")
 
 
 # FIGURES

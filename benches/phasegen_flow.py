@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+import phasegen_tb
+
 ROOT = pathlib.Path(__file__).absolute().parent.parent
 CONFIG = ROOT / "flow" / "phasegen" / "config.mk"
 SDC = ROOT / "flow" / "phasegen" / "constraint.sdc"
@@ -133,15 +135,11 @@ def route_violations(metrics, drc_report):
 
 
 def parse_gate_bench(text):
-    figures = {}
-    for name in ("failures", "checks"):
-        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError(f"the gate-level testbench printed {len(found)} '{name} = N' lines")
-        figures[name] = int(found[0])
-    if figures["checks"] == 0:
-        raise FlowError("the gate-level testbench made no checks")
-    return figures
+    try:
+        failures, checks = phasegen_tb.parse_summary(text)
+    except phasegen_tb.BenchError as error:
+        raise FlowError(f"gate level: {error}") from None
+    return {"failures": failures, "checks": checks}
 
 
 # FLOW

@@ -54,10 +54,8 @@ def tail_current(run, instance, cell):
 
 
 def deck(run):
-    clock = (frozen.BENCHES / "phasegen.inc").read_text().replace(
-        f"$ROOT/{frozen.LOGIC}", frozen.link_logic(run)).splitlines()
     lines = run.preamble("start-up from zero current, two filters", run.cell_lines())
-    lines += [f".param pd_fall={PD_FALL}", *clock, *frozen.fixture()]
+    lines += [f".param pd_fall={PD_FALL}", *frozen.clock_lines(run), *frozen.fixture()]
     lines += ["VDDA vdda 0 pwl(0 0 5u {vdd})", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
     lines += SECOND_FILTER.splitlines()
     lines += [".ic v(xdut.xint1.cmfb)=0 v(xdut.xint2.cmfb)=0",

@@ -204,24 +204,18 @@ LOGIC_FIGURES = [
 ]
 
 
-def printed(log):
-    """name -> value of every 'name = number' line of a command bench's log."""
+def printed(log, names):
+    """The value of each of names in a command bench's log."""
     if not log.is_file():
         raise DatasheetError(f"{log} is missing")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M):
-        found.setdefault(name, float(value))
-    return found
+    return model.printed_values(log.read_text(), names)
 
 
 def figure_table(title, columns, figures, logs):
     out = [title, "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
     out += [f"     - {column}" for column in columns]
-    values = [printed(log) for log in logs]
+    values = [printed(log, [name for _, name in figures]) for log in logs]
     for label, name in figures:
-        missing = [column for column, found in zip(columns, values) if name not in found]
-        if missing:
-            raise DatasheetError(f"{name} is not in the {', '.join(missing)} log")
         out.append(f"   * - {label}")
         out += [f"     - {number(found[name])}" for found in values]
     return out
@@ -256,7 +250,7 @@ def plot_response(build, target):
                   label="designed H(z), unit counts")
     for corner in CORNERS:
         _, vin, vout = post.step_samples(step_record(build, corner), CORNER_VDD[corner])
-        fit = measure.step_fit(vin, vout, post.FS)
+        fit = post.fit_step(vin, vout)
         axis.semilogx(f, 20 * np.log10(np.abs(response_plot.fitted(fit["coefficients"], f))), "--", lw=1,
                       label=f"{corner}: step fit, {fit['f3db_hz']:.1f} Hz, Q {fit['q']:.3f}")
     axis.axvline(1000, color="grey", lw=0.5)
@@ -291,11 +285,8 @@ def noise_terms(build, corner):
     logs = sorted((build / "spec" / "noise").glob(f"{corner}*/command.log"))
     if len(logs) != 1:
         raise DatasheetError(f"{len(logs)} noise runs at {corner} in {build}")
-    found = printed(logs[0])
-    try:
-        return {term: found[f"noise_{term}_uvrms"] for term in NOISE_TERMS}, found["noise_uvrms"]
-    except KeyError as error:
-        raise DatasheetError(f"{logs[0]} holds no {error.args[0]}") from None
+    found = printed(logs[0], [f"noise_{term}_uvrms" for term in NOISE_TERMS] + ["noise_uvrms"])
+    return {term: found[f"noise_{term}_uvrms"] for term in NOISE_TERMS}, found["noise_uvrms"]
 
 
 def plot_noise(build, target):

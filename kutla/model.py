@@ -5,7 +5,8 @@ import numpy as np
 from kutla import filter as design
 from kutla import netlist
 from kutla import noise as sampled
-from kutla.measure import MeasurementError, step_fit
+from kutla import post
+from kutla.measure import MeasurementError
 
 FS = design.FS
 BOLTZMANN = sampled.BOLTZMANN
@@ -50,14 +51,14 @@ def printed_values(text, names):
             continue
         name, word = match.group(1).lower(), match.group(2)
         if not NUMBER.fullmatch(word):
-            raise MeasurementError(f"block simulation printed {name} = {word!r}, which is no number")
+            raise MeasurementError(f"the log printed {name} = {word!r}, which is no number")
         value = float(word)
         if name in found and found[name] != value:
-            raise MeasurementError(f"block simulation printed {name} twice, as {found[name]:g} and {value:g}")
+            raise MeasurementError(f"the log printed {name} twice, as {found[name]:g} and {value:g}")
         found[name] = value
     missing = sorted(wanted - set(found))
     if missing:
-        raise MeasurementError(f"block simulation printed no {', '.join(missing)}")
+        raise MeasurementError(f"the log printed no {', '.join(missing)}")
     return found
 
 
@@ -266,7 +267,7 @@ def settling(caps, otas):
         "int2": (caps["CB"], grounds["int2"] + caps["C2"] + caps["C6"], caps["int2_output"] + caps["C4"] + ADC_LOAD),
         "hold": (caps["CB"], grounds["int2"], caps["int2_output"] + caps["int2_sense"] + ADC_LOAD),
     }
-    ota_of = {"int1": "ota1", "int2": "ota2", "hold": "ota2"}
+    ota_of = {**CELL_OTA, "hold": CELL_OTA["int2"]}
     found = {}
     for phase, (integrating, ground, load) in phases.items():
         beta = integrating / (integrating + ground)
@@ -353,10 +354,7 @@ def read_record(path):
 def step_figures(record):
     """Step fit of the model's ADC samples from one period after RST, as the transistor step is fitted."""
     running = record["since_rst"] > 1 / FS
-    fit = step_fit(record["vin"][running], record["vout"][running], FS)
-    if fit["dc_sign"] < 0:
-        raise MeasurementError("model output is inverted against the input (negative DC gain)")
-    return fit
+    return post.fit_step(record["vin"][running], record["vout"][running], "model output")
 
 
 def tone_samples(record, lead=LEAD, length=RECORD):

@@ -173,12 +173,18 @@ def step_samples(data, vdd):
     return edges[running], vin[running], vout[running]
 
 
+def fit_step(vin, vout, what="output"):
+    """Second-order fit of ADC samples of a step, which fails on an inverted output."""
+    fit = measure.step_fit(vin, vout, FS)
+    if fit["dc_sign"] < 0:
+        raise MeasurementError(f"{what} is inverted against the input (negative DC gain)")
+    return fit
+
+
 def step(data, vdd):
     time = data["time"]
     _, vin, vout = step_samples(data, vdd)
-    fit = measure.step_fit(vin, vout, FS)
-    if fit["dc_sign"] < 0:
-        raise MeasurementError("output is inverted against the input (negative DC gain)")
+    fit = fit_step(vin, vout)
 
     # Settling, up to the instant the next branch samples the output
     settle_int1, step_int1 = measure.settle_phases(

@@ -1,10 +1,12 @@
 import importlib.util
 import json
 import pathlib
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))  # the flow script imports the testbench's parser beside it
 
 spec = importlib.util.spec_from_file_location("phasegen_flow", ROOT / "benches" / "phasegen_flow.py")
 phasegen_flow = importlib.util.module_from_spec(spec)
