@@ -265,14 +265,20 @@ module kutla_biquad (
     vout = level(2, at);
   endtask
 
+  // A phase edge rearranges the integrator whose phase it is, with the charge that arrives
+  // on its virtual ground, and then the other one, whose loads change with the same edge.
+  task automatic phase_edge(input int i, input real at, input real q_branch);
+    rearrange(i, at, q_branch);
+    rearrange(3 - i, at, 0.0);
+    show(at);
+  endtask
+
   // PHI1 RISES
   // INT1 takes the charges of C1 and C4 with a new noise draw. VOUT takes C6 and CMFB2's Cs.
   always @(posedge phi1) if (known()) begin
     t = now();
     draw_ota_noise(1);
-    rearrange(1, t, q_c1 + q_c4);
-    rearrange(2, t, 0.0);
-    show(t);
+    phase_edge(1, t, q_c1 + q_c4);
   end
 
   // PHI1E FALLS
@@ -288,9 +294,7 @@ module kutla_biquad (
   always @(negedge phi1) if (known()) begin
     t = now();
     adc = level(2, t) + noise_scale * noise_hold * gauss();
-    rearrange(1, t, 0.0);
-    rearrange(2, t, 0.0);
-    show(t);
+    phase_edge(1, t, 0.0);
   end
 
   // PHI2 RISES
@@ -298,9 +302,7 @@ module kutla_biquad (
   always @(posedge phi2) if (known()) begin
     t = now();
     draw_ota_noise(2);
-    rearrange(2, t, q_c2 + q_c6);
-    rearrange(1, t, 0.0);
-    show(t);
+    phase_edge(2, t, q_c2 + q_c6);
   end
 
   // PHI2E FALLS
@@ -314,9 +316,7 @@ module kutla_biquad (
   // PHI2 FALLS
   always @(negedge phi2) if (known()) begin
     t = now();
-    rearrange(2, t, 0.0);
-    rearrange(1, t, 0.0);
-    show(t);
+    phase_edge(2, t, 0.0);
   end
 
 endmodule
