@@ -164,7 +164,7 @@ def block_parameters(run):
     kelvin = run.temp + 273.15
     otas = {}
     for ota in model.OTAS:
-        f, density = model.read_spectrum(run.dir / f"{ota}_noise.dat")
+        f, density = sampled.read_spectrum(run.dir / f"{ota}_noise.dat")
         otas[ota] = model.ota_parameters(values, f, density, ota, kelvin)
     return {"unit": model.unit_capacitance(values), "wire": model.wire_scale(values)}, otas
 

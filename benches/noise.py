@@ -50,15 +50,6 @@ def devices(flat, cell):
             for part, group in found.items()}
 
 
-def read_spectrum(path):
-    with open(path) as handle:
-        handle.readline()
-        rows = np.loadtxt(handle, ndmin=2)
-    if rows.shape[1] != 2 or rows.shape[0] < 20:
-        raise frozen.BenchError(f"{path.name}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    return rows[:, 0], rows[:, 1]
-
-
 def main():
     try:
         run = frozen.Run()
@@ -70,7 +61,7 @@ def main():
 
         deck = frozen.frozen_deck(run, STATE, values, "output noise at the ADC instant", resistance, input_probe=True)
         deck += ["XCU unit_top 0 cunit", "VCU unit_top 0 dc 0 ac 0"]
-        deck += [".control", "set wr_singlescale", "op"]
+        deck += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
         deck += frozen.op_lines()
         for cell, found in probes.items():
             deck.append(f"let gm_in_{cell} = " + " + ".join(found["in"]))
@@ -106,7 +97,7 @@ def main():
         terms = sampled.branch_terms(counts, unit, nf, run.temp)
         terms["hold"] = printed["hold_v"] * 1e6
         for cell in frozen.INTEGRATORS:
-            f, density = read_spectrum(run.dir / f"{cell}_inband.dat")
+            f, density = sampled.read_spectrum(run.dir / f"{cell}_inband.dat", least=20)
             gain = design.ota_noise_gain(f, counts, cell)
             print(f"{cell}_density_1hz_nv = {np.interp(1.0, f, density) * 1e9:.1f}")
             print(f"{cell}_density_16khz_nv = {density[-1] * 1e9:.2f}")

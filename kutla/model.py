@@ -33,7 +33,7 @@ INTEGRATING = {"int1": "CA", "int2": "CB"}
 OUTPUTS = {"int1": ("v1p", "v1n"), "int2": ("voutp", "voutn")}
 SENSE_PLATES = (("xcmfb/sp", "xcmfb/scp"), ("xcmfb/sn", "xcmfb/scn"))  # CMFB Cs, on the outputs in hold
 MIM = netlist.MIM_MODEL
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NUMBER = sampled.NUMBER
 
 
 # BLOCK-SIMULATION OUTPUT
@@ -60,29 +60,6 @@ def printed_values(text, names):
     if missing:
         raise MeasurementError(f"the log printed no {', '.join(missing)}")
     return found
-
-
-def read_spectrum(path):
-    """Frequency and input-referred density (V/rtHz) of a noise sweep that wrdata wrote with vector names."""
-    try:
-        lines = [line for line in open(path).read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != ["frequency", "inoise_spectrum"]:
-        raise MeasurementError(f"{path} does not start with the header 'frequency inoise_spectrum'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
-            raise MeasurementError(f"{path} line {number}: {line.strip()!r} is not two numbers")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 10:
-        raise MeasurementError(f"{path} holds {len(rows)} points of the noise sweep, at least 10 needed")
-    table = np.array(rows)
-    f, density = table[:, 0], table[:, 1]
-    if not (np.all(np.diff(f) > 0) and f[0] > 0 and np.all(density > 0)):
-        raise MeasurementError(f"{path}: frequency does not rise or a density is not positive")
-    return f, density
 
 
 def density_fit(f, density):

@@ -1,8 +1,12 @@
+import re
+
 import numpy as np
 
 from kutla import filter as design
 from kutla import netlist
 from kutla.measure import MeasurementError, noise_total
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
 BOLTZMANN = 1.380649e-23
 BRANCHES = ("C1", "C4", "C2", "C6")
@@ -75,6 +79,31 @@ def branch_terms(counts, unit_cap, nf, temp_c):
 def total(terms):
     """Root-sum-square of uVrms terms."""
     return noise_total(list(terms.values()))
+
+
+# NOISE SWEEPS
+
+def read_spectrum(path, least=10):
+    """Frequency and input-referred density (V/rtHz) of a noise sweep that wrdata wrote with vector names."""
+    try:
+        lines = [line for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0].split() != ["frequency", "inoise_spectrum"]:
+        raise MeasurementError(f"{path} does not start with the header 'frequency inoise_spectrum'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2 or not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasurementError(f"{path} line {number}: {line.strip()!r} is not two numbers")
+        rows.append([float(field) for field in fields])
+    if len(rows) < least:
+        raise MeasurementError(f"{path} holds {len(rows)} points of the noise sweep, at least {least} needed")
+    table = np.array(rows)
+    f, density = table[:, 0], table[:, 1]
+    if not (np.all(np.diff(f) > 0) and f[0] > 0 and np.all(density > 0)):
+        raise MeasurementError(f"{path}: frequency does not rise or a density is not positive")
+    return f, density
 
 
 # IN-BAND OTA NOISE

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from kutla import filter, model, netlist
+from kutla import filter, model, netlist, noise
 from kutla.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,7 +29,7 @@ def ota_values(tmp_path, ota="ota1", white=None, flicker=1e-11):
     values = model.printed_values((CASES / "blocks.log").read_text(), model.block_names())
     gm = 2 * values[f"{ota}_isc"]
     white = white if white is not None else 8 * model.BOLTZMANN * KELVIN * 1.5 / gm  # n_f of 1.5
-    f, density = model.read_spectrum(spectrum_file(tmp_path / f"{ota}_noise.dat", white, flicker))
+    f, density = noise.read_spectrum(spectrum_file(tmp_path / f"{ota}_noise.dat", white, flicker))
     return model.ota_parameters(values, f, density, ota, KELVIN)
 
 
@@ -89,14 +89,14 @@ def test_spectrum_not_white_plus_flicker_fails(tmp_path, shape, message):
     rows = ["frequency inoise_spectrum"] + [f"{freq:.6e} {np.sqrt(shape(freq)):.6e}" for freq in f]
     (tmp_path / "noise.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasurementError, match=message):
-        model.density_fit(*model.read_spectrum(tmp_path / "noise.dat"))
+        model.density_fit(*noise.read_spectrum(tmp_path / "noise.dat"))
 
 
 def test_truncated_spectrum_fails(tmp_path):
     path = spectrum_file(tmp_path / "noise.dat", 4e-15, 1e-11)
     path.write_text("\n".join(path.read_text().splitlines()[:6]) + "\n")
     with pytest.raises(MeasurementError, match="at least 10 needed"):
-        model.read_spectrum(path)
+        noise.read_spectrum(path)
 
 
 def test_garbled_spectrum_fails(tmp_path):
@@ -105,7 +105,7 @@ def test_garbled_spectrum_fails(tmp_path):
     lines[5] = " 3.5e+00  nan "
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="line 6"):
-        model.read_spectrum(path)
+        noise.read_spectrum(path)
 
 
 # NETLIST
