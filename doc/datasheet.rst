@@ -5,7 +5,8 @@ kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
 and sampling at 32 kS/s. It sits ahead of the 10-bit ADC of the acoustic
 channel of a wearable sensor chip, drives the ADC's sampler and draws about
-4 uW from 1.2 V. It is built in IHP SG13G2 with sg13_lv MOS devices and
+4 uW from 1.2 V (4.03 uW at typ with int1 extracted, in the run of the
+performance table). It is built in IHP SG13G2 with sg13_lv MOS devices and
 cap_cmim capacitors, with no trim.
 
 The filter is a two-integrator loop. Each integrator uses a telescopic-cascode
@@ -66,7 +67,8 @@ known state. While PD is high the bias is off, every phase is low and RST is
 high. After PD falls, its release passes two flip-flops, PHI1 first rises on
 the third CLK edge, and RST falls in the gap before the third PHI1. The
 filter is within its start-up limit (every OTA current within 5 % and every
-common mode within 10 mV) in under 100 us.
+common mode within 10 mV) in under 100 us, 78.7 us at slow at worst with
+int1 extracted in the run of the performance table.
 
 Operating conditions
 --------------------
@@ -178,11 +180,12 @@ Not run, and rows not met
 -------------------------
 
 - The noise stretch goal of 70 uVrms is missed at every corner, with
-  74.2 uVrms at slow the best and 80.7 uVrms at fast the worst (estimate,
-  int1 extracted). Reaching it needs about 1.5 times the capacitance and
+  74.3 uVrms at slow the best and 80.8 uVrms at fast the worst (estimate,
+  int1 extracted, in the run of the performance table). Reaching it needs about 1.5 times the capacitance and
   power, or an unswitched damping branch.
 - The plan's 40 mV margin above saturation on each device of the OTA stack
-  is not met at slow (24.7 mV on the schematic); three attempts and the
+  is not met at slow (24.7 mV in ota_gain on the schematic, in the run of
+  the performance table); three attempts and the
   analysis are in doc/notes/input_pair_headroom.rst. It is the project's
   budget and no row of the specification.
 - Noise is never simulated on the switched circuit. The estimate leaves out

@@ -1,6 +1,6 @@
 .. Typed out by python3 -m kutla.datasheet from the run below; edit the script, not this file.
 
-Figures of the CI run of .ci/run on commit 424ac6b, on a clean clone with an empty HOME, 2026-12-25.
+Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an empty HOME, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -56,16 +56,16 @@ Figures of the CI run of .ci/run on commit 424ac6b, on a clean clone with an emp
      - met
    * - differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C
      - 100 uVrms or less
-     - 77.11 (temp=70)
-     - 74.24 (temp=70)
-     - 80.74 (temp=70)
+     - 77.15 (temp=70)
+     - 74.28 (temp=70)
+     - 80.78 (temp=70)
      - extracted, estimate
      - met
    * - stretch goal for the output noise, hot
      - 70 uVrms or less
-     - 77.11 (temp=70)
-     - 74.24 (temp=70)
-     - 80.74 (temp=70)
+     - 77.15 (temp=70)
+     - 74.28 (temp=70)
+     - 80.78 (temp=70)
      - extracted, estimate
      - stretch, missed
    * - THD at 0.6 Vpp differential and 500 Hz

@@ -124,3 +124,13 @@ pending list, on a clean clone with an empty HOME: 32 min 45 s of wall time
 and 10,142 CPU seconds (10,022 user, 120 system), the spec check of the
 filter 1,432 s and its faults 464 s. Every value of spec/values.csv equalled
 the run of 424ac6b.
+
+`.ci/run` of b6f8b39, after one include of the phase generator, one step fit
+and the noise bench's reader of its sweeps (doc/notes/noise_sweep_first_point.rst),
+on a clean clone with an empty HOME: 33 min 49 s of wall time and 9,856 CPU
+seconds (9,729 user, 128 system), the spec check of the filter 1,457 s and its
+faults 493 s. Only the noise figures moved (77.15, 74.28 and 80.78 uVrms
+against 77.11, 74.24 and 80.74); every other value of spec/values.csv
+equalled the run of 71aec0c. The benches printed model 263, 257 and 248 s,
+startup 192 to 205 s, loops 55 to 72 s, noise 47 to 49 s and phasegen_flow
+60 s.

@@ -38,7 +38,7 @@ the model's parameters, the phase generator's figures and the main curves.
 
 <!-- results table, typed out by python3 -m kutla.datasheet -->
 
-Figures of the CI run of .ci/run on commit 424ac6b, on a clean clone with an empty HOME, 2026-12-25.
+Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an empty HOME, 2026-12-25.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ Figures of the CI run of .ci/run on commit 424ac6b, on a clean clone with an emp
 | -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.7 to 1,000.8 (8 samples) |  |  | extracted | met |
 | DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0047 | -0.0035 | -0.0082 | extracted | met |
 | integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.705 |  | extracted | met |
-| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 77.11 (temp=70) | 74.24 (temp=70) | 80.74 (temp=70) | extracted, estimate | met |
-| stretch goal for the output noise, hot | 70 uVrms or less | 77.11 (temp=70) | 74.24 (temp=70) | 80.74 (temp=70) | extracted, estimate | stretch, missed |
+| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 77.15 (temp=70) | 74.28 (temp=70) | 80.78 (temp=70) | extracted, estimate | met |
+| stretch goal for the output noise, hot | 70 uVrms or less | 77.15 (temp=70) | 74.28 (temp=70) | 80.78 (temp=70) | extracted, estimate | stretch, missed |
 | THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -91.5 | -92.65 | -89.45 | extracted | met |
 | stretch goal for THD at typical | -60 dB or less | -91.5 |  |  | extracted | stretch, met |
 | analog supply power from a transient, with the bias reference | 5 uW or less | 4.031 |  |  | extracted | met |
