@@ -116,8 +116,11 @@ foreach ota 1 2
   end
   let top_mv = $top * 1e3
   let bottom_mv = $bottom * 1e3
+  let worst_mv = min(top_mv, bottom_mv)
   echo "ota{$ota}_top_margin_mv = $&top_mv"
   echo "ota{$ota}_bottom_margin_mv = $&bottom_mv"
+  echo "ota{$ota}_margin_mv = $&worst_mv"
+  echo "ota_margin_mv = $&worst_mv"
 end
 
 * gm from the short-circuit current at VCM, with a 1 F short across the outputs

@@ -5,37 +5,40 @@ XPDP pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XPDN pdb pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * IBIAS INPUT, LV CASCODE AT THE OTA LOAD DENSITY
-XN0C ibias vbn_cas n0 vssa sg13_lv_nmos w=1.33u l=3u ng=1 ; OTA NMOS cascode density
+XN0C ibias vbn_cas n0 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1 ; one OTA NMOS cascode finger
 XN0 n0 ibias vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1 ; one OTA load finger, 400 nA/um
 XN0S ibias pdb vbn_load vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCL vbn_load vssa cap_cmim w=25u l=25u ; 0.9 pF against the CMFB refresh kicks
 
 * VBN_CAS, SELF-CASCODE DIODE FED FROM THE PMOS SIDE
-XP1 p1 vbp_tail vdda vdda sg13_lv_pmos w=4u l=4u ng=1
-XP1C vbn_cas vbp_cas p1 vdda sg13_lv_pmos w=0.9u l=1u ng=1
-XN1C vbn_cas vbn_cas m1 vssa sg13_lv_nmos w=1.33u l=3u ng=1
-XN1A m1 vbn_cas vssa vssa sg13_lv_nmos w=0.3u l=40u ng=1 ; sets the load drain near 0.2 V
+XP1 p1 vbp_tail vdda vdda sg13_lv_pmos w=8u l=2u ng=1
+XP1C vbn_cas vbp_cas p1 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1
+XN1C vbn_cas vbn_cas m1 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1
+XN1A m1 vbn_cas vssa vssa sg13_lv_nmos w=0.25u l=23u ng=1 ; load Vdsat plus 13 to 21 mV at slow, 0 to 70 C
 
 * VBP_TAIL, REPLICA OF THE TAIL AND ONE INPUT DEVICE
 XN2 n2 vbn_load vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1
-XN2C vbp_tail vbn_cas n2 vssa sg13_lv_nmos w=1.33u l=3u ng=1
+XN2C vbp_tail vbn_cas n2 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1
 XP2I vbp_tail vicm_ref r2 r2 sg13_lv_pmos w=10u l=2.5u ng=2 ; OTA input density, 10 nA/um
-XP2 r2 vbp_tail vdda vdda sg13_lv_pmos w=4u l=4u ng=1 ; one tail unit
+XP2 r2 vbp_tail vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ; one tail unit
 XCT vbp_tail vdda cap_cmim w=25u l=25u
 
 * VICM, SELF-CASCODE DIODE
 * m3 is the replica of the OTA tail node. XP3A carries this branch and the VBP_CAS branch
 * below, so the input pair's drain level hangs from the tail level and not from VDDA.
+* At 1.08 V and full swing the top of each OTA stack has 390 mV, and tail, pair and
+* cascode need about 360 mV of it at 70 C, so XP3A and XP4A give the tail and the pair
+* about 10 mV above saturation and leave the rest to the cascode.
 XN3 n3 vbn_load vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1
-XN3C vicm_ref vbn_cas n3 vssa sg13_lv_nmos w=1.33u l=3u ng=1
+XN3C vicm_ref vbn_cas n3 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1
 XP3I vicm_ref vicm_ref m3 m3 sg13_lv_pmos w=10u l=2.5u ng=2
-XP3A m3 vicm_ref vdda vdda sg13_lv_pmos w=2.6u l=8u ng=2 ; tail Vdsat plus 31 mV at slow, two branches
+XP3A m3 vicm_ref vdda vdda sg13_lv_pmos w=4.35u l=8u ng=2 ; tail Vdsat plus 10 mV at slow, 0 to 70 C, two branches
 
 * VBP_CAS, SELF-CASCODE DIODE ON THE TAIL REPLICA
 XN4 n4 vbn_load vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1
-XN4C vbp_cas vbn_cas n4 vssa sg13_lv_nmos w=1.33u l=3u ng=1
-XP4C vbp_cas vbp_cas m4 vdda sg13_lv_pmos w=0.9u l=1u ng=1 ; OTA PMOS cascode density
-XP4A m4 vbp_cas m3 vdda sg13_lv_pmos w=0.55u l=8u ng=1 ; input-pair Vdsat plus 29 mV at slow
+XN4C vbp_cas vbn_cas n4 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1
+XP4C vbp_cas vbp_cas m4 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1 ; one OTA PMOS cascode finger
+XP4A m4 vbp_cas m3 vdda sg13_lv_pmos w=1.62u l=8u ng=1 ; input-pair Vdsat plus 11 mV at slow, 0 to 70 C
 
 * START-UP
 * Conducts only while vbn_cas is below the pin; short L keeps its threshold high, so it is off once running.
