@@ -85,12 +85,12 @@ print ota1_tail ota2_tail
 
 * INPUT-REFERRED NOISE
 alter vac2 ac=0
-noise v(outp1, outn1) vac1 dec 10 1 200k
+noise v(outp1, outn1) vac1 dec 10 1 1meg
 setplot previous
 wrdata ota1_noise.dat inoise_spectrum
 alter vac1 ac=0
 alter vac2 ac=1
-noise v(outp2, outn2) vac2 dec 10 1 200k
+noise v(outp2, outn2) vac2 dec 10 1 1meg
 setplot previous
 wrdata ota2_noise.dat inoise_spectrum
 .endc

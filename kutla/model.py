@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -18,7 +19,6 @@ DRIVE = 1.0  # V, differential AC drive of the OTA deck, split +-DRIVE/2 between
 SWING = 0.3  # V differential output, +-0.15 V per side, at which the gain is measured
 INPUT_HZ = 10e3  # frequency of the input-capacitance run
 UNIT_HZ = 1e3  # frequency of the unit-capacitance run, 1 V AC
-FIT_TOLERANCE = 0.1  # rms misfit, relative, of white plus 1/f noise that a density may show
 ADC_LOAD = 2e-12  # F per side, the ADC sampler
 
 # LONG RECORD
@@ -62,23 +62,6 @@ def printed_values(text, names):
     return found
 
 
-def density_fit(f, density):
-    """White density W (V^2/Hz) and flicker coefficient F (V^2) of S(f) = W + F/f.
-
-    The fit weighs every point by its own level, so the flicker region and the
-    white floor count alike. It fails where the sweep is not white plus 1/f."""
-    f = np.asarray(f, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    basis = np.column_stack([1 / power, 1 / (f * power)])
-    (white, flicker), _, rank, _ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
-    if rank < 2 or not (white > 0 and flicker >= 0):
-        raise MeasurementError(f"noise density gives white {white:.3g} V^2/Hz and flicker {flicker:.3g} V^2")
-    misfit = float(np.sqrt(np.mean(((white + flicker / f) / power - 1) ** 2)))
-    if misfit > FIT_TOLERANCE:
-        raise MeasurementError(f"noise density departs from white plus 1/f by {misfit:.1%} rms")
-    return float(white), float(flicker)
-
-
 def block_names():
     """Names that the block deck prints."""
     names = ["unit_i", "wire_i"]
@@ -117,13 +100,31 @@ def ota_parameters(values, f, density, ota, kelvin):
         raise MeasurementError(f"{ota}: gm {gm:.4g} S and tail {tail:.4g} A must be positive")
     if min(gains.values()) <= 0:
         raise MeasurementError(f"{ota}: open-loop gain of {min(gains.values()):.4g} dB is no amplifier")
-    white, flicker = density_fit(f, density)
-    nf = white * gm / (8 * BOLTZMANN * kelvin)
-    if nf < 1:
-        raise MeasurementError(f"{ota}: noise factor {nf:.3f} is under 1, which no input pair reaches")
+    try:
+        nf, white, flicker = sampled.noise_factor(f, density, gm, kelvin)
+    except MeasurementError as error:
+        raise MeasurementError(f"{ota}: {error}") from None
     return {"gm": gm, "tail": tail, "input_cap": input_cap, "a0_low_db": gains["low"],
             "a0_mid_db": gains["mid"], "a0_high_db": gains["high"], "white": white,
             "flicker": flicker, "nf": nf}
+
+
+def ota_bench_noise(text, folder):
+    """gm (S), n_f, white density and flicker coefficient of each OTA of benches/ota_gain.sp.
+
+    text is the deck's log, which prints gm and the temperature, and folder
+    holds the noise sweep that it wrote for each OTA."""
+    values = printed_values(text, [*(f"{ota}_gm_us" for ota in OTAS), "temperature_k"])
+    found = {}
+    for ota in OTAS:
+        gm = values[f"{ota}_gm_us"] * 1e-6
+        f, density = sampled.read_spectrum(Path(folder) / f"{ota}_noise.dat")
+        try:
+            nf, white, flicker = sampled.noise_factor(f, density, gm, values["temperature_k"])
+        except MeasurementError as error:
+            raise MeasurementError(f"{ota}: {error}") from None
+        found[ota] = {"gm": gm, "nf": nf, "white": white, "flicker": flicker}
+    return found
 
 
 # NETLIST
@@ -255,7 +256,7 @@ def settling(caps, otas):
 
 def hold_sigma(nf, kelvin, beta, load):
     """Differential rms V of OTA2's wideband noise that the ADC samples, (4 n_f/3) kT/(beta C_L) on each side."""
-    if not (nf >= 1 and kelvin > 0 and 0 < beta <= 1 and load > 0):
+    if not (nf >= sampled.LEAST_NOISE_FACTOR and kelvin > 0 and 0 < beta <= 1 and load > 0):
         raise MeasurementError(f"no hold noise for n_f {nf:.4g}, T {kelvin:.4g} K, beta {beta:.4g}, C_L {load:.4g} F")
     return float(np.sqrt(2 * 4 * nf / 3 * BOLTZMANN * kelvin / (beta * load)))
 

@@ -11,6 +11,9 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 BOLTZMANN = 1.380649e-23
 BRANCHES = ("C1", "C4", "C2", "C6")
 TRANSFER = {"C1": "int1", "C4": "int1", "C2": "int2", "C6": "int2"}  # the OTA that transfers each branch
+FIT_TOLERANCE = 0.1  # rms misfit, relative, of white plus 1/f noise that a density may show
+WHITE_POINTS = 5  # sweep points where 1/f noise is under a tenth of the white
+LEAST_NOISE_FACTOR = 0.75  # 2qI in each input device at a slope factor of 1
 
 # Plates of each array in its integrator, top plate first, p side then n side
 ARRAY_NETS = {
@@ -45,18 +48,58 @@ def unit_counts(subcircuits):
     return counts
 
 
+# OTA NOISE FACTOR
+
+def density_fit(f, density):
+    """White density W (V^2/Hz) and flicker coefficient F (V^2) of S(f) = W + F/f.
+
+    The fit weighs every point by its own level, so the flicker region and the
+    white floor count alike. It fails where the sweep is not white plus 1/f, or
+    where fewer than WHITE_POINTS of its points lie in the white region."""
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.ndim != 1 or f.size < 2 or density.shape != f.shape:
+        raise MeasurementError("noise density and frequency differ in length or hold fewer than 2 points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density)) and np.all(density > 0) and f[0] > 0):
+        raise MeasurementError("noise density sweep holds a point that is not finite and positive")
+    power = density ** 2
+    basis = np.column_stack([1 / power, 1 / (f * power)])
+    (white, flicker), _, rank, _ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    # A white sweep fits a flicker of rounding size and either sign.
+    if rank < 2 or not (white > 0 and flicker > -1e-9 * white * f[0]):
+        raise MeasurementError(f"noise density gives white {white:.3g} V^2/Hz and flicker {flicker:.3g} V^2")
+    flicker = max(flicker, 0.0)
+    misfit = float(np.sqrt(np.mean(((white + flicker / f) / power - 1) ** 2)))
+    if misfit > FIT_TOLERANCE:
+        raise MeasurementError(f"noise density departs from white plus 1/f by {misfit:.1%} rms")
+    reach = int(np.sum(flicker / f < 0.1 * white))
+    if reach < WHITE_POINTS:
+        raise MeasurementError(f"noise sweep ends at {f[-1]:.4g} Hz with {reach} points above ten times its "
+                               f"flicker corner of {flicker / white:.4g} Hz, at least {WHITE_POINTS} needed")
+    return float(white), float(flicker)
+
+
+def noise_factor(f, density, gm, kelvin):
+    """n_f, white density (V^2/Hz) and flicker coefficient (V^2) of an OTA.
+
+    density is the OTA's input-referred differential density and gm the
+    transconductance of one input device, so the white part is
+    16 kT n_f / (3 gm)."""
+    if not (np.isfinite(gm) and gm > 0 and np.isfinite(kelvin) and kelvin > 0):
+        raise MeasurementError(f"gm {gm:.4g} S and T {kelvin:.4g} K give no noise factor")
+    white, flicker = density_fit(f, density)
+    nf = 3 * gm * white / (16 * BOLTZMANN * kelvin)
+    if nf < LEAST_NOISE_FACTOR:
+        raise MeasurementError(f"noise factor {nf:.3f} is under {LEAST_NOISE_FACTOR}, "
+                               "the shot noise of an input pair with a slope factor of 1")
+    return nf, white, flicker
+
+
 # SAMPLED NOISE
-
-def noise_factor(gm_load, gm_in):
-    """n_f = 1 + gm_load / gm_in of a telescopic OTA."""
-    if not (np.isfinite(gm_load) and np.isfinite(gm_in) and gm_load >= 0 and gm_in > 0):
-        raise MeasurementError(f"gm_load {gm_load:.4g} S and gm_in {gm_in:.4g} S give no noise factor")
-    return 1.0 + gm_load / gm_in
-
 
 def sampled_noise(cap, nf, kelvin):
     """Noise power in V^2 that one side of a switched branch leaves on its capacitor."""
-    if not (cap > 0 and nf >= 1 and kelvin > 0):
+    if not (cap > 0 and nf >= LEAST_NOISE_FACTOR and kelvin > 0):
         raise MeasurementError(f"no sampled noise for C = {cap:.4g} F, n_f = {nf:.4g}, T = {kelvin:.4g} K")
     return (1 + 4 * nf / 3) * BOLTZMANN * kelvin / cap
 

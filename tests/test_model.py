@@ -16,9 +16,9 @@ UNIT = 200e-15
 SCALES = {"unit": UNIT, "wire": 1.1}
 
 
-def spectrum_file(path, white, flicker, points=54):
-    """A noise sweep as wrdata writes it, white plus 1/f, 1 Hz to 200 kHz."""
-    f = np.logspace(0, np.log10(200e3), points)
+def spectrum_file(path, white, flicker, points=61):
+    """A noise sweep as wrdata writes it, white plus 1/f, 1 Hz to 1 MHz."""
+    f = np.logspace(0, 6, points)
     rows = [" frequency         inoise_spectrum  "]
     rows += [f" {freq:.10e}  {np.sqrt(white + flicker / freq):.10e} " for freq in f]
     path.write_text("\n".join(rows) + "\n")
@@ -28,7 +28,7 @@ def spectrum_file(path, white, flicker, points=54):
 def ota_values(tmp_path, ota="ota1", white=None, flicker=1e-11):
     values = model.printed_values((CASES / "blocks.log").read_text(), model.block_names())
     gm = 2 * values[f"{ota}_isc"]
-    white = white if white is not None else 8 * model.BOLTZMANN * KELVIN * 1.5 / gm  # n_f of 1.5
+    white = white if white is not None else 16 * model.BOLTZMANN * KELVIN * 1.5 / (3 * gm)  # n_f of 1.5
     f, density = noise.read_spectrum(spectrum_file(tmp_path / f"{ota}_noise.dat", white, flicker))
     return model.ota_parameters(values, f, density, ota, KELVIN)
 
@@ -52,16 +52,71 @@ def test_second_ota_known_answer(tmp_path):
 
 
 def test_noise_factor_known_answer(tmp_path):
-    """A white density of 8 kT n_f/gm, with 1/f below it, gives n_f back."""
-    found = ota_values(tmp_path, white=8 * model.BOLTZMANN * KELVIN * 1.5 / 13e-6, flicker=1e-11)
+    """A white density of 16 kT n_f/(3 gm), with 1/f below it, gives n_f back."""
+    white = 16 * model.BOLTZMANN * KELVIN * 1.5 / (3 * 13e-6)
+    found = ota_values(tmp_path, white=white, flicker=1e-11)
     assert found["nf"] == pytest.approx(1.5, rel=1e-3)
-    assert found["white"] == pytest.approx(8 * model.BOLTZMANN * KELVIN * 1.5 / 13e-6, rel=1e-3)
+    assert found["white"] == pytest.approx(white, rel=1e-3)
     assert found["flicker"] == pytest.approx(1e-11, rel=1e-3)
 
 
-def test_noise_factor_under_one_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="under 1"):
-        ota_values(tmp_path, white=4 * model.BOLTZMANN * KELVIN * 1.5 / 13e-6)
+def test_noise_factor_under_shot_noise_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="ota1: noise factor 0.5.* under 0.75"):
+        ota_values(tmp_path, white=16 * model.BOLTZMANN * KELVIN * 0.5 / (3 * 13e-6))
+
+
+# OTA BENCH
+
+OTA_CASES = ROOT / "tests" / "cases" / "ota_gain"
+
+
+def ota_case(tmp_path, log=None, sweeps=None):
+    """The OTA bench's log and sweeps of tests/cases/ota_gain in tmp_path, with log and sweeps edited."""
+    text = (OTA_CASES / "run.log").read_text()
+    for ota in model.OTAS:
+        lines = (OTA_CASES / f"{ota}_noise.dat").read_text().splitlines()
+        if sweeps and ota in sweeps:
+            lines = sweeps[ota](lines)
+        if lines is not None:
+            (tmp_path / f"{ota}_noise.dat").write_text("\n".join(lines) + "\n")
+    return model.ota_bench_noise(log(text) if log else text, tmp_path)
+
+
+def test_ota_bench_known_answer(tmp_path):
+    """The cases hold 16 kT n_f/(3 gm) plus 1/f at 300.15 K: n_f 2.0 at 14 uS and 1.5 at 25 uS."""
+    found = ota_case(tmp_path)
+    assert found["ota1"]["gm"] == pytest.approx(14e-6, rel=1e-12)
+    assert found["ota1"]["nf"] == pytest.approx(2.0, rel=1e-6)
+    assert found["ota2"]["gm"] == pytest.approx(25e-6, rel=1e-12)
+    assert found["ota2"]["nf"] == pytest.approx(1.5, rel=1e-6)
+    assert np.sqrt(found["ota1"]["white"]) * 1e9 == pytest.approx(56.19, abs=0.01)
+    assert found["ota2"]["flicker"] == pytest.approx(1.5e-11, rel=1e-6)
+
+
+def test_ota_bench_takes_its_own_temperature(tmp_path):
+    found = ota_case(tmp_path, log=lambda text: text.replace("temperature_k = 300.15", "temperature_k = 450.225"))
+    assert found["ota1"]["nf"] == pytest.approx(4 / 3, rel=1e-6)
+    assert found["ota2"]["nf"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("ota2_gm_us = 25\n", ""), "printed no ota2_gm_us"),
+    (lambda text: text.replace("temperature_k = 300.15", "temperature_k = 3OO.15"), "which is no number"),
+])
+def test_ota_bench_bad_log_fails(tmp_path, edit, message):
+    with pytest.raises(MeasurementError, match=message):
+        ota_case(tmp_path, log=edit)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: None, "cannot read"),
+    (lambda lines: lines[:30], "ota2: noise sweep ends at 631 Hz"),
+    (lambda lines: lines[:20] + [" 1.0000000000e+02  -"] + lines[21:], "line 21"),
+    (lambda lines: lines[1:], "does not start with the header"),
+])
+def test_ota_bench_bad_sweep_fails(tmp_path, edit, message):
+    with pytest.raises(MeasurementError, match=message):
+        ota_case(tmp_path, sweeps={"ota2": edit})
 
 
 def test_unit_and_wire_known_answer():
@@ -89,7 +144,7 @@ def test_spectrum_not_white_plus_flicker_fails(tmp_path, shape, message):
     rows = ["frequency inoise_spectrum"] + [f"{freq:.6e} {np.sqrt(shape(freq)):.6e}" for freq in f]
     (tmp_path / "noise.dat").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasurementError, match=message):
-        model.density_fit(*noise.read_spectrum(tmp_path / "noise.dat"))
+        noise.density_fit(*noise.read_spectrum(tmp_path / "noise.dat"))
 
 
 def test_truncated_spectrum_fails(tmp_path):

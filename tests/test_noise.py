@@ -20,12 +20,66 @@ def test_kt_over_c_known_answer():
     assert np.sqrt(power) * 1e6 == pytest.approx(111.47, abs=0.01)
 
 
-def test_noise_factor():
-    assert noise.noise_factor(0.45e-6, 1.0e-6) == pytest.approx(1.45)
-    with pytest.raises(MeasurementError):
-        noise.noise_factor(0.45e-6, 0.0)
-    with pytest.raises(MeasurementError):
-        noise.noise_factor(np.nan, 1e-6)
+# OTA NOISE FACTOR
+
+def white_sweep(white, flicker, top=1e6):
+    """f and density of white plus 1/f noise, ten points a decade from 1 Hz to top."""
+    f = 10 ** (np.arange(int(round(10 * np.log10(top))) + 1) / 10)
+    return f, np.sqrt(white + flicker / f)
+
+
+def test_noise_factor_of_the_reference_density():
+    """A white density of exactly 16 kT/(3 gm) is n_f = 1, and twice that power is 2."""
+    gm, kelvin = 14e-6, 300.0
+    white = 16 * noise.BOLTZMANN * kelvin / (3 * gm)
+    f, density = white_sweep(white, 0.0)
+    nf, found, flicker = noise.noise_factor(f, density, gm, kelvin)
+    assert nf == pytest.approx(1.0, rel=1e-9)
+    assert found == pytest.approx(white, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-20)
+    assert noise.noise_factor(f, np.sqrt(2) * density, gm, kelvin)[0] == pytest.approx(2.0, rel=1e-9)
+    assert noise.noise_factor(f, density, 2 * gm, kelvin)[0] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_noise_factor_of_white_plus_flicker():
+    """57.7 nV/rtHz white with a 3.4 kHz flicker corner at 14.4 uS and 300.15 K is n_f = 2.169."""
+    white, corner = 57.7e-9 ** 2, 3.4e3
+    f, density = white_sweep(white, white * corner)
+    nf, found, flicker = noise.noise_factor(f, density, 14.4e-6, 300.15)
+    assert found == pytest.approx(white, rel=1e-6)
+    assert flicker / found == pytest.approx(corner, rel=1e-6)
+    assert nf == pytest.approx(3 * 14.4e-6 * white / (16 * 1.380649e-23 * 300.15), rel=1e-6)
+    assert nf == pytest.approx(2.169, abs=0.001)
+
+
+def test_sweep_short_of_the_white_floor_fails():
+    white = 57.7e-9 ** 2
+    f, density = white_sweep(white, white * 3.4e3, top=16e3)
+    with pytest.raises(MeasurementError, match="flicker corner"):
+        noise.noise_factor(f, density, 14.4e-6, 300.15)
+
+
+@pytest.mark.parametrize("gm, kelvin", [(0.0, 300.0), (-14e-6, 300.0), (np.nan, 300.0), (14e-6, 0.0)])
+def test_noise_factor_without_gm_or_temperature_fails(gm, kelvin):
+    f, density = white_sweep(4e-15, 1e-11)
+    with pytest.raises(MeasurementError, match="no noise factor"):
+        noise.noise_factor(f, density, gm, kelvin)
+
+
+def test_noise_factor_under_shot_noise_fails():
+    gm, kelvin = 14e-6, 300.0
+    f, density = white_sweep(0.7 * 16 * noise.BOLTZMANN * kelvin / (3 * gm), 1e-11)
+    with pytest.raises(MeasurementError, match="under 0.75"):
+        noise.noise_factor(f, density, gm, kelvin)
+
+
+def test_garbled_density_fails():
+    f, density = white_sweep(4e-15, 1e-11)
+    density[7] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        noise.noise_factor(f, density, 14e-6, 300.0)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        noise.noise_factor(f, density[:-1], 14e-6, 300.0)
 
 
 def test_impulse_sum_of_one_pole():
