@@ -131,8 +131,6 @@ let gm1_us = 2*mag(i(vs1))*1e6
 let gm2_us = 2*mag(i(vs2))*1e6
 echo "ota1_gm_us = $&gm1_us"
 echo "ota2_gm_us = $&gm2_us"
-set gm1 = "$&gm1_us"
-set gm2 = "$&gm2_us"
 
 * tail currents and temperature at the mid-swing bias point
 alter cs1 c=1e-15
@@ -147,18 +145,21 @@ echo "ota1_tail_ua = $&tail1_ua"
 echo "ota2_tail_ua = $&tail2_ua"
 echo "bias_ua = $&bias_ua"
 echo "vicm_v = $&vicm_v"
-set tk = "$&tkelvin"
+echo "temperature_k = $&tkelvin"
 
-* noise factor from the white input-referred density, n_f = S_in gm / (2 4kT)
+* NOISE SWEEPS
+* The post fits white plus 1/f noise to each input-referred sweep and prints n_f from it.
+set wr_singlescale
+set wr_vecnames
 alter vac1 ac=1
 alter vac2 ac=0
-noise v(outp1,outn1) vac1 lin 1 200k 200k
-let nf1 = inoise_spectrum^2 * $gm1*1e-6 / (8*1.380649e-23*$tk)
-echo "ota1_nf = $&nf1"
+noise v(outp1,outn1) vac1 dec 10 1 1meg
+setplot previous
+wrdata ota1_noise.dat inoise_spectrum
 alter vac1 ac=0
 alter vac2 ac=1
-noise v(outp2,outn2) vac2 lin 1 200k 200k
-let nf2 = inoise_spectrum^2 * $gm2*1e-6 / (8*1.380649e-23*$tk)
-echo "ota2_nf = $&nf2"
+noise v(outp2,outn2) vac2 dec 10 1 1meg
+setplot previous
+wrdata ota2_noise.dat inoise_spectrum
 .endc
 .end
