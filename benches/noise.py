@@ -5,7 +5,9 @@ as one. It counts three kinds of terms:
 
 - each switched branch (C1, C4, C2, C6) leaves (1 + 4 n_f / 3) kT/C per side
   on its capacitor, and the differential output sees twice that times the sum
-  of the squared impulse response from the branch to VOUT;
+  of the squared impulse response from the branch to VOUT. n_f of each OTA
+  comes from the OTA bench deck (benches/ota_gain.sp), which this bench runs
+  itself at its own corner and temperature;
 - the wideband noise on VOUT while the ADC samples it, from .noise of the
   circuit frozen as the ADC sees it (PHI1 high, PHI1E low, so C6's top plate
   is open), from fs/2 to 1 GHz, which the ADC folds;
@@ -22,6 +24,7 @@ import numpy as np
 
 import frozen
 from kutla import filter as design
+from kutla import model
 from kutla import noise as sampled
 from kutla.measure import MeasurementError
 
@@ -32,22 +35,22 @@ BAND = (1.0, 16e3)
 # they take the nominal unit.
 NOMINAL_UNIT = 200e-15
 VG_BRANCHES = {"int1": ("C1", "C4"), "int2": ("C2", "C6")}
-MODELS = {"in": "sg13_lv_pmos", "load": "sg13_lv_nmos"}
+OTA_DECK = frozen.BENCHES / "ota_gain.sp"
 
 
-def devices(flat, cell):
-    """ngspice gm probes of the input pair and of the loads of an integrator's OTA."""
-    found = {"in": [], "load": []}
-    for device in flat.mos(MODELS["in"], gate="inn") + flat.mos(MODELS["in"], gate="inp"):
-        found["in"].append(device)
-    for gate in ("vbn_load", "cmfb"):
-        for device in flat.mos(MODELS["load"], gate=gate):
-            if "vssa" in (device.nets[0], device.nets[2]):
-                found["load"].append(device)
-    if not found["in"] or not found["load"]:
-        raise frozen.BenchError(f"{cell}: input pair or loads not found by their nets")
-    return {part: [f"@n.xdut.x{cell}.{'_'.join(device.path)}.n{device.model}[gm]" for device in group]
-            for part, group in found.items()}
+def ota_deck(run):
+    """benches/ota_gain.sp at the corner of this run, with its includes resolved and the bias cell of the netlist."""
+    lines = OTA_DECK.read_text().splitlines()
+    bias = run.cells.get("bias")
+    if bias is None:
+        raise frozen.BenchError("the netlist defines no bias subcircuit")
+    deck = [lines[0], f".include {run.header}", *bias]
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {(OTA_DECK.parent / words[1]).resolve()}"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
 
 
 def main():
@@ -55,7 +58,6 @@ def main():
         run = frozen.Run()
         counts = sampled.unit_counts(run.subcircuits)
         values = frozen.reference(run)
-        probes = {cell: devices(run.flat[cell], cell) for cell in frozen.INTEGRATORS}
         resistance = {cell: frozen.PERIOD / (NOMINAL_UNIT * sum(counts[b] for b in branches))
                       for cell, branches in VG_BRANCHES.items()}
 
@@ -63,10 +65,6 @@ def main():
         deck += ["XCU unit_top 0 cunit", "VCU unit_top 0 dc 0 ac 0"]
         deck += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
         deck += frozen.op_lines()
-        for cell, found in probes.items():
-            deck.append(f"let gm_in_{cell} = " + " + ".join(found["in"]))
-            deck.append(f"let gm_load_{cell} = " + " + ".join(found["load"]))
-            deck.append(f"print gm_in_{cell} gm_load_{cell}")
         deck += ["alter @vcu[acmag] = 1", "ac lin 1 1k 1k",
                  "let unit_cap = abs(imag(i(vcu))) / (2 * pi * 1k)", "print unit_cap",
                  "alter @vcu[acmag] = 0",
@@ -86,12 +84,14 @@ def main():
         worst_op = frozen.op_check(STATE, values, text)
         printed = frozen.printed(text)
 
-        unit = printed["unit_cap"]
+        otas = model.ota_bench_noise(run.ngspice("ota_gain", ota_deck(run)), run.dir)
         nf = {}
-        for cell in frozen.INTEGRATORS:
-            nf[cell] = sampled.noise_factor(printed[f"gm_load_{cell}"], printed[f"gm_in_{cell}"])
+        for cell, ota in model.CELL_OTA.items():
+            nf[cell] = otas[ota]["nf"]
             print(f"nf_{cell} = {nf[cell]:.3f}")
-            print(f"gm_in_{cell}_us = {printed[f'gm_in_{cell}'] / 2e-6:.3f}")
+            print(f"ota_gm_{cell}_us = {otas[ota]['gm'] * 1e6:.3f}")
+            print(f"ota_white_{cell}_nv = {np.sqrt(otas[ota]['white']) * 1e9:.2f}")
+        unit = printed["unit_cap"]
         print(f"unit_cap_ff = {unit * 1e15:.2f}")
 
         terms = sampled.branch_terms(counts, unit, nf, run.temp)
