@@ -69,17 +69,53 @@ Noise
 Each switched branch leaves (1 + 4 n_f/3) kT/C per side on its capacitor: kT/C
 from the switch and 4 n_f kT/(3 C) from the OTA during the transfer. The
 differential output sees twice that, times the sum of the squared impulse
-response from the branch to VOUT at the ADC instant. With n_f = 1.45 at 70 C:
+response from the branch to VOUT at the ADC instant.
+
+n_f is the noise factor of the opamp model in "Noise in SC Circuits"
+(lecture notes, sections Opamp noise and Noise in SC integrator), which puts
+the OTA's input-referred differential white noise at 16 kT n_f/(3 g_m1), with
+g_m1 the transconductance of one input device. The OTA bench measures g_m1 as the
+short-circuit output current of a differential drive, and takes the white
+density S_white from a white plus 1/f fit to its input-referred .noise density
+from 1 Hz to 1 MHz, so n_f = 3 g_m1 S_white/(16 kT). The ota_gain, noise and
+model benches all compute it with kutla.noise.noise_factor. The input pair
+runs in weak inversion, where the kit's PMOS card gives it about 1.8 times the
+shot noise 2qI, and the loads add about 20 % to that, so n_f is near 2.2
+rather than 1 (doc/notes/noise_factor.rst).
+
+The values below were printed by ota_gain (schematic OTA bench, `signoff sim`
+at each corner and at slow and 70 C, commit 764652e). The noise bench, which
+runs the same deck itself, printed the same values at 70 C.
+
+======  =====  ========  ========
+Corner  T      OTA1 n_f  OTA2 n_f
+======  =====  ========  ========
+typ     27 C   2.149     2.150
+typ     70 C   2.169     2.170
+slow    0 C    2.133     2.134
+slow    70 C   2.165     2.166
+fast    70 C   2.175     2.176
+======  =====  ========  ========
+
+With n_f = 2.17 at 70 C:
 
 ======  =======  =============  ===========
 Branch  C        sum of h^2     uVrms
 ======  =======  =============  ===========
-C1      2.0 pF   0.0697         31.1
-C4      2.0 pF   0.0697         31.1
-C2      4.2 pF   0.1525         31.8
-C6      4.0 pF   0.1383         31.0
-total                           62.5
+C1      2.0 pF   0.0697         35.9
+C4      2.0 pF   0.0697         35.9
+C2      4.2 pF   0.1525         36.6
+C6      4.0 pF   0.1383         35.7
+total                           72.0
 ======  =======  =============  ===========
+
+The per-side formula treats each side as the single-ended integrator of the
+lecture notes, with the OTA's whole differential input noise at its virtual
+ground. In the fully differential circuit each virtual ground carries half of
+that noise voltage, with opposite signs on the two sides, so the differential
+output holds the OTA part once where the formula counts it twice. The OTA
+part of each branch term is therefore an upper bound, a factor 2 high in
+power. With it halved, C1's term would be 28.4 uVrms instead of 35.9.
 
 VOUT itself is noisy while the ADC samples it at the end of PHI1, after
 PHI1E has fallen, and the ADC folds that noise wideband. OTA2 adds
@@ -92,23 +128,24 @@ white from 1 Hz, reaches VOUT through the noise gain of its integrator and
 the loop: for OTA1 the virtual ground error enters INT1 as
 (1 + a1 + a4) e(n) - e(n-1), which is 2 e at low frequency, and for OTA2 the
 loop takes out the error at DC and passes it near the corner. We budget the
-two in-band terms at 21 and 15 uVrms. The total is then 82 uVrms, and the
-design target 90 uVrms against the specification's 100 uVrms.
+two in-band terms at 21 and 15 uVrms. The total is then 89 uVrms, against
+the design target of 90 uVrms and the specification's 100 uVrms.
 
 The noise bench computes the same sum from the netlist: the unit
-capacitance at the corner, the counts by nets, n_f = 1 + gm_load/gm_in of
-each OTA at its operating point, .noise of the circuit frozen as the ADC
-sees it (PHI1 high, PHI1E low) from fs/2 to 1 GHz for the hold term, and the
-input-referred .noise density of each OTA from 1 Hz to 16 kHz for the
-in-band terms, shaped as above. In the frozen circuit the virtual grounds
-carry a noiseless resistor of T/C of their branches, so that the gate
-current of the input pair sees the loop's impedance instead of integrating
-on CA or CB. The estimate does not count noise below 1 Hz, the noise of the
-driver ahead of the filter, or the part of an OTA's wideband output noise
-that the next branch samples at its own instant beyond what the branch
-terms carry. The OTA bench derives n_f from the input-referred noise and
-finds 1.45 to 1.47 over the corners (CI run of 55e8830, schematic), which
-would raise the branch terms by about 3 %.
+capacitance at the corner, the counts by nets, n_f of each OTA from the OTA
+bench deck, which it runs at its own corner and temperature, .noise of the
+circuit frozen as the ADC sees it (PHI1 high, PHI1E low) from fs/2 to 1 GHz
+for the hold term, and the input-referred .noise density of each OTA from
+1 Hz to 16 kHz for the in-band terms, shaped as above. In the frozen circuit
+the virtual grounds carry a noiseless resistor of T/C of their branches, so
+that the gate current of the input pair sees the loop's impedance instead of
+integrating on CA or CB. The estimate does not count noise below 1 Hz, the
+noise of the driver ahead of the filter, or the part of an OTA's wideband
+output noise that the next branch samples at its own instant beyond what the
+branch terms carry. At 70 C it comes to 86.3 uVrms at typ, 83.0 at slow and
+90.5 at fast (noise bench, `signoff sim` on commit 764652e, int1 extracted,
+an estimate), with the branch terms at 35.8, 35.8, 36.6 and 35.7 uVrms at typ.
+The fast corner is 0.5 uVrms over the design target.
 
 Settling
 --------
