@@ -42,6 +42,13 @@ times the flicker corner.
 - The model bench's block deck sweeps to 1 MHz as well and passes its own
   gm and sweep to the same function.
 
+A post that exits with an error voids every row of its bench, so an OTA
+whose density does not fit leaves the ota_gain rows unmeasured. The planted
+OTA2 cascode fault does this. We ran the slow deck with that fault and the
+post by hand (schematic): OTA2 reads 48.49 dB at the worse swing end and its
+density misses white plus 1/f by 41.5 % rms, so the fault now fails
+ota2_gain_swing as unmeasured and no longer prints its 48.5 dB.
+
 The flicker corner is near 3.4 kHz at typ, so the fit does not need the
 extra decade. A sweep of the OTA bench deck to 10 MHz at typ (schematic),
 fitted up to 200 kHz, 1 MHz and 10 MHz, gave OTA1 57.70, 57.70 and
