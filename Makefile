@@ -44,7 +44,7 @@ rules: layout
 # Every run is made and timed before the target fails on any that broke.
 CROSSINGS_CONFIG := crossings/kutla_biquad_crossings.toml
 CROSSINGS := slow_cold slow_hot fast_cold fast_hot_low slow_small_passives fast_large_passives
-CROSSING_BENCHES ?= ota_gain tgate_rc bias_start clkdrv_edges # loops also needs make layout
+CROSSING_BENCHES ?= ota_gain ota_noise tgate_rc bias_start clkdrv_edges # loops also needs make layout
 CROSSINGS_DIR := build/crossings
 
 .PHONY: crossings
