@@ -1,3 +1,5 @@
+from typing import NamedTuple
+
 import numpy as np
 
 from kutla.filter import pole_q
@@ -149,8 +151,13 @@ def thd(samples, fs, f0, floor):
 def step_fit(u, y, fs=32000.0):
     """Second-order discrete-time fit of a step response.
 
-    Returns f3db_hz, dc_gain_db from |H(1)|, dc_sign (the sign of H(1)), q and
-    the coefficients.
+    Returns f3db_hz, dc_gain_db from |H(1)|, dc_sign (the sign of H(1)), q, the
+    coefficients (a1, a2, b0, b1, b2) of
+
+        y(n) = a1 y(n-1) + a2 y(n-2) + b0 u(n) + b1 u(n-1) + b2 u(n-2) + c,
+
+    the constant c, and offset, the output at DC with the input at zero that
+    the fit implies, c / (1 - a1 - a2), in the unit of y.
     """
     u = _finite(u, "input samples")
     y = _finite(y, "output samples")
@@ -170,7 +177,7 @@ def step_fit(u, y, fs=32000.0):
     rows = slice(2, None)
     basis = np.column_stack([
         y[1:-1], y[:-2], u[rows], u[1:-1], u[:-2], np.ones(y.size - 2)])
-    (a1, a2, b0, b1, b2, _), _, rank, _ = np.linalg.lstsq(basis, y[rows], rcond=None)
+    (a1, a2, b0, b1, b2, constant), _, rank, _ = np.linalg.lstsq(basis, y[rows], rcond=None)
     if rank < 6:
         raise MeasurementError("step fit is singular")
 
@@ -207,6 +214,9 @@ def step_fit(u, y, fs=32000.0):
         "dc_sign": int(np.sign(dc)),
         "q": float(q),
         "coefficients": (a1, a2, b0, b1, b2),
+        "constant": float(constant),
+        # Stable poles keep 1 - a1 - a2, the denominator at z = 1, away from zero.
+        "offset": float(constant / (1 - a1 - a2)),
     }
 
 
@@ -243,34 +253,33 @@ def settled_value(time, v, t_final, band):
     return float(v2 + remaining)
 
 
-def settle_time(time, v, t_start, t_end, tol=1e-3):
-    """Time after t_start from which v stays within tol of the step to its settled value.
+def settle_time(time, v, t_start, t_end, band):
+    """Time after t_start from which v stays within band (V) of its settled value.
 
-    Returns the settle time and the step, the settled value less the value at t_start.
+    The settled value is extrapolated from the tail of the phase (settled_value).
+    Returns the settle time and the step, the settled value less the value at
+    t_start. A step inside the band settles in 0 s, whatever the phase did on
+    its way (doc/notes/settling_every_phase.rst).
     """
     time, (v,) = _record(time, v)
+    if not band > 0:
+        raise MeasurementError(f"settling band of {band:g} V is not positive")
     t_final = t_end - ADC_LEAD
     if not time[0] <= t_start < t_final - 2 * SETTLE_TAIL or t_final > time[-1]:
         raise MeasurementError("integration phase lies outside the record or is too short for its tail")
 
-    # Settled value, from the step read at the end
     initial = np.interp(t_start, time, v)
-    rough = np.interp(t_final, time, v) - initial
-    if rough == 0:
-        raise MeasurementError("integration phase holds no step")
-    final = settled_value(time, v, t_final, tol * abs(rough))
+    final = settled_value(time, v, t_final, band)
     step = final - initial
-    band = tol * abs(step)
 
     inside = (time > t_start) & (time < t_final)
     t = np.concatenate([[t_start], time[inside], [t_final]])
     error = np.abs(np.interp(t, time, v) - final)
-    outside = np.flatnonzero(error > band)
-    if outside.size == 0:
-        return 0.0, float(step)
-    last = outside[-1]
-    if last == t.size - 1:
+    if error[-1] > band:
         raise MeasurementError("integration phase ends outside the band of its settled value")
+    if abs(step) <= band:
+        return 0.0, float(step)
+    last = np.flatnonzero(error > band)[-1]
 
     # Crossing into the band
     e0, e1 = error[last], error[last + 1]
@@ -278,30 +287,67 @@ def settle_time(time, v, t_start, t_end, tol=1e-3):
     return float(crossing - t_start), float(step)
 
 
-def settle_phases(time, phi, v, vdd, tol=1e-3, early=None):
-    """Settle time and step of the integration phase (phi high) with the largest |step|.
+class Phase(NamedTuple):
+    start: float  # s, rising edge of the phase
+    settle: float  # s, after start
+    step: float  # V, settled value less the value at start
+
+
+def integration_phases(time, phi, vdd, after=None, early=None):
+    """Start and end of every whole integration phase (phi high) that starts after the instant after.
 
     With early given, a phase ends at the falling edge of early, which is when
     the next branch opens its top plate and takes its sample; otherwise at the
     falling edge of phi.
     """
-    time, (phi, v) = _record(time, phi, v)
+    time, (phi,) = _record(time, phi)
     threshold = 0.5 * vdd
     rises = crossings(time, phi, threshold, rising=True)
     ends = crossings(time, phi if early is None else early, threshold, rising=False)
+    if after is not None:
+        rises = rises[rises > after]
 
     phases = []
     for start in rises:
         later = ends[ends > start + ADC_LEAD]
-        if later.size:
-            phases.append((start, later[0]))
+        if later.size and later[0] - ADC_LEAD <= time[-1]:
+            phases.append((float(start), float(later[0])))
     if not phases:
-        raise MeasurementError("record holds no whole integration phase")
+        where = "" if after is None else f" after {after * 1e6:.4g} us"
+        raise MeasurementError(f"record holds no whole integration phase{where}")
+    return phases
 
-    steps = [np.interp(end - ADC_LEAD, time, v) - np.interp(start, time, v)
-             for start, end in phases]
-    worst = int(np.argmax(np.abs(steps)))
-    return settle_time(time, v, *phases[worst], tol=tol)
+
+def settle_phases(time, phi, v, vdd, band, after=None, early=None):
+    """Settling of every whole integration phase (phi high) that starts after the instant after.
+
+    Each phase is judged against the same band (V), and ends as
+    integration_phases says. Returns a Phase for each, in order of time.
+    """
+    time, (phi, v) = _record(time, phi, v)
+    if early is not None:
+        _, (early,) = _record(time, early)
+    phases = []
+    for start, end in integration_phases(time, phi, vdd, after, early):
+        try:
+            phases.append(Phase(start, *settle_time(time, v, start, end, band)))
+        except MeasurementError as error:
+            raise MeasurementError(f"phase at {start * 1e6:.4g} us: {error}") from None
+    return phases
+
+
+def slowest(phases):
+    """The phase that settles last; of equal ones, the first."""
+    if not phases:
+        raise MeasurementError("no integration phase to judge")
+    return max(phases, key=lambda phase: phase.settle)
+
+
+def largest_step(phases):
+    """|step| of the phase with the largest step."""
+    if not phases:
+        raise MeasurementError("no integration phase to judge")
+    return max(abs(phase.step) for phase in phases)
 
 
 # START-UP

@@ -19,6 +19,8 @@ TONE_AMPLITUDE = 0.15  # V differential, each input tone
 THD_AMPLITUDE = 0.3  # V differential input
 SIGNAL_SHARE = 0.25  # of its expected amplitude, the least that a fitted tone must reach
 STEP_SPAN = 0.6  # V differential, the full-scale input step
+SETTLE_TOL = 1e-3  # of the integrator's full-scale step, the one band every phase is judged against
+LANDED = 0.1  # of the input step, the distance from its final level at which the step has landed
 
 COLUMNS = {
     "tones": ("time", "phi1", "rst", "voutp", "voutn", "vinp", "vinn", "ivdd"),
@@ -44,6 +46,7 @@ FORMATS = {
     "f3db_hz": "{:.3f}",
     "dc_gain_db": "{:.4f}",
     "q": "{:.5f}",
+    "offset_mv": "{:.4f}",
     "settle_int1_us": "{:.4f}",
     "settle_int2_us": "{:.4f}",
     "step_int1_mv": "{:.3f}",
@@ -181,44 +184,91 @@ def fit_step(vin, vout, what="output"):
     return fit
 
 
-def step(data, vdd):
+def step_landing(data, vdd):
+    """Instant the input step lands: the first time after the fall of RST that the differential input
+    comes within LANDED of the step of its final level.
+
+    The levels before and after are the medians over the first period after RST and the last period
+    of the record, which the kicks of the sampling branches leave alone.
+    """
     time = data["time"]
+    released = rst_release(data, vdd, "step")
+    vin = data["vinp"] - data["vinn"]
+    first = (time >= released) & (time <= released + 1 / FS)
+    last = time >= time[-1] - 1 / FS
+    if time[-1] - released < 2 / FS:
+        raise MeasurementError("the step record holds fewer than 2 periods after the fall of RST")
+    initial, final = np.median(vin[first]), np.median(vin[last])
+    span = final - initial
+    if abs(span) < LANDED * STEP_SPAN:
+        raise MeasurementError(
+            f"the input moves {span * 1e3:.4g} mV after the fall of RST, which is no step")
+    away = np.abs(vin - final) - LANDED * abs(span)
+    landed = np.flatnonzero((away <= 0) & (time > released))[0]
+    if time[landed - 1] < released:
+        return time[landed]
+    e0, e1 = away[landed - 1], away[landed]
+    return time[landed - 1] + e0 * (time[landed] - time[landed - 1]) / (e0 - e1)
+
+
+def step_phases(data, vdd):
+    """Settling of every integration phase of each integrator that starts after the input step
+    lands, each judged against SETTLE_TOL of its integrator's full-scale step.
+
+    A phase ends at the fall of its early phase, the instant the next branch samples the output.
+    Returns the phases of INT1 and INT2 and the two full-scale steps.
+    """
+    time = data["time"]
+    landed = step_landing(data, vdd)
+    full_int1, full_int2 = design.full_scale_steps(design.design_counts(), STEP_SPAN)
+    int1 = measure.settle_phases(time, data["phi1"], data["v1p"] - data["v1n"], vdd,
+                                 SETTLE_TOL * full_int1, after=landed, early=data["phi1e"])
+    int2 = measure.settle_phases(time, data["phi2"], data["voutp"] - data["voutn"], vdd,
+                                 SETTLE_TOL * full_int2, after=landed, early=data["phi2e"])
+    return int1, int2, full_int1, full_int2
+
+
+def step(data, vdd):
     _, vin, vout = step_samples(data, vdd)
     fit = fit_step(vin, vout)
-
-    # Settling, up to the instant the next branch samples the output
-    settle_int1, step_int1 = measure.settle_phases(
-        time, data["phi1"], data["v1p"] - data["v1n"], vdd, early=data["phi1e"])
-    settle_int2, step_int2 = measure.settle_phases(
-        time, data["phi2"], data["voutp"] - data["voutn"], vdd, early=data["phi2e"])
-    full_int1, full_int2 = design.full_scale_steps(design.design_counts(), STEP_SPAN)
+    int1, int2, full_int1, full_int2 = step_phases(data, vdd)
+    slow_int1, slow_int2 = measure.slowest(int1), measure.slowest(int2)
     return [
         ("f3db_hz", fit["f3db_hz"]),
         ("dc_gain_db", fit["dc_gain_db"]),
         ("q", fit["q"]),
-        ("settle_int1_us", settle_int1 * 1e6),
-        ("step_int1_mv", step_int1 * 1e3),
-        ("settle_int2_us", settle_int2 * 1e6),
-        ("step_int2_mv", step_int2 * 1e3),
-        ("settle_us", settle_int1 * 1e6),
-        ("settle_us", settle_int2 * 1e6),
-        ("step_share", abs(step_int1) / full_int1),
-        ("step_share", abs(step_int2) / full_int2),
+        ("offset_mv", fit["offset"] * 1e3),
+        ("settle_int1_us", slow_int1.settle * 1e6),
+        ("step_int1_mv", slow_int1.step * 1e3),
+        ("settle_int2_us", slow_int2.settle * 1e6),
+        ("step_int2_mv", slow_int2.step * 1e3),
+        ("settle_us", slow_int1.settle * 1e6),
+        ("settle_us", slow_int2.settle * 1e6),
+        ("step_share", measure.largest_step(int1) / full_int1),
+        ("step_share", measure.largest_step(int2) / full_int2),
     ]
 
 
-def int1_settle(data, vdd):
-    """Settling of the first integrator alone, each integration a full-scale step of (a1 + a4) 0.3 V."""
+def int1_settle_phases(data, vdd):
+    """Settling of every integration of the first integrator alone after the fall of RST, each judged
+    against SETTLE_TOL of the full-scale step of (a1 + a4) 0.3 V. Returns the phases and that step."""
     time = data["time"]
-    running = time > rst_release(data, vdd, "int1_settle")
-    if np.count_nonzero(measure.crossings(time[running], data["phi1"][running], 0.5 * vdd, rising=True)) < 3:
+    released = rst_release(data, vdd, "int1_settle")
+    if np.count_nonzero(measure.crossings(time, data["phi1"], 0.5 * vdd, rising=True) > released) < 3:
         raise MeasurementError("fewer than 3 integrations after the fall of RST")
-    settle, step = measure.settle_phases(
-        time[running], data["phi1"][running], data["v1p"][running] - data["v1n"][running], vdd,
-        early=data["phi1e"][running])
     a1, _, a4, _ = design.coefficients(design.design_counts())
     full = (a1 + a4) * STEP_SPAN / 2
-    return [("settle_us", settle * 1e6), ("step_mv", step * 1e3), ("step_share", abs(step) / full)]
+    phases = measure.settle_phases(time, data["phi1"], data["v1p"] - data["v1n"], vdd, SETTLE_TOL * full,
+                                   after=released, early=data["phi1e"])
+    return phases, full
+
+
+def int1_settle(data, vdd):
+    """Settling of the first integrator alone: the slowest of its integrations, with its step."""
+    phases, full = int1_settle_phases(data, vdd)
+    slow = measure.slowest(phases)
+    return [("settle_us", slow.settle * 1e6), ("step_mv", slow.step * 1e3),
+            ("step_share", measure.largest_step(phases) / full)]
 
 
 def thd(data, vdd):

@@ -94,6 +94,28 @@ def largest_step(states):
     return steps[np.argmax(np.abs(steps))]
 
 
+def step_taus(case, cell):
+    """Time constant of each period's phase of one integrator, s, growing by tau_growth a period."""
+    periods = np.arange(case["periods"])
+    return case[f"tau_{cell}_us"] * 1e-6 * (1 + case.get("tau_growth", 0.0) * periods)
+
+
+def expected_step_phases(case):
+    """Step and settle time (s) of every phase of INT1 and INT2 that starts after the input step,
+    each against 0.1 % of its integrator's full-scale step."""
+    v1, v2, step_time = loop_states(case)
+    full = filter.full_scale_steps(filter.design_counts(), post.STEP_SPAN)
+    expected = []
+    for states, first, cell, scale in ((v1, 0, "int1", full[0]), (v2, 16, "int2", full[1])):
+        rises, _ = phase_edges(case["periods"], first)
+        steps = np.diff(np.concatenate([[0.0], states]))
+        taus = step_taus(case, cell)
+        band = post.SETTLE_TOL * scale
+        expected.append([(step, tau * np.log(abs(step) / band) if abs(step) > band else 0.0)
+                         for rise, step, tau in zip(rises, steps, taus) if rise > step_time + EDGE / 2])
+    return expected
+
+
 def step_record(case):
     periods = case["periods"]
     rise1, fall1 = phase_edges(periods, 0)
@@ -106,8 +128,8 @@ def step_record(case):
     time = time_grid(0.0, START + periods * PERIOD, 20e-9, rise1, fall1, rise2, fall2,
                      early1, early2, [step_time, rst_fall])
     vin = case["amplitude"] * np.interp(time, [step_time - EDGE / 2, step_time + EDGE / 2], [0, 1])
-    int1 = integrator(time, rise1, fall1, v1, case["tau_int1_us"] * 1e-6)
-    vout = integrator(time, rise2, fall2, v2, case["tau_int2_us"] * 1e-6) + case["output_offset"]
+    int1 = integrator(time, rise1, fall1, v1, step_taus(case, "int1"))
+    vout = integrator(time, rise2, fall2, v2, step_taus(case, "int2")) + case["output_offset"]
     vcm = case["vcm"]
     return {
         "time": time,
@@ -382,6 +404,39 @@ def test_step_fit_swapped_polarity():
     assert fit["dc_sign"] == -1
 
 
+def known_filter(offset, count=80, onset=10):
+    """Samples of y(n) = a1 y(n-1) + a2 y(n-2) + b0 u(n) + b1 u(n-1) + b2 u(n-2) + c with an output
+    offset at DC of offset, from rest at that offset, for a step of u from -0.3 to 0.3."""
+    a1, a2, b0, b1, b2 = 1.62, -0.68, 0.0, 0.04, 0.02
+    u = np.where(np.arange(count) >= onset, 0.3, -0.3)
+    c = offset * (1 - a1 - a2)
+    gain = (b0 + b1 + b2) / (1 - a1 - a2)
+    y = np.full(count, offset - 0.3 * gain)
+    for n in range(2, count):
+        y[n] = a1 * y[n - 1] + a2 * y[n - 2] + b0 * u[n] + b1 * u[n - 1] + b2 * u[n - 2] + c
+    return u, y, (a1, a2, b0, b1, b2)
+
+
+@pytest.mark.parametrize("offset", [2.5e-3, -0.7e-3, 0.0])
+def test_step_fit_output_offset(offset):
+    """The fit's constant over 1 - a1 - a2 is the output offset at DC, whatever its sign."""
+    u, y, coefficients = known_filter(offset)
+    fit = measure.step_fit(u, y)
+    assert fit["coefficients"] == pytest.approx(coefficients, abs=1e-9)
+    assert fit["offset"] == pytest.approx(offset, abs=1e-10)
+    assert fit["constant"] == pytest.approx(offset * (1 - coefficients[0] - coefficients[1]), abs=1e-10)
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.004])
+def test_post_step_output_offset(tmp_path, monkeypatch, capsys, offset):
+    case = dict(load("step.json"), output_offset=offset)
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+    assert status == 0
+    assert figures["offset_mv"] == pytest.approx([1e3 * offset], abs=1e-3)
+    assert figures["dc_gain_db"][0] == pytest.approx(case["dc_gain_db"], abs=0.01)
+
+
 def test_step_fit_needs_samples_before_step():
     vin, vout = step_adc(step_record(load("step.json")))
     onset = np.flatnonzero(vin > 0.1)[0]
@@ -404,7 +459,7 @@ def settle_record(phases, order):
 def test_settle_time_of_exponential():
     time, phi, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
     rises, falls = phase_edges(1, 0)
-    settle, step = measure.settle_time(time, wave, rises[0], falls[0])
+    settle, step = measure.settle_time(time, wave, rises[0], falls[0], 0.4e-3)
     assert settle == pytest.approx(settled_after(1e-6, 14 * CLOCK, 1e-3), rel=5e-3)
     assert step == pytest.approx(0.4, rel=1e-5)
 
@@ -414,7 +469,7 @@ def test_settle_time_against_settled_value():
     case = load("settle.json")["slow"]
     time, _, wave = settle_record([case], [0])
     rises, _ = phase_edges(1, 0)
-    settle, step = measure.settle_time(time, wave, rises[0], rises[0] + case["cycles"] * CLOCK)
+    settle, step = measure.settle_time(time, wave, rises[0], rises[0] + case["cycles"] * CLOCK, 1e-3 * case["step"])
     assert settle * 1e6 == pytest.approx(case["settle_us"], rel=5e-3)
     assert step == pytest.approx(case["step"], rel=1e-5)
 
@@ -428,7 +483,7 @@ def test_settle_time_of_moving_phase_fails(sign):
     time, _, wave = settle_record([case], [0])
     rises, _ = phase_edges(1, 0)
     with pytest.raises(MeasurementError, match="still moving"):
-        measure.settle_time(time, sign * wave, rises[0], rises[0] + case["cycles"] * CLOCK)
+        measure.settle_time(time, sign * wave, rises[0], rises[0] + case["cycles"] * CLOCK, 1e-3 * case["step"])
 
 
 def test_settle_time_of_drifting_phase_fails():
@@ -437,7 +492,7 @@ def test_settle_time_of_drifting_phase_fails():
     rises, falls = phase_edges(1, 0)
     drift = 50.0 * np.clip(time - rises[0], 0, None)  # 50 uV/us
     with pytest.raises(MeasurementError, match="still moving"):
-        measure.settle_time(time, wave + drift, rises[0], falls[0])
+        measure.settle_time(time, wave + drift, rises[0], falls[0], 0.4e-3)
 
 
 def test_settle_time_of_flat_tail_with_ripple():
@@ -445,30 +500,113 @@ def test_settle_time_of_flat_tail_with_ripple():
     time, _, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
     rises, falls = phase_edges(1, 0)
     ripple = 0.4 * measure.RESOLUTION * np.sin(2 * np.pi * time / 0.7e-6)
-    settle, step = measure.settle_time(time, wave + ripple, rises[0], falls[0])
+    settle, step = measure.settle_time(time, wave + ripple, rises[0], falls[0], 0.4e-3)
     assert settle == pytest.approx(settled_after(1e-6, 14 * CLOCK, 1e-3), rel=5e-3)
     assert step == pytest.approx(0.4, rel=1e-4)
 
 
+def test_settle_time_needs_a_band():
+    time, _, wave = settle_record([{"step": 0.4, "tau_us": 1.0}], [0])
+    rises, falls = phase_edges(1, 0)
+    for band in (0.0, -1e-4, np.nan):
+        with pytest.raises(MeasurementError, match="band"):
+            measure.settle_time(time, wave, rises[0], falls[0], band)
+
+
+def exponential_settle(step, tau_us, band):
+    """Settle time of one exponential phase against a fixed band, 0 for a step inside it."""
+    return tau_us * 1e-6 * np.log(abs(step) / band) if abs(step) > band else 0.0
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_settle_phases_picks_largest_step(order):
-    case = load("settle.json")
+def test_settle_phases_judges_every_phase(order):
+    """The slowest phase is the smaller step with the longer time constant, in either order, and the
+    phase after them, which steps by nothing, settles in 0 s and counts."""
+    case = load("settle_every_phase.json")
+    band = case["tol"] * case["full_scale"]
     time, phi, wave = settle_record(case["phases"], order)
-    settle, step = measure.settle_phases(time, phi, wave, case["vdd"], case["tol"])
-    big = case["phases"][0]
-    assert step == pytest.approx(big["step"], rel=1e-5)
-    assert settle == pytest.approx(big["tau_us"] * 1e-6 * np.log(1 / case["tol"]), rel=5e-3)
+    phases = measure.settle_phases(time, phi, wave, case["vdd"], band)
+    rises, _ = phase_edges(len(order) + 1, 0)
+
+    chosen = [case["phases"][index] for index in order] + [{"step": 0.0, "tau_us": 1.0}]
+    assert [phase.start for phase in phases] == pytest.approx(rises, abs=1e-12)
+    assert [phase.step for phase in phases] == pytest.approx([one["step"] for one in chosen], abs=1e-6)
+    expected = [exponential_settle(one["step"], one["tau_us"], band) for one in chosen]
+    assert [phase.settle for phase in phases] == pytest.approx(expected, rel=5e-3)
+    assert phases[-1].settle == 0.0
+
+    slow = measure.slowest(phases)
+    assert slow.start == pytest.approx(rises[order.index(case["slowest"])], abs=1e-12)
+    assert slow.step == pytest.approx(case["phases"][case["slowest"]]["step"], abs=1e-6)
+    assert measure.largest_step(phases) == pytest.approx(max(abs(one["step"]) for one in case["phases"]), abs=1e-6)
+
+    # The phase with the largest step, which alone was judged before, is not the figure.
+    assert np.argmax([abs(one["step"]) for one in case["phases"]]) != case["slowest"]
+
+
+def test_settle_phases_after_an_instant():
+    """Only phases that start after the instant are judged."""
+    case = load("settle_every_phase.json")
+    band = case["tol"] * case["full_scale"]
+    time, phi, wave = settle_record(case["phases"], (1, 0))
+    rises, _ = phase_edges(3, 0)
+    phases = measure.settle_phases(time, phi, wave, case["vdd"], band, after=rises[0] + 1e-6)
+    assert [phase.start for phase in phases] == pytest.approx(rises[1:], abs=1e-12)
+    assert measure.slowest(phases).step == pytest.approx(case["phases"][0]["step"], abs=1e-6)
+
+    with pytest.raises(MeasurementError, match="no whole integration phase after"):
+        measure.settle_phases(time, phi, wave, case["vdd"], band, after=rises[-1] + 1e-6)
+
+
+def test_settle_phases_step_inside_band_counts_as_settled():
+    """A phase whose settled value lies within the band of where it started settles in 0 s, even where
+    it leaves the band on its way; steps all inside the band give a figure of 0."""
+    case = load("settle_every_phase.json")
+    band = case["tol"] * case["full_scale"]
+    small = [{"step": 0.5 * band, "tau_us": 1.0}, {"step": -0.9 * band, "tau_us": 2.0}]
+    time, phi, wave = settle_record(small, (0, 1))
+    phases = measure.settle_phases(time, phi, wave, case["vdd"], band)
+    assert [phase.settle for phase in phases] == [0.0, 0.0, 0.0]
+    assert measure.slowest(phases).settle == 0.0
+
+    rises, _ = phase_edges(3, 0)
+    bump = 20 * band * np.exp(-np.clip(time - rises[1], 0, None) / 1e-6) * (time > rises[1]) * (time < rises[1] + 10e-6)
+    phases = measure.settle_phases(time, phi, wave + bump, case["vdd"], band)
+    assert phases[1].settle == 0.0
+
+
+def test_settle_phases_moving_phase_fails():
+    """A later phase still moving at its end fails the whole record, and names its start."""
+    case = load("settle_every_phase.json")
+    band = case["tol"] * case["full_scale"]
+    time, phi, wave = settle_record([case["phases"][0], case["moving"]], (0, 1))
+    rises, _ = phase_edges(2, 0)
+    with pytest.raises(MeasurementError, match=f"phase at {rises[1] * 1e6:.4g} us: .*still moving"):
+        measure.settle_phases(time, phi, wave, case["vdd"], band)
+
+
+def test_settle_phases_without_whole_phase_fails():
+    case = load("settle_every_phase.json")
+    time, phi, wave = settle_record(case["phases"], (0, 1))
+    _, falls = phase_edges(3, 0)
+    cut = time < falls[0] - 100e-9
+    with pytest.raises(MeasurementError, match="no whole integration phase"):
+        measure.settle_phases(time[cut], phi[cut], wave[cut], case["vdd"], 1e-3)
+    with pytest.raises(MeasurementError, match="no integration phase"):
+        measure.slowest([])
 
 
 def test_settle_phases_on_wrong_phase_differs():
-    case = load("settle.json")
+    case = load("settle_every_phase.json")
+    band = case["tol"] * case["full_scale"]
     time, phi, wave = settle_record(case["phases"], (0, 1))
-    expected = case["phases"][0]["tau_us"] * 1e-6 * np.log(1 / case["tol"])
+    slow = case["phases"][case["slowest"]]
+    expected = exponential_settle(slow["step"], slow["tau_us"], band)
     try:
-        settle, _ = measure.settle_phases(time, VDD - phi, wave, case["vdd"], case["tol"])
+        phases = measure.settle_phases(time, VDD - phi, wave, case["vdd"], band)
     except MeasurementError:
         return
-    assert settle != pytest.approx(expected, rel=0.05)
+    assert measure.slowest(phases).settle != pytest.approx(expected, rel=0.05)
 
 
 # POWER AND NOISE
@@ -560,6 +698,21 @@ def test_post_needs_one_fall_of_rst(tmp_path, monkeypatch, capsys, bench, falls)
     assert_fails(bench, tmp_path, monkeypatch, capsys, f"{falls} falling edges of RST")
 
 
+def assert_step_figures(figures, case):
+    int1, int2 = expected_step_phases(case)
+    slow1, slow2 = max(int1, key=lambda phase: phase[1]), max(int2, key=lambda phase: phase[1])
+    assert figures["settle_int1_us"][0] == pytest.approx(slow1[1] * 1e6, rel=2e-3)
+    assert figures["settle_int2_us"][0] == pytest.approx(slow2[1] * 1e6, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx([slow1[1] * 1e6, slow2[1] * 1e6], rel=2e-3)
+    # Steps are differential and signed, in mV, those of the slowest phases.
+    assert figures["step_int1_mv"][0] == pytest.approx(slow1[0] * 1e3, rel=1e-3)
+    assert figures["step_int2_mv"][0] == pytest.approx(slow2[0] * 1e3, rel=1e-3)
+    full = filter.full_scale_steps(filter.design_counts(), post.STEP_SPAN)
+    shares = [max(abs(step) for step, _ in int1) / full[0], max(abs(step) for step, _ in int2) / full[1]]
+    assert figures["step_share"] == pytest.approx(shares, rel=1e-3)
+    return int1, int2
+
+
 def test_post_step(tmp_path, monkeypatch, capsys):
     case = load("step.json")
     write_wrdata(tmp_path / "step.dat", step_record(case))
@@ -568,17 +721,26 @@ def test_post_step(tmp_path, monkeypatch, capsys):
     assert figures["f3db_hz"][0] == pytest.approx(case["f3db_hz"], rel=5e-3)
     assert figures["dc_gain_db"][0] == pytest.approx(case["dc_gain_db"], abs=0.01)
     assert figures["q"][0] == pytest.approx(case["q"], rel=0.01)
-    int1 = settled_after(case["tau_int1_us"], 14 * CLOCK * 1e6, 1e-3)
-    int2 = settled_after(case["tau_int2_us"], 14 * CLOCK * 1e6, 1e-3)
-    assert figures["settle_int1_us"][0] == pytest.approx(int1, rel=5e-3)
-    assert figures["settle_int2_us"][0] == pytest.approx(int2, rel=5e-3)
-    assert figures["settle_us"] == pytest.approx([int1, int2], rel=5e-3)
+    assert figures["offset_mv"][0] == pytest.approx(1e3 * case["output_offset"], abs=1e-3)
+    int1, int2 = assert_step_figures(figures, case)
+    assert figures["step_int1_mv"][0] > 0
 
-    # Steps are differential and signed, in mV.
+    # With one time constant the largest step is the slowest.
     v1, v2, _ = loop_states(case)
     assert figures["step_int1_mv"][0] == pytest.approx(1e3 * largest_step(v1), rel=1e-3)
     assert figures["step_int2_mv"][0] == pytest.approx(1e3 * largest_step(v2), rel=1e-3)
-    assert figures["step_int1_mv"][0] > 0
+
+
+def test_post_step_later_phase_slowest(tmp_path, monkeypatch, capsys):
+    """Time constants that grow from period to period make a later, smaller step the slowest."""
+    case = load("step_every_phase.json")
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+    assert status == 0
+    assert_step_figures(figures, case)
+    v1, v2, _ = loop_states(case)
+    assert 0 < figures["step_int1_mv"][0] < 1e3 * largest_step(v1) * case["smaller_than"]
+    assert 0 < figures["step_int2_mv"][0] < 1e3 * largest_step(v2) * case["smaller_than"]
 
 
 def test_post_step_of_falling_input(tmp_path, monkeypatch, capsys):
@@ -586,10 +748,46 @@ def test_post_step_of_falling_input(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "step.dat", step_record(case))
     status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
     assert status == 0
-    v1, v2, _ = loop_states(case)
-    assert figures["step_int1_mv"][0] == pytest.approx(1e3 * largest_step(v1), rel=1e-3)
-    assert figures["step_int2_mv"][0] == pytest.approx(1e3 * largest_step(v2), rel=1e-3)
+    assert_step_figures(figures, case)
     assert figures["step_int1_mv"][0] < 0
+
+
+def test_post_step_without_phase_after_step_fails(tmp_path, monkeypatch, capsys):
+    """A record that ends inside the first phase of INT1 after the step holds no whole phase after it;
+    the phase of INT2 that starts as the step lands does not count."""
+    case = dict(load("step.json"), periods_before=load("step.json")["periods"] - 2)
+    record = step_record(case)
+    rises, _ = phase_edges(case["periods"], 0)
+    kept = record["time"] < rises[-1] + 5 * CLOCK
+    record = {name: column[kept] for name, column in record.items()}
+    with pytest.raises(MeasurementError, match="no whole integration phase after"):
+        post.step_phases(record, case["vdd"])
+    write_wrdata(tmp_path / "step.dat", record)
+    status, figures, error = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
+    assert status != 0 and figures == {}
+
+
+def test_post_step_without_input_step_fails(tmp_path, monkeypatch, capsys):
+    case = dict(load("step.json"), amplitude=0.01)
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    assert_fails("step", tmp_path, monkeypatch, capsys, "which is no step")
+
+
+def test_post_step_phase_moving_at_its_end_fails(tmp_path, monkeypatch, capsys):
+    """A phase of INT2 whose tail still drifts at its end fails the record, whichever phase it is."""
+    case = load("step.json")
+    record = step_record(case)
+    int2 = expected_step_phases(case)[1]
+    rises, falls = phase_edges(case["periods"], 16)
+    late = rises[-len(int2):][len(int2) // 2]
+    time = record["time"]
+    # 100 uV/us over the phase, more than half of INT2's band in the tail's 1 us
+    ramp = 1e-4 * np.clip((time - late) / 1e-6, 0, None) * (time < late + 14 * CLOCK)
+    record["voutp"] = record["voutp"] + ramp / 2
+    record["voutn"] = record["voutn"] - ramp / 2
+    write_wrdata(tmp_path / "step.dat", record)
+    assert_fails("step", tmp_path, monkeypatch, capsys, f"phase at {late * 1e6:.4g} us")
+    assert_fails("step", tmp_path, monkeypatch, capsys, "still moving")
 
 
 def test_post_step_swapped_polarity_fails(tmp_path, monkeypatch, capsys):
@@ -606,7 +804,7 @@ def test_post_step_swapped_phases_differs(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "step.dat", record)
     status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
     if status == 0:
-        int1 = settled_after(case["tau_int1_us"], 14 * CLOCK * 1e6, 1e-3)
+        int1 = max(settle for _, settle in expected_step_phases(case)[0]) * 1e6
         assert figures["settle_int1_us"][0] != pytest.approx(int1, rel=0.05)
 
 
@@ -884,8 +1082,8 @@ def test_settle_phases_ends_at_early_edge():
     early = clock(time, rises, falls - CLOCK)
     kick = (time > falls[0] - CLOCK + 20e-9) & (time < falls[0] - CLOCK + 60e-9)
     wave = wave + 0.01 * kick
-    with_early, _ = measure.settle_phases(time, phi, wave, VDD, early=early)
-    without, _ = measure.settle_phases(time, phi, wave, VDD)
+    with_early = measure.settle_phases(time, phi, wave, VDD, 0.4e-3, early=early)[0].settle
+    without = measure.settle_phases(time, phi, wave, VDD, 0.4e-3)[0].settle
     assert with_early == pytest.approx(settled_after(1e-6, 13 * CLOCK, 1e-3), rel=5e-3)
     assert without > 13 * CLOCK
 
@@ -923,13 +1121,17 @@ def test_full_scale_steps_known_answer():
 
 
 def test_post_step_share(tmp_path, monkeypatch, capsys):
-    case = load("step.json")
+    """The share is the largest step of each integrator, which with growing time constants is not the
+    step that the figure prints."""
+    case = load("step_every_phase.json")
     write_wrdata(tmp_path / "step.dat", step_record(case))
     status, figures, _ = run_post("step", tmp_path, monkeypatch, capsys, vdd=case["vdd"])
     assert status == 0
     full = filter.full_scale_steps(filter.design_counts(), post.STEP_SPAN)
-    shares = [abs(figures["step_int1_mv"][0]) / 1e3 / full[0], abs(figures["step_int2_mv"][0]) / 1e3 / full[1]]
-    assert figures["step_share"] == pytest.approx(shares, rel=1e-3)
+    v1, v2, _ = loop_states(case)
+    assert figures["step_share"] == pytest.approx([largest_step(v1) / full[0], largest_step(v2) / full[1]], rel=1e-3)
+    printed = [abs(figures["step_int1_mv"][0]) / 1e3 / full[0], abs(figures["step_int2_mv"][0]) / 1e3 / full[1]]
+    assert all(share < shown for share, shown in zip(printed, figures["step_share"]))
 
 
 def int1_settle_record(tau_us, periods=6, share=1.0):
@@ -939,7 +1141,7 @@ def int1_settle_record(tau_us, periods=6, share=1.0):
     rises, falls = phase_edges(periods, 0)
     time = time_grid(0.0, START + periods * PERIOD, 10e-9, rises, falls, falls - CLOCK)
     targets = np.array([-full if index % 2 == 0 else 0.0 for index in range(periods)])
-    v1 = integrator(time, rises, falls, targets, tau_us * 1e-6)
+    v1 = integrator(time, rises, falls, targets, np.asarray(tau_us) * 1e-6)
     return {
         "time": time, "phi1": clock(time, rises, falls), "phi1e": clock(time, rises, falls - CLOCK),
         "rst": reset(time), "v1p": 0.6 + v1 / 2, "v1n": 0.6 - v1 / 2,
@@ -961,6 +1163,45 @@ def test_post_int1_settle_small_step_shows(tmp_path, monkeypatch, capsys):
     assert figures["step_share"][0] == pytest.approx(0.5, rel=1e-3)
 
 
+def test_post_int1_settle_later_phase_slowest(tmp_path, monkeypatch, capsys):
+    """Every integration after RST is judged, and the slowest, here the fourth, gives the figures."""
+    taus = [0.6, 0.6, 0.6, 0.9, 0.6, 0.6]
+    status, figures, _ = run_post_record("int1_settle", int1_settle_record(taus), tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx([0.9 * np.log(1e3)], rel=5e-3)
+    assert figures["step_mv"][0] > 0  # the fourth integration returns V1 to zero
+    assert figures["step_share"] == pytest.approx([1.0], rel=1e-3)
+
+
+def test_post_int1_settle_steps_inside_band(tmp_path, monkeypatch, capsys):
+    """Steps inside 0.1 % of the full-scale step settle in 0 us; the share shows how small they were."""
+    status, figures, _ = run_post_record("int1_settle", int1_settle_record(0.6, share=5e-4), tmp_path, monkeypatch,
+                                         capsys)
+    assert status == 0
+    assert figures["settle_us"] == [0.0]
+    assert figures["step_share"] == pytest.approx([5e-4], rel=1e-2)
+
+
+@pytest.mark.parametrize("bench", ["step", "int1_settle"])
+def test_post_settling_damaged_or_missing_file_fails(tmp_path, monkeypatch, capsys, bench):
+    record = step_record(load("step.json")) if bench == "step" else int1_settle_record(0.6)
+    write_wrdata(tmp_path / f"{bench}.dat", record)
+    lines = (tmp_path / f"{bench}.dat").read_text().splitlines(keepends=True)
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / f"{bench}.dat").write_text("".join(lines[:200]))
+    assert_fails(bench, tmp_path, monkeypatch, capsys, "line 41: unparsable number")
+
+    (tmp_path / f"{bench}.dat").write_text("".join(lines[:1] + [line.rsplit(None, 1)[0] + "\n" for line in lines[1:]]))
+    assert_fails(bench, tmp_path, monkeypatch, capsys, "fields")
+
+    column = "phi2e" if bench == "step" else "phi1e"
+    write_wrdata(tmp_path / f"{bench}.dat", {name: values for name, values in record.items() if name != column})
+    assert_fails(bench, tmp_path, monkeypatch, capsys, f"{column} is missing")
+
+    (tmp_path / f"{bench}.dat").unlink()
+    assert_fails(bench, tmp_path, monkeypatch, capsys, "cannot read")
+
+
 def test_post_int1_settle_needs_integrations_after_rst(tmp_path, monkeypatch, capsys):
     record = int1_settle_record(0.6, periods=2)
     write_wrdata(tmp_path / "int1_settle.dat", record)
@@ -969,3 +1210,4 @@ def test_post_int1_settle_needs_integrations_after_rst(tmp_path, monkeypatch, ca
     record["rst"] = np.full(record["time"].shape, VDD)
     write_wrdata(tmp_path / "int1_settle.dat", record)
     assert_fails("int1_settle", tmp_path, monkeypatch, capsys, "falling edges of RST")
+
