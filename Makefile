@@ -77,16 +77,24 @@ datasheet: layout
 # TESTS, MAIN JOB AND SIGN-OFF
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_DIR := build/signoff/kutla_biquad.sim
+MAIN_DIR := build/main
+MAIN_CONFIG := signoff/kutla_biquad.toml
 
 .PHONY: test main signoff check
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
+# The step and the tones run side by side, each into its own folder and log; both must succeed.
 main: logic layout
-	signoff sim signoff/kutla_biquad.toml step --corner typ --samples 0
-	signoff sim signoff/kutla_biquad.toml tones --corner typ
-	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_DIR).step/spec/step/typ/step.dat build/main/response.png
+	@mkdir -p $(MAIN_DIR)
+	@signoff sim $(MAIN_CONFIG) step --corner typ --samples 0 --out $(MAIN_DIR)/step > $(MAIN_DIR)/step.log 2>&1 & step=$$!; \
+	signoff sim $(MAIN_CONFIG) tones --corner typ --out $(MAIN_DIR)/tones > $(MAIN_DIR)/tones.log 2>&1 & tones=$$!; \
+	wait $$step; step_status=$$?; wait $$tones; tones_status=$$?; \
+	cat $(MAIN_DIR)/step.log $(MAIN_DIR)/tones.log; \
+	test $$step_status -eq 0 || echo "signoff sim step failed (exit $$step_status), see $(MAIN_DIR)/step.log"; \
+	test $$tones_status -eq 0 || echo "signoff sim tones failed (exit $$tones_status), see $(MAIN_DIR)/tones.log"; \
+	test $$step_status -eq 0 && test $$tones_status -eq 0
+	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_CONFIG) $(MAIN_DIR)/step/spec/step/typ/step.dat $(MAIN_DIR)/response.png 1.2
 
 signoff: logic layout
 	@test -n "$(CONFIGS)" || { echo "signoff/ holds no configuration"; exit 1; }

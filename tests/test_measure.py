@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from kutla import filter, measure, post
+from kutla import filter, measure, plot, post
 from kutla.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -1211,3 +1211,60 @@ def test_post_int1_settle_needs_integrations_after_rst(tmp_path, monkeypatch, ca
     write_wrdata(tmp_path / "int1_settle.dat", record)
     assert_fails("int1_settle", tmp_path, monkeypatch, capsys, "falling edges of RST")
 
+
+# MAIN JOB'S PLOT
+
+def test_plot_sources_from_configuration():
+    """The project's configuration draws int1 alone, so int1 is extracted and the rest schematic."""
+    sources = plot.cell_sources(ROOT / "signoff" / "kutla_biquad.toml")
+    assert sources == {"int1": "extracted (C only)", "int2": "schematic", "bias": "schematic", "clkdrv": "schematic"}
+    assert plot.sources_text(sources) == "int1 extracted (C only); int2, bias, clkdrv schematic"
+
+
+def test_plot_sources_follow_drawn_cells(tmp_path):
+    """A second drawn cell shows in the title without a change to the plot; a library-wide layout
+    holds for every cell but one that takes it away."""
+    text = (ROOT / "signoff" / "kutla_biquad.toml").read_text()
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "kutla_biquad.limits.toml", tmp_path / "signoff")
+    more = text + '\n[[cell]]\nname = "int2"\nlayout = "build/gds/int2.gds"\nparasitics = "rc"\n'
+    (tmp_path / "more.toml").write_text(more)
+    sources = plot.cell_sources(tmp_path / "more.toml", root=tmp_path)
+    assert plot.sources_text(sources) == "int1 extracted (C only); int2 extracted (RC); bias, clkdrv schematic"
+
+    library = ('[library]\ncells = ["a", "b"]\nlayout = "build/gds/{cell}.gds"\n'
+               '[[cell]]\nname = "b"\nlayout = ""\n')
+    (tmp_path / "library.toml").write_text(library)
+    assert plot.cell_sources(tmp_path / "library.toml", root=tmp_path) == {"a": "extracted (C only)", "b": "schematic"}
+
+    (tmp_path / "broken.toml").write_text("[library\n")
+    with pytest.raises(plot.PlotError, match="cannot read"):
+        plot.cell_sources(tmp_path / "broken.toml", root=tmp_path)
+    with pytest.raises(plot.PlotError, match="cannot read"):
+        plot.cell_sources(tmp_path / "missing.toml", root=tmp_path)
+
+
+def test_plot_fit_continued_settles():
+    """The fit run on past the record settles at the DC gain times the last input, plus the offset."""
+    u, y, coefficients = known_filter(1.5e-3, count=40)
+    fit = measure.step_fit(u, y)
+    held, continued = plot.continued(fit, u, y, 400)
+    assert held.size == continued.size == 440
+    assert continued[:40] == pytest.approx(y, abs=1e-9)
+    gain = sum(coefficients[2:]) / (1 - coefficients[0] - coefficients[1])
+    assert continued[-1] == pytest.approx(gain * 0.3 + 1.5e-3, abs=1e-9)
+
+
+def test_plot_main(tmp_path, capsys):
+    case = load("step.json")
+    write_wrdata(tmp_path / "step.dat", step_record(case))
+    config = str(ROOT / "signoff" / "kutla_biquad.toml")
+    target = tmp_path / "main" / "response.png"
+    assert plot.main([config, str(tmp_path / "step.dat"), str(target), str(case["vdd"])]) == 0
+    assert target.stat().st_size > 10000
+    assert f"offset_mv = {1e3 * case['output_offset']:.4f}" in capsys.readouterr().out
+
+    (tmp_path / "step.dat").unlink()
+    assert plot.main([config, str(tmp_path / "step.dat"), str(tmp_path / "other.png")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "other.png").exists()
