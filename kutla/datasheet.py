@@ -152,6 +152,39 @@ def table(build):
     return lines
 
 
+def sample_folder(where):
+    """Folder of one run under spec/BENCH/, as signoff names it from where: 'typ sample 3' -> typ_sample_3."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def offset_statistics(build, corner="typ", config=CONFIG):
+    """Mean and standard deviation (n - 1) in mV of offset_mv over the mismatch samples of the step
+    bench at corner, and the number of samples.
+
+    values.csv holds only the figures of [[spec]] rows, and names a mismatch sample 'CORNER sample N'.
+    The samples are those of the rows on the step bench with samples (f3db_mismatch), every one that
+    the rows plan must be there, and each one's offset_mv is read from the post log of its run,
+    spec/step/CORNER_sample_N/post.log.
+    """
+    values = read_values(build)
+    rows = [row for row in config_rows(config) if row["figure"].split(".")[0] == "step" and row.get("samples")]
+    samples = sorted({where for row in rows for where, _, _ in values.get(row["name"], [])
+                      if re.fullmatch(rf"{re.escape(corner)} sample \d+", where)},
+                     key=lambda where: int(where.rsplit(" ", 1)[1]))
+    planned = max((row["samples"] for row in rows), default=0)
+    if len(samples) < max(planned, 2):
+        raise DatasheetError(f"{len(samples)} mismatch samples of the step bench at {corner} in "
+                             f"{build / 'spec' / 'values.csv'}, {max(planned, 2)} needed")
+    offsets = []
+    for where in samples:
+        log = build / "spec" / "step" / sample_folder(where) / "post.log"
+        try:
+            offsets.append(printed(log, ["offset_mv"])["offset_mv"])
+        except measure.MeasurementError as error:
+            raise DatasheetError(f"{log}: {error}") from None
+    return {"mean_mv": float(np.mean(offsets)), "std_mv": float(np.std(offsets, ddof=1)), "samples": len(offsets)}
+
+
 HEADINGS = ["Row", "Limit", "typ", "slow", "fast", "Source", "Status"]
 
 
