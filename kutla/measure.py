@@ -258,8 +258,8 @@ def settle_time(time, v, t_start, t_end, band):
 
     The settled value is extrapolated from the tail of the phase (settled_value).
     Returns the settle time and the step, the settled value less the value at
-    t_start. A step inside the band settles in 0 s, whatever the phase did on
-    its way (doc/notes/settling_every_phase.rst).
+    t_start. Only a phase that never leaves the band settles in 0 s; one whose
+    net step is small but whose path leaves the band is timed like any other.
     """
     time, (v,) = _record(time, v)
     if not band > 0:
@@ -277,9 +277,10 @@ def settle_time(time, v, t_start, t_end, band):
     error = np.abs(np.interp(t, time, v) - final)
     if error[-1] > band:
         raise MeasurementError("integration phase ends outside the band of its settled value")
-    if abs(step) <= band:
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
         return 0.0, float(step)
-    last = np.flatnonzero(error > band)[-1]
+    last = outside[-1]
 
     # Crossing into the band
     e0, e1 = error[last], error[last + 1]

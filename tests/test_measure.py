@@ -558,9 +558,9 @@ def test_settle_phases_after_an_instant():
         measure.settle_phases(time, phi, wave, case["vdd"], band, after=rises[-1] + 1e-6)
 
 
-def test_settle_phases_step_inside_band_counts_as_settled():
-    """A phase whose settled value lies within the band of where it started settles in 0 s, even where
-    it leaves the band on its way; steps all inside the band give a figure of 0."""
+def test_settle_phases_small_step_timed_by_its_path():
+    """Phases that never leave the band settle in 0 s; a phase whose net step is inside the band but
+    whose path leaves it is timed until it returns, like any other."""
     case = load("settle_every_phase.json")
     band = case["tol"] * case["full_scale"]
     small = [{"step": 0.5 * band, "tau_us": 1.0}, {"step": -0.9 * band, "tau_us": 2.0}]
@@ -572,7 +572,9 @@ def test_settle_phases_step_inside_band_counts_as_settled():
     rises, _ = phase_edges(3, 0)
     bump = 20 * band * np.exp(-np.clip(time - rises[1], 0, None) / 1e-6) * (time > rises[1]) * (time < rises[1] + 10e-6)
     phases = measure.settle_phases(time, phi, wave + bump, case["vdd"], band)
-    assert phases[1].settle == 0.0
+    assert abs(phases[1].step) <= band
+    assert phases[1].settle == pytest.approx(1e-6 * np.log(20), rel=0.1)  # the small step itself adds a little
+    assert measure.slowest(phases) == phases[1]
 
 
 def test_settle_phases_moving_phase_fails():

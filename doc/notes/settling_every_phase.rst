@@ -22,8 +22,9 @@ of each integrator is its slowest phase.
 - A phase still ends at the fall of its early phase, and its settled value
   is still extrapolated from its tail. Its settle time is the time from its
   rising edge after which it stays within the band of that value.
-- A phase whose step (settled value less the value at the rising edge) is
-  inside the band settles in 0 us and counts as such.
+- Only a phase that never leaves the band settles in 0 us. A phase whose
+  net step (settled value less the value at the rising edge) is inside the
+  band but whose path leaves it is timed like any other.
 - A phase still moving at its end fails the record, as does a phase that
   ends outside its band or a record with no whole phase after the step. The
   error names the phase by its start.
@@ -97,13 +98,13 @@ slow only, where the deck sets 1e-5.
 Phases that step by less than the band
 --------------------------------------
 
-No phase in these records stepped by less than its band, so the 0 us rule
-did not change any figure above. The phases before the input step show what
-the rule would hide. At slow, the INT1 phase at 522.6 us nets -2.73 mV on
-its way to the -0.3 V level. Inside the phase, V1 moves up to 123 mV from
-where it settles and returns to the band only after 6.91 us. The same phase
-nets -2.76 mV, moves 134 mV and takes 6.61 us at typ, and nets -2.72 mV,
-moves 127 mV and takes 8.32 us at slow and 70 C. The path inside a phase
-follows the charge that each branch carries, not their net step. A settled
-phase would still take about 7 us to return to the band, and the method
-counts it as 0 us.
+A phase's net step says little about its path, which follows the charge
+that each branch carries. The phases before the input step show it. At
+slow, the INT1 phase at 522.6 us nets -2.73 mV on its way to the -0.3 V
+level, but inside the phase V1 moves up to 123 mV from where it settles and
+returns to the band only after 6.91 us. The same phase nets -2.76 mV, moves
+134 mV and takes 6.61 us at typ, and nets -2.72 mV, moves 127 mV and takes
+8.32 us at slow and 70 C. So a phase counts as settled from its rising edge
+only where it never leaves the band, and a small net step is timed by its
+path. No phase after the step in these records stepped by less than its
+band, so this choice did not change any figure above.
