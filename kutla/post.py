@@ -34,7 +34,7 @@ COLUMNS = {
 STARTUP_RUNS = ("low", "high")  # CMFB nodes start at VSSA, then at VDDA
 STARTUP_PERIODS = 8  # periods after the fall of RST, at least
 CM_PERIODS = 4  # last periods of the record that the steady common mode is averaged over
-TAIL_DESIGN = {"tail1": 1.0e-6, "tail2": 1.8e-6}
+TAIL_DESIGN = {"tail1": 1.0e-6, "tail2": 2.0e-6}
 TAIL_TOLERANCE = 0.05
 CM_TOLERANCE = 10e-3
 

@@ -1014,7 +1014,7 @@ def test_startup_tails_of_design():
         low = dict(columns, **{name: 0.9 * columns[name]})
         with pytest.raises(MeasurementError, match=check):
             post.startup_run(low, VDD)
-    assert post.TAIL_DESIGN == pytest.approx({"tail1": 1.0e-6, "tail2": 1.8e-6})
+    assert post.TAIL_DESIGN == pytest.approx({"tail1": 1.0e-6, "tail2": 2.0e-6})
 
 
 @pytest.mark.parametrize("after, passes", [(7, False), (8, True)])
