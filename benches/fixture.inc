@@ -4,8 +4,11 @@
 VSSA vssa 0 0
 VCMS vcm_source 0 dc {vdd/2} pwl(0 0 5u {vdd/2}) ; the transient ramps it with the supply
 RCM vcm_source vcm 100
-IBS vdda ibias 100n
-RIB ibias 0 10G
+* The reference is the PMOS output of a current source on VDDA. Its 100 nA falls to zero as
+* the pin comes within a few kT/q of VDDA, as a weakly inverted output does, so a pin held at
+* VDDA draws nothing from it. The exponent is clamped to keep a pin above VDDA finite.
+BIBS vdda ibias i = 100n*(1 - exp(-max(v(vdda) - v(ibias), -0.1)/26m))
+RIB ibias vdda 10G ; output resistance, returned to its own supply
 CIB ibias 0 0.5p
 
 * SIGNAL SOURCE
