@@ -1,8 +1,15 @@
-.subckt bias ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda vssa
+.subckt bias ibias_pin pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda vssa
 
 * POWER-DOWN CONTROL
 XPDP pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XPDN pdb pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* PIN SWITCH
+* Opens in power-down, so the pin can sit at VDDA while the mirror below is parked at VSSA. The
+* PMOS half carries the reference while the diode climbs past 0.55 V during start-up, where the
+* NMOS half alone left the pin above VDDA at slow.
+XN0E ibias_pin pdb ibias vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum L leaks least across VDDA
+XP0E ibias_pin pd ibias vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * IBIAS INPUT, LV CASCODE AT THE OTA LOAD DENSITY
 XN0C ibias vbn_cas n0 vssa sg13_lv_nmos w=1.33u l=3u ng=1 ; OTA NMOS cascode density
@@ -38,11 +45,15 @@ XP4C vbp_cas vbp_cas m4 vdda sg13_lv_pmos w=0.9u l=1u ng=1 ; OTA PMOS cascode de
 XP4A m4 vbp_cas m3 vdda sg13_lv_pmos w=0.55u l=8u ng=1 ; input-pair Vdsat plus 29 mV at slow
 
 * START-UP
-* Conducts only while vbn_cas is below the pin; short L keeps its threshold high, so it is off once running.
+* Conducts only while vbn_cas is below the input diode; short L keeps its threshold high, so it is off once running.
 XS vbp_tail ibias vbn_cas vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * POWER-DOWN PARKING
 XQ0 ibias pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+* XQ7 and XQ8 hold the pin at VDDA, where the reference has no headroom left. They are stacked
+* because a single one adds 0.65 nA of leakage to the reference at fast when running.
+XQ7 ibias_pin pdb q7 vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+XQ8 q7 pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XQ1 vbn_load pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XQ2 vbn_cas pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XQ3 vbp_tail pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
