@@ -36,7 +36,7 @@ Pin              Direction  Function
 VINP, VINN       in         differential input, 0.6 Vpp full scale around VCM
 VOUTP, VOUTN     out        differential output around VCM, 2 pF per side
 VCM              in         VDDA/2, bottom-plate reference and output common mode
-IBIAS            in         100 nA sourced into the pin
+IBIAS            in         100 nA from VDDA, held at VDDA while PD is high
 CLK              in         1.024 MHz, logic level (phase generator)
 PD               in         power-down, active high, the only reset
 VDDA, VSSA       supply     1.08 V to 1.32 V
@@ -69,6 +69,30 @@ the third CLK edge, and RST falls in the gap before the third PHI1. The
 filter is within its start-up limit (every OTA current within 5 % and every
 common mode within 10 mV) in under 100 us, 78.7 us at slow at worst with
 int1 extracted in the run of the performance table.
+
+In power-down the IBIAS pin is held at VDDA and the switch between the pin
+and the input diode of the bias cell is open. The reference must source the
+pin from VDDA (a PMOS output), so that it has no headroom left and delivers
+nothing. A reference fed from a higher supply would pass its current into
+VDDA. The OTA tail and PMOS cascode lines and VICM are parked at VDDA and
+the NMOS load and cascode lines at VSSA, so no OTA and no bias branch
+conducts. With every phase low and RST high, the RST switches hold the OTA
+inputs at VICM and the integrator outputs at VCM, and every other switch is
+open. VCM may stay driven. What the filter then draws from VDDA is leakage:
+
+======  ========  ==================  ===============
+Corner  VDDA      Current from VDDA   IBIAS pin
+======  ========  ==================  ===============
+typ     1.20 V    1.16 nA             1.20 V
+slow    1.08 V    0.14 nA             1.08 V
+fast    1.32 V    23.2 nA             1.32 V
+======  ========  ==================  ===============
+
+The figures come from the pd_current bench on commit 5bd3eff, with int1
+extracted and the rest on the schematic. It ramps the supply from zero with
+PD high and CLK running and averages the supply current over the last
+10 us of a 40 us transient. The project's row holds the fast corner to
+40 nA.
 
 Operating conditions
 --------------------

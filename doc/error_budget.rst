@@ -176,6 +176,41 @@ clock drivers                0.04 uA
 total                        3.34 uA, 4.0 uW
 ===========================  ==========
 
+Power-down current
+------------------
+
+While PD is high every bias line is parked at a rail and the IBIAS pin is
+held at VDDA, so the reference delivers nothing and no branch carries a
+bias current. What the filter still draws from VDDA is the leakage of
+devices that hold a full VDDA across them, which grows more than a hundred
+times from slow to fast. We split the VDDA lead of every block and
+parking device with a 0 V source in the pd_current deck at each corner
+(int1 on the schematic, commit 186cbc5) and found:
+
+==============================================  ======  ======  ======
+Leakage path, nA                                typ     slow    fast
+==============================================  ======  ======  ======
+clock drivers, 10 outputs and 5 first stages    0.49    0.05    11.35
+VICM (OTA inputs, switches, RST buffer)         0.56    0.10    6.44
+vbp_tail, vbp_cas and vicm_ref pull-ups         0.08    0.00    1.84
+IBIAS pull-up, through the open pin switch      0.03    0.00    1.27
+PD inverter                                     0.01    0.00    0.97
+rest of the bias cell and the integrators       -0.01   -0.01   1.11
+total                                           1.16    0.14    22.98
+==============================================  ======  ======  ======
+
+The whole filter with int1 extracted draws 1.16 nA at typ, 0.14 nA at slow
+and 23.2 nA at fast (pd_current, commit 5bd3eff). Half of the fast figure
+comes from the minimum-length devices of the clock drivers, which leak
+whichever way their outputs rest, and more than a quarter from VICM, which
+is held at VDDA and tied to the inputs of both OTAs by RST.
+
+The project row holds the fast corner, where leakage is largest, to 40 nA.
+That is 1.7 times the fast figure, which leaves room for the local spread
+of the minimum-length devices that the corner models do not carry, and it
+stays well below the 100 nA that the reference or a single bias branch
+draws when power-down fails to stop it.
+
 Budget against simulation
 -------------------------
 
