@@ -96,7 +96,13 @@ def place(cell, x, y):
 
 
 def shapes(cell, layer):
-    return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).each()]
+    return [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged().each()]
+
+
+def diffusions(cell):
+    """x of every contacted diffusion strip of a MOS PCell, in um from its origin, left to right."""
+    return sorted({(box.left + box.right) / 2000 for box in shapes(cell, "Cont")
+                   if any(active.contains(box.center()) for active in shapes(cell, "Activ"))})
 
 
 def mos(kind, width, length, fingers):
@@ -104,10 +110,24 @@ def mos(kind, width, length, fingers):
     finger = round(width * 1000 / fingers)
     assert finger % 5 == 0 and (finger >= 300 or finger % 10 == 0), f"{kind} finger of {finger} nm"
     cell = pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
-    contacted = {round((box.left + box.right) / 2) for box in shapes(cell, "Cont")
-                 if any(active.contains(box.center()) for active in shapes(cell, "Activ"))}
-    assert len(contacted) == fingers + 1, f"{cell.name}: contacts in {len(contacted)} of {fingers + 1} diffusions"
+    contacted = len(diffusions(cell))
+    assert contacted == fingers + 1, f"{cell.name}: contacts in {contacted} of {fingers + 1} diffusions"
     return cell
+
+
+def gate_heads(cell, x, edge, direction):
+    """A poly head with one contact on every gate of the device placed at x, beyond its Activ edge at y = edge.
+
+    direction is 1 for heads above the device and -1 for heads below it. Returns the gates' x.
+    """
+    centres = []
+    for gate in sorted(shapes(cell, "GatPoly"), key=lambda gate: gate.left):
+        left, right = x + gate.left / 1000, x + gate.right / 1000
+        box("GatPoly", left, edge, right, edge + direction * 0.53)
+        centre = (left + right) / 2
+        box("Cont", centre - 0.08, edge + direction * 0.3, centre + 0.08, edge + direction * 0.46)
+        centres.append(centre)
+    return centres
 
 
 # CAPACITOR ARRAY
@@ -436,10 +456,11 @@ VDDA_Y = BUS_TOP - len(BUS) * BUS_PITCH - 0.3      # Metal3 supply lines under t
 VSSA_Y = VDDA_Y - 1.0
 OTA_TOP = VSSA_Y - 0.8
 PAIR_Y = OTA_TOP - 7.8
-TAIL_Y = PAIR_Y + 3.0
-TAIL_FINGER = 4.0                       # the tail's row and ring grow up from TAIL_Y, under the supply lines
-PMOS_CASCODE_Y = PAIR_Y - 10.03
-NMOS_CASCODE_Y = PMOS_CASCODE_Y - 6.4
+TAIL_Y = PAIR_Y + 1.9                   # the drains' Metal2 at TAIL_Y + 0.6 goes on as the pair's tail line
+TAIL_FINGER = 8.0                       # the tail's row and ring grow up from TAIL_Y, across the supply lines
+PMOS_CASCODE_Y = PAIR_Y - 11.38         # its ring 3.68 um under the pair's, so the wells are NBL.c's 3.2 um apart
+PMOS_RING = (AXIS - 8.5, PMOS_CASCODE_Y - 1.8, AXIS + 8.5, PMOS_CASCODE_Y + 5.65)    # Activ of its n-tap ring
+NMOS_CASCODE_Y = PMOS_CASCODE_Y - 5.05  # 0.35 um below the PMOS ring's NWell, where NW.d asks 0.31
 LOAD_Y = NMOS_CASCODE_Y - 4.5
 SPINE_END = {"inp": PAIR_Y + 5.45, "inn": PAIR_Y - 0.45, "v1n": NMOS_CASCODE_Y + 2.0, "v1p": NMOS_CASCODE_Y + 2.0}
 
@@ -450,7 +471,7 @@ def bus_y(net):
 
 # OTA
 # Mirrored about the same axis as the switches, the n branch (inp, xn, outn, yn) on the left.
-# From the top: the input pair in an n-tap ring on tail with the tail beside it in a ring on
+# From the top: the input pair in an n-tap ring on tail with the tail to its left in a ring on
 # VDDA, the PMOS cascodes in their own ring, the NMOS cascodes, the loads over a p-tap strip.
 
 ABBA = "ABBAABBAABBAABBAABBA"
@@ -461,7 +482,6 @@ PAIR_LINES = {"xn": 1.0, "tail": 2.5, "xp": 4.0}   # Metal2 over the pair, tail 
 LOADS = ["dummy", "c", "a", "d", "b", "c", "d", "b", "d", "a", "c", "dummy"]
 LOAD_NETS = {"a": ("yn", "vbn_load"), "b": ("yp", "vbn_load"), "c": ("yn", "cmfb"), "d": ("yp", "cmfb")}
 LOAD_LINES = {"yn": 1.6, "cmfb": 2.4, "yp": 3.2, "vbn_load": -1.4}    # cmfb between the drains
-TAP_GAP = 3.7                           # ring to ring on other nets, for nBuLay (NBL.c)
 
 
 def tap_strip(kind, x, y, width, height):
@@ -481,6 +501,36 @@ def ring(left, bottom, right, top):
 
 def strip_via(x, y, high="Metal2"):
     via(x, y, "Metal1", high, pads={"Metal1": (0.29, 0.29)})
+
+
+def cascode_row(cell, gap, y, drain_y, gate_net, direction, nets, reach):
+    """Both cascodes of a row, gap um either side of the axis, and their gate line above (direction 1) or below.
+
+    With five fingers a device has its source at one end and its drain at the other. The drains
+    face the axis on both sides, so the row stays mirrored and the outputs' Metal4 stays short.
+    Returns the x of each side's outermost source strip, where its drop goes.
+    """
+    active = max(shapes(cell, "Activ"), key=lambda area: area.area())
+    width, height = active.width() / 1000, active.height() / 1000
+    edge = y + height if direction > 0 else y
+    gates, outer = [], {}
+    for side, (source, out) in nets.items():
+        x = AXIS - gap - width if side == "n" else AXIS + gap
+        place(cell, x, y)
+        gates += gate_heads(cell, x, edge, direction)
+        strips = sorted((x + strip for strip in diffusions(cell)), reverse=side == "p")
+        sources, drains = strips[0::2], strips[1::2]
+        for strip in sources:
+            strip_via(strip, y + 0.6)
+        hwire("Metal2", min(sources) - 0.2, max(sources) + 0.2, y + 0.6, 0.4)
+        via(sources[0], y + 0.6, "Metal2", "Metal3")
+        for strip in drains:
+            via(strip, drain_y, "Metal1", "Metal4", pads={"Metal1": (0.29, 0.29)})
+        hwire("Metal4", drains[0], reach[out][1], drain_y, 0.5)
+        outer[source] = sources[0]
+    hwire("Metal1", min(gates) - 0.13, max(gates) + 0.13, edge + direction * 0.45, 0.4)
+    label("Metal1", gate_net, AXIS, edge + direction * 0.45)
+    return outer
 
 
 def draw_ota():
@@ -534,73 +584,38 @@ def draw_ota():
     via(reach["inp"][1], y + 5.45, "Metal1", "Metal5")
     via(reach["inn"][1], y - 0.45, "Metal1", "Metal5")
 
-    # TAIL, BESIDE THE PAIR
-    tail_right = left - TAP_GAP
-    tail_x = tail_right - 1.8 - 44.1
+    # TAIL, LEFT OF THE BUS AND THE CMFB LINES, SO NO CLOCK CROSSES VBP_TAIL
     tail_y = TAIL_Y
-    gates = tail_y + TAIL_FINGER
-    place(mos("pmos", 10 * TAIL_FINGER, 4, 10), tail_x, tail_y)
-    for k in range(10):
-        g = tail_x + 0.34 + 2.0 + 4.38 * k
-        box("GatPoly", g - 2.0, gates, g + 2.0, gates + 0.53)
-        box("Cont", g - 0.08, gates + 0.3, g + 0.08, gates + 0.46)
-    hwire("Metal1", tail_x + 2.34 - 0.13, tail_x + 2.34 + 4.38 * 9 + 0.13, gates + 0.45, 0.4)
-    label("Metal1", "vbp_tail", tail_x + 10, gates + 0.45)
-    for k in range(11):
-        x = tail_x + 0.15 + 4.38 * k
+    tail = mos("pmos", 10 * TAIL_FINGER, 2, 10)
+    tail_x = TAIL_RING_LEFT + 1.8
+    place(tail, tail_x, tail_y)
+    gates = gate_heads(tail, tail_x, tail_y + TAIL_FINGER, 1)
+    hwire("Metal1", gates[0] - 0.13, gates[-1] + 0.13, tail_y + TAIL_FINGER + 0.45, 0.4)
+    label("Metal1", "vbp_tail", gates[1], tail_y + TAIL_FINGER + 0.45)
+    strips = [tail_x + strip for strip in diffusions(tail)]
+    for k, x in enumerate(strips):
         if k % 2:
-            strip_via(x, tail_y + 0.6)
+            strip_via(x, y + PAIR_LINES["tail"])
         else:
             vwire("Metal1", x, tail_y - 1.1, tail_y + 0.1, 0.16)
-    middle = (tail_right + left) / 2
-    hwire("Metal2", tail_x + 4.38 - 0.2, middle + 0.4, tail_y + 0.6, 0.8)
-    vwire("Metal2", middle, y + PAIR_LINES["tail"] - 0.4, tail_y + 1.0, 0.8)
-    hwire("Metal2", middle - 0.4, right - 0.3, y + PAIR_LINES["tail"], 0.8)
-    ring(tail_x - 1.8, TAIL_RING_BOTTOM, tail_right, TAIL_RING_TOP)
+    hwire("Metal2", strips[1] - 0.2, right - 0.3, y + PAIR_LINES["tail"], 0.8)
+    ring(TAIL_RING_LEFT, TAIL_RING_BOTTOM, TAIL_RING_RIGHT, TAIL_RING_TOP)
 
     # PMOS CASCODES
     cascode_y = PMOS_CASCODE_Y
-    cascode = mos("pmos", 4.5, 1, 2)
-    sides = {"n": (AXIS - 2.0 - 3.06, "xn", "v1n"), "p": (AXIS + 2.0, "xp", "v1p")}
-    for branch_name, (x, source, out) in sides.items():
-        place(cascode, x, cascode_y)
-        for g in (x + 0.84, x + 2.22):
-            box("GatPoly", g - 0.5, cascode_y + 2.25, g + 0.5, cascode_y + 2.78)
-            box("Cont", g - 0.08, cascode_y + 2.55, g + 0.08, cascode_y + 2.71)
-        outer = (x + 0.15, x + 2.91)
-        for strip in outer:
-            strip_via(strip, cascode_y + 0.6)
-        hwire("Metal2", outer[0] - 0.2, outer[1] + 0.2, cascode_y + 0.6, 0.4)
-        drop = outer[0] if branch_name == "n" else outer[1]
-        via(drop, cascode_y + 0.6, "Metal2", "Metal3")
-        via(drop, y + PAIR_LINES[source], "Metal2", "Metal3")
-        vwire("Metal3", drop, cascode_y + 0.6, y + PAIR_LINES[source], 0.4)
-        via(x + 1.53, cascode_y + 1.6, "Metal1", "Metal4", pads={"Metal1": (0.29, 0.29)})
-        hwire("Metal4", x + 1.53, reach[out][1], cascode_y + 1.6, 0.5)
-    hwire("Metal1", AXIS - 2.0 - 3.06 + 0.84 - 0.13, AXIS + 2.0 + 2.22 + 0.13, cascode_y + 2.7, 0.4)
-    label("Metal1", "vbp_cas", AXIS, cascode_y + 2.7)
-    ring(AXIS - 2.0 - 3.06 - 1.8, cascode_y - 1.8, AXIS + 2.0 + 3.06 + 1.8, cascode_y + 4.3)
+    cascode = mos("pmos", 18, 0.5, 5)
+    sources = cascode_row(cascode, 2.0, cascode_y, cascode_y + 2.4, "vbp_cas", 1,
+                          {"n": ("xn", "v1n"), "p": ("xp", "v1p")}, reach)
+    for source, x in sources.items():
+        via(x, y + PAIR_LINES[source], "Metal2", "Metal3")
+        vwire("Metal3", x, cascode_y + 0.6, y + PAIR_LINES[source], 0.4)
+    ring(*PMOS_RING)
 
     # NMOS CASCODES
     cascode_y = NMOS_CASCODE_Y
-    cascode = mos("nmos", 6.65, 3, 2)
-    sides = {"n": (AXIS - 1.5 - 7.06, "yn", "v1n"), "p": (AXIS + 1.5, "yp", "v1p")}
-    drops = {}
-    for branch_name, (x, source, out) in sides.items():
-        place(cascode, x, cascode_y)
-        for g in (x + 1.84, x + 5.22):
-            box("GatPoly", g - 1.5, cascode_y - 0.53, g + 1.5, cascode_y)
-            box("Cont", g - 0.08, cascode_y - 0.46, g + 0.08, cascode_y - 0.3)
-        outer = (x + 0.15, x + 6.91)
-        for strip in outer:
-            strip_via(strip, cascode_y + 0.6)
-        hwire("Metal2", outer[0] - 0.2, outer[1] + 0.2, cascode_y + 0.6, 0.4)
-        drops[source] = outer[0] if branch_name == "n" else outer[1]
-        via(drops[source], cascode_y + 0.6, "Metal2", "Metal3")
-        via(x + 3.53, cascode_y + 2.0, "Metal1", "Metal4", pads={"Metal1": (0.29, 0.29)})
-        hwire("Metal4", x + 3.53, reach[out][1], cascode_y + 2.0, 0.5)
-    hwire("Metal1", AXIS - 1.5 - 7.06 + 1.84 - 0.13, AXIS + 1.5 + 5.22 + 0.13, cascode_y - 0.45, 0.4)
-    label("Metal1", "vbn_cas", AXIS, cascode_y - 0.45)
+    cascode = mos("nmos", 13.3, 1.5, 5)
+    drops = cascode_row(cascode, 1.5, cascode_y, cascode_y + 2.0, "vbn_cas", -1,
+                        {"n": ("yn", "v1n"), "p": ("yp", "v1p")}, reach)
 
     # LOADS
     # Single 0.25u/16u fingers in pairs that share a source; c and d are the CMFB parts
@@ -693,13 +708,14 @@ def draw_cmfb():
         via(column.x(4.19), LOAD_Y - 2.5, "Metal1", "Metal3")
         if side == "N":
             vwire("Metal1", column.x(7.19), tap_y + 0.5, TAIL_RING_BOTTOM + 0.5, 0.6)
+            hwire("Metal1", TAIL_RING_RIGHT - 0.5, column.x(7.19) + 0.3, TAIL_RING_BOTTOM + 0.5, 0.8)
         else:
             via(column.x(7.19), tap_y + 0.5, "Metal1", "Metal2")
             vwire("Metal2", column.x(7.19), tap_y + 0.5, VDDA_Y + 0.25, 0.4)
             via(column.x(7.19), VDDA_Y, "Metal2", "Metal3")
 
         # LINES
-        # Metal2 from the bus, Metal3 over the OTA's rings and their tail line, Metal2 again in the column
+        # Metal2 from the bus, Metal3 across the OTA's tail line, Metal2 again in the column
         for net, d in CMFB_LINES.items():
             x = column.x(d)
             if net == "vbn_load":
@@ -757,7 +773,9 @@ def draw_cmfb():
 # The phases, vicm and vcm run on Metal3 under the switches, VDDA and VSSA under them.
 
 EDGE = 2.0
-TAIL_RING_X = 30.0                      # where VDDA drops to the tail's ring
+TAIL_RING_RIGHT = CMFB_ORIGIN - 0.6     # short of the bus, which starts at CMFB_ORIGIN - 0.3
+TAIL_RING_LEFT = TAIL_RING_RIGHT - 27.7         # ten 2.38 um gate pitches and 1.8 um of ring each side
+TAIL_RING_X = TAIL_RING_LEFT + 0.5      # where VDDA drops to the tail's ring
 TAIL_RING_TOP = TAIL_Y + TAIL_FINGER + 2.1
 TAIL_RING_BOTTOM = TAIL_Y - 2.0
 
@@ -787,11 +805,9 @@ def draw_supplies():
         via(x, LOAD_Y - 2.5, "Metal1", "Metal3")
     hwire("Metal1", EDGE, width - EDGE, LOAD_Y - 2.5, 0.6)
 
-    # VDDA DOWN TO THE TAIL RING AND THE PMOS CASCODE RING, ON METAL2 UNDER VSSA
-    via(TAIL_RING_X, VDDA_Y, "Metal2", "Metal3")
-    vwire("Metal2", TAIL_RING_X, TAIL_RING_TOP - 0.5, VDDA_Y, 0.4)
-    via(TAIL_RING_X, TAIL_RING_TOP - 0.5, "Metal1", "Metal2")
-    x, y = AXIS - 6.36, PMOS_CASCODE_Y + 3.8
+    # VDDA ONTO THE TAIL RING, AND DOWN TO THE PMOS CASCODE RING ON METAL2 UNDER VSSA
+    via(TAIL_RING_X, VDDA_Y, "Metal1", "Metal3")
+    x, y = PMOS_RING[0] + 0.5, PMOS_RING[3] - 0.5
     via(x, VDDA_Y, "Metal2", "Metal3")
     vwire("Metal2", x, VSSA_Y - 0.7, VDDA_Y, 0.4)
     via(x, VSSA_Y - 0.7, "Metal2", "Metal3")
