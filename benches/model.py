@@ -43,7 +43,7 @@ VCU unit_top 0 dc 0 ac 1
 XCW wire_top 0 cparasitic c=1p
 VCW wire_top 0 dc 0 ac 1
 
-.nodeset v(ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={{vdd-0.45}} v(vbp_cas)={{vdd-0.65}}
+.nodeset v(ibias)=0.4 v(xbias.ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={{vdd-0.45}} v(vbp_cas)={{vdd-0.65}}
 + v(vicm)={{vdd-0.45}} v(outp1)={{vdd/2}} v(outn1)={{vdd/2}} v(outp2)={{vdd/2}} v(outn2)={{vdd/2}}
 .options method=gear reltol=1e-4
 

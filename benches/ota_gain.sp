@@ -46,7 +46,7 @@ VS2 cs2 outn2 0
 
 VTARGET target 0 0
 
-.nodeset v(ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={vdd-0.45} v(vbp_cas)={vdd-0.65}
+.nodeset v(ibias)=0.4 v(xbias.ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={vdd-0.45} v(vbp_cas)={vdd-0.65}
 + v(vicm)={vdd-0.45} v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
 .options method=gear reltol=1e-4
 
