@@ -337,3 +337,93 @@ Review of the revised plan
      - serious
      - Counted so, with the retuned counts.
      - noise at every corner (row noise, 100 uVrms; budget 90 uVrms)
+
+Review of the specification as built
+------------------------------------
+
+This review visited ss at 1.08 V and 70 C, which lies inside the specified
+range and no signoff corner held, the ADC interface and the model's claims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - At ss, 1.08 V and 70 C both OTA stacks left saturation at full
+       swing (PMOS cascodes -46.7 and -45.4 mV, NMOS cascodes -9.0 and
+       -20.2 mV), while the documents gave +24.7 mV as the worst margin.
+     - serious
+     - Tail and cascodes near weak inversion, each replica one finger of
+       the device it biases, and the replicas retuned so that tail and
+       input pair sit about 10 mV above saturation from 0 to 70 C and the
+       cascodes take the rest (headroom_hot.rst). 40 mV on each device is
+       out of reach at 1.08 V and 70 C, by analysis and three attempts.
+     - ota_gain: rows ota_margin at every corner and ota_margin_hot at
+       slow and 70 C, 0 mV or more; thd_hot at slow and 70 C; make
+       crossings (crossings.rst); headroom_each_device on signoff/pending
+   * - RC-2
+     - INT2 settled in 9.39 us at ss, 1.08 V and 70 C, 9.19 to 9.75 us
+       under mismatch, and the settling row read the phase with the
+       largest step, not the slowest.
+     - serious
+     - Every integration phase after the step is held to one band, 0.1 %
+       of its integrator's full-scale step, and the slowest is the figure
+       (settling_every_phase.rst). OTA2's tail is 20 units, for its gm at
+       70 C.
+     - step: locked row settling at slow and 0 C, project row
+       settling_hot at slow and 70 C
+   * - RC-3
+     - The datasheet tells the ADC to sample at PHI1's fall, which kicks
+       VOUT, and the benches read VOUT from a fixed 2 pF just ahead of the
+       edge.
+     - serious
+     - Open: a SAMPLE strobe from the phase generator and the ADC's
+       switched sampler as the bench load.
+     - adc_sample_strobe on signoff/pending
+   * - RC-4
+     - The model's THD without noise sits 10 to 15 dB below the
+       transistors' with no mechanism named, and its time constants are
+       about 10 % short at slow.
+     - serious
+     - Open: the mechanism is to be found by transistor runs and put into
+       the model, or the gap printed as a row.
+     - model_distortion on signoff/pending
+   * - RC-5
+     - The noise stretch goal was missed with no recorded attempt, and the
+       estimate used n_f = 1 + gm_load/gm_in (1.32) while ota_gain printed
+       1.45 to 1.47.
+     - serious
+     - One n_f, the OTA's white input-referred density in units of
+       16 kT/(3 g_m1) from a white plus 1/f fit, computed by one function
+       for ota_noise, noise and model (noise_factor.rst). The stretch goal
+       stays open.
+     - ota_noise and noise at every corner; noise_stretch_goal on
+       signoff/pending
+   * - minor
+     - In power-down IBIAS was shorted to VSSA, so the reference's 100 nA
+       kept flowing, and no row gave the supply current in power-down.
+     - minor
+     - The pin is switched away from the input diode and held at VDDA in
+       power-down, where the reference has no headroom (power_down.rst).
+     - pd_current at fast, 40 nA or less (error_budget.rst)
+   * - minor
+     - int1_settle.sp holds INT2's virtual ground with an ideal VCVS and B
+       sources.
+     - minor
+     - None. They stand in the block bench for the next stage, outside the
+       IP, so that int1's own row judges int1 alone. Every locked settling
+       row runs on the whole filter, which holds no ideal element.
+     - settling and settling_hot on the whole filter
+   * - minor
+     - The step record ends 14 samples after the step, so the corner and DC
+       gain are fits, not a settled output.
+     - minor
+     - None to the record, whose fit residual stays below 0.7 mV. The main
+       job's plot carries the fitted response on past the record's end and
+       labels it as the fit.
+     - step (f3db, dc_gain, q); make main

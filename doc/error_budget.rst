@@ -151,8 +151,10 @@ Settling
 --------
 
 The time constant of each integrator is tau = C_L,eff / (beta gm). We budget
-tau = 1.0 us at the slow corner (0 C, 1.08 V) with the capacitors at wcs,
-which sets the gm of each OTA.
+tau = 1.0 us at ss and 1.08 V with the capacitors at wcs, which sets the gm
+of each OTA. The input pairs run in weak inversion, where gm = I/(n kT/q)
+falls as 1/T at a fixed tail current, so the budget is held at 70 C, where
+gm is about 20 % below its value at 0 C.
 
 =================  ============================  ============================
                    INT1, in PHI1                 INT2, in PHI2
@@ -163,7 +165,8 @@ C_L,eff            C2 4.2, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
                    series 3.4, about 8.0 pF      CMFB 0.4, CB in series 5.8,
                                                  about 16.2 pF
 gm for 1.0 us      10.3 uS                       25 uS
-tail               1.0 uA (10 units)             1.8 uA (18 units)
+tail               1.0 uA (10 units)             2.0 uA (20 units)
+gm at slow, 70 C   12.5 uS                       24.9 uS
 =================  ============================  ============================
 
 The feedthrough through CA starts each step up to 2.6 times its size in the
@@ -173,14 +176,38 @@ falls and the next branch opens its top plate, because that is when the
 output is sampled, and it is read against the value that the phase settles
 to. The step bench holds the input 16 periods after RST before a full-scale
 step, so each integrator sees at least 98 % of its full-scale step (78.9 mV
-for INT1 and 53.6 mV for INT2 by the loop equations), and measures each
-integrator's largest step at the slow corner. int1_settle steps INT1 alone,
-extracted, by its full-scale step every period into its C2 load, from V1 at
-zero, where nothing offsets the feedthrough; it is the slower case. The
-series resistance of the two switches of a branch adds its own time
+for INT1 and 53.6 mV for INT2 by the loop equations). Every integration
+phase after the step is held to one band, 0.1 % of its integrator's
+full-scale step (78.95 uV for INT1, 53.63 uV for INT2), and the slowest
+phase is the figure, at slow with 0 C (the specification's row) and with
+70 C (a project row). A phase is timed until it stays inside the band, so a
+phase whose branches nearly cancel still counts by the path it takes, and
+INT1's slowest phase is a late one with a net step of about 22 to 27 mV
+(settling_every_phase.rst). int1_settle steps INT1 alone, extracted, by its
+full-scale step every period into its C2 load, from V1 at zero, where
+nothing offsets the feedthrough. The series resistance of the two switches of a branch adds its own time
 constant, budgeted at 0.15 us for the largest branch (C2, 4.2 pF) at 0 C
 and 1.08 V, which the tgate_rc bench checks at VCM and at VICM with the unit
 measured at the corner.
+
+Headroom
+--------
+
+At 1.08 V the OTA outputs sit at VCM (0.54 V) and swing +-0.15 V per side,
+so the top of each stack (tail, input pair, PMOS cascode) has 390 mV below
+VDDA at the high output, and the bottom (NMOS cascode and load) has 390 mV
+above VSSA at the low one. Near weak inversion the kit's Vdsat does not fall
+below about 4 kT/q, 118 mV at 70 C, so the three top devices need at least
+355 mV there. The replicas of the bias cell hold the tail and the input pair
+about 10 mV above their Vdsat from 0 to 70 C, and the PMOS cascode takes the
+rest, 10 mV at ss, 1.08 V and 70 C and 80 mV at 0 C. The loads run at large
+overdrive, which keeps their share of the OTA noise low, and need about
+230 mV at 70 C, so the bottom keeps about 34 mV there, 12.8 mV on the
+cascode and 21.4 mV on the load (ota_gain at the crossings, schematic,
+headroom_hot.rst). ota_gain prints Vds less Vdsat of every device at both
+swing ends, and the project rows hold the worst of each OTA to 0 mV or more
+at every corner and at slow and 70 C. The plan's 40 mV on each device is out
+of reach at 1.08 V and 70 C.
 
 Finite gain
 -----------
@@ -206,11 +233,11 @@ Power
 Branch                       at 1.2 V
 ===========================  ==========
 OTA1 tail                    1.00 uA
-OTA2 tail                    1.80 uA
+OTA2 tail                    2.00 uA
 bias generator and replica   0.40 uA
 IBIAS reference              0.10 uA
 clock drivers                0.04 uA
-total                        3.34 uA, 4.0 uW
+total                        3.54 uA, 4.25 uW
 ===========================  ==========
 
 Power-down current

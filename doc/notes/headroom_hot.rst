@@ -1,0 +1,97 @@
+OTA stacks out of saturation at ss, 1.08 V and 70 C
+===================================================
+
+The specified range includes ss transistors at 1.08 V and 70 C, which no
+signoff corner visited. There both OTA stacks left saturation at full
+swing. ota_gain at the slow_hot crossing (schematic, commit 733f6d6) gave
+the PMOS cascodes -46.7 mV (OTA1) and -45.4 mV (OTA2) below their Vdsat and
+the NMOS cascodes -9.0 and -20.2 mV, and the swing gain fell to 61.9 dB
+against 72.2 dB at 0 C. The whole filter, int1 extracted, settled INT2 in
+9.39 us there on its largest step and in 9.54 us on its slowest phase
+(`signoff sim` of step at slow with temp = 70 on 733f6d6, 323 s of CPU,
+the second figure from the post of settling_every_phase.rst on the same
+record), against 7.71 us at 0 C.
+
+Cause
+-----
+
+At 1.08 V and +-0.15 V per side the top of each stack (tail, input pair,
+PMOS cascode) has 390 mV below VDDA, and the bottom (NMOS cascode and load)
+390 mV above VSSA. Near weak inversion the kit's Vdsat does not fall below
+about 4 kT/q, 94 mV at 0 C and 118 mV at 70 C, so the three top devices
+needed 304 mV at 0 C and 376 mV at 70 C. The replicas that set the tail's
+and the pair's Vds track their Vdsat, so all 72 mV of the rise landed on the
+cascode, which has no replica of its own and takes what is left.
+
+Two more faults made it worse:
+
+- The cascodes' fingers differed from their bias replicas' fingers (3.3 um
+  and 6.0 um fingers in the OTAs against 1.33 um in the replica for the
+  NMOS cascodes), so the replicas set OTA1 and OTA2 about 11 mV apart at
+  the bottom of the stack.
+- The tail (4u/4u units) and the cascodes (0.9u/1u and 1.33u/3u units)
+  sat in moderate inversion, 8 to 10 mV above the weak-inversion Vdsat.
+
+Fix
+---
+
+- The cascodes are units of 3.6u/0.5u (PMOS) and 2.66u/1.5u (NMOS) and the
+  tail units 8u/2u, near weak inversion, and every replica in the bias cell
+  is one finger of the same size as the device it biases.
+- XP3A and XP4A now leave the tail and the input pair about 10 mV above
+  saturation at slow from 0 to 70 C, and the cascodes take the rest. XN1A
+  (0.25u/23u) sets the loads 13 to 21 mV above saturation at slow, so that
+  the NMOS cascode keeps 12.8 mV at 70 C.
+- OTA2's tail went from 18 to 20 units (2.0 uA), because weak-inversion gm
+  falls as 1/T at a fixed current and INT2 was the slower integrator at
+  70 C. The power at typ rose from 4.03 to 4.26 uW (tones at typ on the
+  schematic, 536 s of CPU, before the power-down change).
+
+int1 was redrawn to follow (int1_drawing.rst). ota_gain at every crossing
+(`make crossings` on commit 0f0a18a, schematic, 4 to 6 s of CPU each) gives
+the same margins for both OTAs, in mV:
+
+=====================  ====  ====  =========  =========  ====  ==========
+Crossing               tail  pair  PMOS cas.  NMOS cas.  load  A0 swing
+=====================  ====  ====  =========  =========  ====  ==========
+slow_cold              10.6  11.2  80.4       85.1       12.6  69.5 dB
+slow_hot               9.7   11.8  10.0       12.8       21.4  66.4 dB
+fast_cold              7.4   8.4   204.4      219.2      2.4   69.2 dB
+fast_hot_low           5.2   8.8   15.7       31.3       7.5   65.3 dB
+=====================  ====  ====  =========  =========  ====  ==========
+
+The two crossings of passives repeat slow_hot and fast_hot_low, because
+ota_gain holds no capacitor that the corner moves. The whole filter, int1
+extracted, settles in 7.21 us (INT1) and 7.18 us (INT2) at slow and in 8.60
+and 8.69 us at slow and 70 C, each the slowest phase after the step
+(`signoff sim` of step at slow on commit 40151d7, 696 s of CPU for both
+temperatures).
+
+40 mV on each device
+--------------------
+
+The plan asks for 40 mV above saturation on every device at full swing.
+With the Vdsat floor of 4 kT/q the three top devices need 3 x (118 + 40) =
+474 mV at 70 C, against the 390 mV there is, and the bottom two at least
+2 x (118 + 40) = 316 mV even with loads in weak inversion. Stack and swing
+then need 1.09 V, more than the 1.08 V supply, before the loads get the
+overdrive that keeps n_f low, so no bias reaches 40 mV on every device at
+ss, 1.08 V and 70 C. Three attempts, all on ota_gain's operating points
+(schematic, an op deck run outside the project at slow from 0 to 70 C):
+
+=====  =========================================================  ==============  ==============
+Try    Change                                                     Worst at 0 C    Worst at 70 C
+=====  =========================================================  ==============  ==============
+1      replicas XP3A, XP4A and XN1A retuned, device sizes as      -2.5 mV, load   -0.1 mV, PMOS
+       they were, cascode fingers equal to the replicas'                          cascode
+2      near-weak-inversion tail and cascodes, replicas retuned    10.6 mV, tail   9.7 mV, tail
+       (built)
+3      as 2, with loads of 0.5u/16u fingers and the output        13.2 mV, load   18.3 mV, load
+       common mode 40 mV below VCM
+=====  =========================================================  ==============  ==============
+
+Try 3 moves 40 mV from the bottom of the stack to the top, which needs a
+CMFB reference away from VCM, and lowers the loads' overdrive, which raises
+their share of the OTA noise by about a third. It still reaches only
+18.3 mV, so we built try 2. The row stays on signoff/pending with the worst
+margin of the built design.
