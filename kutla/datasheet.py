@@ -254,11 +254,23 @@ def figure_table(title, columns, figures, logs):
     return out
 
 
+def offset_table(build, config=CONFIG):
+    """The differential output offset over the mismatch samples of the step at typ."""
+    found = offset_statistics(build, config=config)
+    return [f"Differential output offset over the {found['samples']} mismatch samples of the step at typ "
+            "(offset_mv, the constant term of each sample's step fit, with int1 extracted):", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - value",
+            "   * - mean (mV)", f"     - {number(found['mean_mv'])}",
+            "   * - standard deviation, n - 1 (mV)", f"     - {number(found['std_mv'])}"]
+
+
 def bench_tables(build):
     model_logs = [build / "spec" / "model" / corner / "command.log" for corner in CORNERS]
     out = figure_table("Model parameters and figures from the model bench, as it measured them at each corner "
                        "(block simulations on the schematic OTAs, capacitors from the netlist with int1 "
                        "extracted):", list(CORNERS), MODEL_FIGURES, model_logs)
+    out += [""]
+    out += offset_table(build)
     out += [""]
     out += figure_table("Phase generator after the stock flow (phasegen_flow, slow and fast Liberty with a 5 % "
                         "derate):", ["value"], LOGIC_FIGURES,

@@ -94,6 +94,15 @@ def test_offset_statistics(offset_run):
     assert found["std_mv"] == pytest.approx(case["std_mv"], rel=1e-8)
 
 
+def test_offset_table(offset_run):
+    """The datasheet's offset table gives the same mean and standard deviation, with the sample count."""
+    build, case = offset_run
+    lines = datasheet.offset_table(build, config=build / "config.toml")
+    assert f"over the {case['samples']} mismatch samples" in lines[0]
+    assert lines[lines.index("   * - mean (mV)") + 1] == f"     - {datasheet.number(case['mean_mv'])}"
+    assert lines[-1] == f"     - {datasheet.number(case['std_mv'])}"
+
+
 def test_offset_statistics_of_another_sign(offset_run):
     build, case = offset_run
     for folder, offset in case["offsets_mv"].items():
