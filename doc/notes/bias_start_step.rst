@@ -10,8 +10,8 @@ crossings configuration shows it (1.95 s of CPU).
 Cause
 -----
 
-The simulation, not the circuit. We swept the deck from 50 to 80 C and
-found it stops at 69 and 70 C only. With the bias cell of
+The simulation, not the circuit. A sweep of the deck from 50 to 80 C
+found that it stops at 69 and 70 C only. With the bias cell of
 input_pair_headroom.rst it stopped at 62, 68, 69 and 70 C, and at 66 and
 70 C once the bench carried the OTA loads of bias_start_load.rst. Each
 time the degree on either side starts normally with the same start-up
@@ -34,7 +34,7 @@ Fix
 ---
 
 The bench sets chgtol=1e-16, which puts the small nodes under the step
-control. We ran the deck with it from 0 to 80 C at ss and 1.08 V (every
+control. The deck ran with it from 0 to 80 C at ss and 1.08 V (every
 degree from 55 to 80 C), at ff and 1.08 V and at tt and 1.2 V (every 4 C)
 without a stall. It costs about 3.6 s of CPU a run. A maximum step of 20 ns
 also ran everywhere but costs 8.2 s.

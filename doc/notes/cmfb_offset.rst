@@ -36,8 +36,8 @@ The dummies over-cancelled, by about four times the offset they were meant
 to remove. A likely cause: a dummy takes the switch's charge back when the switch opens, but
 it also releases that charge when it turns off at the start of the next
 connection, while the switch draws its channel from the joined node, part of
-which is the Cs plate that the refresh resets. We did not split these terms
-by simulation and dropped the dummies.
+which is the Cs plate that the refresh resets. No simulation split these
+terms, and the dummies were dropped.
 
 The built variant gives +1.0 / -0.3 and -0.3 / +1.0 mV at slow and
 +3.6 / +0.7 and +1.5 / +4.3 mV at typical. The startup bench prints this

@@ -93,5 +93,40 @@ Try    Change                                                     Worst at 0 C  
 Try 3 moves 40 mV from the bottom of the stack to the top, which needs a
 CMFB reference away from VCM, and lowers the loads' overdrive, which raises
 their share of the OTA noise by about a third. It still reaches only
-18.3 mV, so we built try 2. The row stays on signoff/pending with the worst
+18.3 mV, so try 2 is the one built. The row stays on signoff/pending with the worst
 margin of the built design.
+
+The NMOS load at fast and cold
+------------------------------
+
+The crossings of try 2 showed its worst device elsewhere than at slow: the
+NMOS load kept only 2.4 mV at fast_cold (ff, 1.32 V, 0 C), where the
+replica XN1A sets the loads' gate from a device whose Vdsat falls less
+than theirs. A longer XN1A lowers the NMOS cascodes' gate and gives the
+loads more Vds, at the cost of the NMOS cascode at slow_hot. ota_gain at
+the four transistor crossings (schematic, `signoff sim` with the
+crossings configuration, 5 to 6 s of CPU a run) for lengths of XN1A, in mV,
+worst of the two OTAs:
+
+======  =====================  ===================  =================  ==================
+XN1A    slow_cold NMOS cas. /  slow_hot NMOS cas.   fast_cold load     fast_hot_low NMOS
+(um)    load                   / load                                  cas. / load
+======  =====================  ===================  =================  ==================
+23.0    85.2 / 12.6            12.8 / 21.4          2.4                31.3 / 7.6
+23.7    82.7 / 15.1            9.7 / 24.5           5.1                28.1 / 10.8
+23.8    82.3 / 15.5            9.3 / 25.0           5.4                27.6 / 11.3
+25.0    78.2 / 19.7            4.1 / 30.2           9.9                22.3 / 16.7
+27.0    71.4 / 26.6            -4.2 / 38.7          17.1               13.7 / 25.5
+======  =====================  ===================  =================  ==================
+
+The tail, the pair and the PMOS cascode do not move with XN1A (tail 10.6,
+9.7, 7.4 and 5.2 mV at the four crossings). 23.7 um brings the NMOS
+cascode at slow_hot down to the tail's 9.7 mV there and lifts the load at
+fast_cold from 2.4 to 5.1 mV, which then sits beside the tail's 5.2 mV at
+fast_hot_low; beyond it the NMOS cascode at slow_hot becomes the worst
+device. XN1A is 0.25u/23.7u in the built bias cell. The worst margin over
+the range is then about 5 mV, at fast and 0 C (load) and fast, 1.08 V and
+70 C (tail); slow_cold keeps 10.6 mV and slow_hot 9.7 mV. The locked
+corners read 8.72 (typ), 10.63 (slow) and 5.50 mV (fast) in ota_margin_mv,
+with the swing gain 69.8, 70.0 and 69.0 dB. The crossings table in
+crossings.rst has the figures of the `make crossings` run after the change.
