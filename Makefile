@@ -43,7 +43,7 @@ rules: layout
 # Each block bench once at every crossing of process, supply and temperature, outside CI.
 # Every run is made and timed before the target fails on any that broke.
 CROSSINGS_CONFIG := crossings/kutla_biquad_crossings.toml
-CROSSINGS := slow_cold slow_hot fast_cold fast_hot_low slow_small_passives fast_large_passives
+CROSSINGS := slow_cold slow_hot fast_cold fast_cold_low fast_hot_low slow_small_passives fast_large_passives
 CROSSING_BENCHES ?= ota_gain ota_noise tgate_rc bias_start clkdrv_edges # loops also needs make layout
 CROSSINGS_DIR := build/crossings
 

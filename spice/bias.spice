@@ -21,7 +21,7 @@ XCL vbn_load vssa cap_cmim w=25u l=25u ; 0.9 pF against the CMFB refresh kicks
 XP1 p1 vbp_tail vdda vdda sg13_lv_pmos w=8u l=2u ng=1
 XP1C vbn_cas vbp_cas p1 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1
 XN1C vbn_cas vbn_cas m1 vssa sg13_lv_nmos w=2.66u l=1.5u ng=1
-XN1A m1 vbn_cas vssa vssa sg13_lv_nmos w=0.25u l=23.7u ng=1 ; load Vdsat plus 15 to 25 mV at slow, 5 mV at ff, 1.32 V, 0 C; NMOS cascode keeps 9.7 mV at ss, 1.08 V, 70 C
+XN1A m1 vbn_cas vssa vssa sg13_lv_nmos w=0.25u l=24.7u ng=1 ; balances the NMOS load at ff, 1.08 V, 0 C (5.1 mV) against the NMOS cascode at ss, 1.08 V, 70 C (5.4 mV)
 
 * VBP_TAIL, REPLICA OF THE TAIL AND ONE INPUT DEVICE
 XN2 n2 vbn_load vssa vssa sg13_lv_nmos w=0.25u l=16u ng=1
