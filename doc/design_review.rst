@@ -220,12 +220,16 @@ Review of the first build
      - The input pair had 17 mV above saturation at slow, set by two
        unrelated triode drops.
      - minor
-     - The VBP_CAS diode hangs from the replica of the tail node, and the
-       tail unit is 4u/4u. At slow the tail keeps 31.6 mV and the input pair
-       and cascode 28.8 and 24.7 mV (53.5 mV together). 40 mV on each
-       device is out of reach (doc/notes/input_pair_headroom.rst) and is
-       listed in signoff/pending.
-     - ota_gain at every corner and crossing (top_margin_mv)
+     - The VBP_CAS diode hangs from the replica of the tail node
+       (input_pair_headroom.rst). Since RC-1 the tail and pair replicas
+       set both about 10 mV above saturation from 0 to 70 C and the
+       cascodes take the rest: at slow the tail keeps 10.6 mV and the pair
+       11.3 mV (ota_gain, schematic, commit efbc3f4). 40 mV on each device
+       is out of reach (headroom_hot.rst) and is listed in
+       signoff/pending.
+     - ota_gain at every corner and crossing (top_margin_mv); rows
+       ota_margin, ota_margin_hot, ota_margin_fast_cold and
+       ota_margin_fast_low_supply
    * - RB-7
      - RST fell on the edge on which PHI1 rose.
      - minor
@@ -361,11 +365,17 @@ range and no signoff corner held, the ADC interface and the model's claims.
      - Tail and cascodes near weak inversion, each replica one finger of
        the device it biases, and the replicas retuned so that tail and
        input pair sit about 10 mV above saturation from 0 to 70 C and the
-       cascodes take the rest (headroom_hot.rst). 40 mV on each device is
-       out of reach at 1.08 V and 70 C, by analysis and three attempts.
-     - ota_gain: rows ota_margin at every corner and ota_margin_hot at
-       slow and 70 C, 0 mV or more; thd_hot at slow and 70 C; make
-       crossings (crossings.rst); headroom_each_device on signoff/pending
+       cascodes take the rest (headroom_hot.rst). ota_gain at 27 points of
+       process, supply and temperature found the least margin at fast, not
+       slow: XN1A at 24.7 um levels the NMOS load at ff, 1.08 V, 0 C
+       (5.1 mV), the tail at ff, 1.08 V, 70 C (5.2 mV) and the NMOS
+       cascode at ss, 1.08 V, 70 C (5.4 mV). 40 mV on each device is out
+       of reach at 1.08 V and 70 C, by analysis and three attempts.
+     - ota_gain: rows ota_margin at every corner, ota_margin_hot at slow
+       and 70 C, ota_margin_fast_cold at fast, 1.08 V and 0 C and
+       ota_margin_fast_low_supply at fast and 1.08 V, each 0 mV or more;
+       thd_hot at slow and 70 C; make crossings (crossings.rst);
+       headroom_each_device on signoff/pending
    * - RC-2
      - INT2 settled in 9.39 us at ss, 1.08 V and 70 C, 9.19 to 9.75 us
        under mismatch, and the settling row read the phase with the

@@ -120,13 +120,43 @@ XN1A    slow_cold NMOS cas. /  slow_hot NMOS cas.   fast_cold load     fast_hot_
 ======  =====================  ===================  =================  ==================
 
 The tail, the pair and the PMOS cascode do not move with XN1A (tail 10.6,
-9.7, 7.4 and 5.2 mV at the four crossings). 23.7 um brings the NMOS
-cascode at slow_hot down to the tail's 9.7 mV there and lifts the load at
-fast_cold from 2.4 to 5.1 mV, which then sits beside the tail's 5.2 mV at
-fast_hot_low; beyond it the NMOS cascode at slow_hot becomes the worst
-device. XN1A is 0.25u/23.7u in the built bias cell. The worst margin over
-the range is then about 5 mV, at fast and 0 C (load) and fast, 1.08 V and
-70 C (tail); slow_cold keeps 10.6 mV and slow_hot 9.7 mV. The locked
-corners read 8.72 (typ), 10.63 (slow) and 5.50 mV (fast) in ota_margin_mv,
-with the swing gain 69.8, 70.0 and 69.0 dB. The crossings table in
-crossings.rst has the figures of the `make crossings` run after the change.
+9.7, 7.4 and 5.2 mV at the four crossings). 23.7 um brought the NMOS
+cascode at slow_hot down to the tail's 9.7 mV there and lifted the load at
+fast_cold from 2.4 to 5.1 mV, beside the tail's 5.2 mV at fast_hot_low.
+
+The four crossings do not hold the worst point, though. ota_gain at all 27
+points of ss, tt and ff, 1.08, 1.2 and 1.32 V and 0, 35 and 70 C
+(`signoff sim ... --at temp=0,35,70 --at vdd=1.08,1.2,1.32`, schematic,
+6 to 9 s of CPU a run, after the bench fix of ota_gain_false_op.rst) gave
+the NMOS load at ff, 1.08 V and 0 C only 1.40 mV with XN1A at 23.7 um:
+the load's margin falls with the supply at fast and cold (5.1, 3.3 and
+1.4 mV at 1.32, 1.2 and 1.08 V), which fast_cold at 1.32 V does not
+show. The same sweep with XN1A at 24.7 um (commit efbc3f4), worst of the
+two OTAs, in mV:
+
+===================  =====  =====  =========  =========  =====
+Point                tail   pair   PMOS cas.  NMOS cas.  load
+===================  =====  =====  =========  =========  =====
+ss, 1.08 V, 0 C      10.6   11.3   80.3       79.2       18.7
+ss, 1.08 V, 70 C     9.7    11.8   10.0       5.4        28.9
+tt, 1.08 V, 70 C     7.9    10.4   12.2       12.9       23.5
+ff, 1.08 V, 0 C      7.3    7.9    85.0       96.5       5.1
+ff, 1.32 V, 0 C      7.4    8.4    204.4      213.0      8.8
+ff, 1.08 V, 70 C     5.2    8.8    15.7       23.6       15.3
+ff, 1.32 V, 70 C     5.5    9.4    134.8      139.2      19.9
+===================  =====  =====  =========  =========  =====
+
+Every other point of the 27 keeps 5.36 mV or more (the tail at ff, 1.2 V
+and 70 C). 24.7 um sets the load
+at ff, 1.08 V and 0 C (5.1 mV), the tail at ff, 1.08 V and 70 C (5.2 mV)
+and the NMOS cascode at ss, 1.08 V and 70 C (5.4 mV) level with each
+other, so that no device is left worse to help another; XN1A is
+0.25u/24.7u in the built bias cell. The worst margin over the range is
+then 5.13 mV, at ff, 1.08 V and 0 C, and slow_cold keeps 10.6 mV. The
+swing gain rose by 0.3 to 0.9 dB over the sweep, to 66.35 dB at the
+lowest (ff, 1.08 V, 70 C). Project rows hold the three points:
+ota_margin_fast_cold (ff, 1.08 V, 0 C), ota_margin_fast_low_supply (ff,
+1.08 V, 70 C) and ota_margin_hot (ss, 1.08 V, 70 C), each at 0 mV or
+more. The crossings table in crossings.rst has the figures of the
+`make crossings` run after the change, which adds the crossing
+fast_cold_low (ff, 1.08 V, 0 C).

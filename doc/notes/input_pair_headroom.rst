@@ -1,6 +1,10 @@
 Input-pair headroom at slow
 ===========================
 
+The figures below are those of the OTA with 4u/4u tail units, before the
+stack was moved near weak inversion; headroom_hot.rst has the margins of
+the built design over the whole range.
+
 The OTA stack at 1.08 V holds its outputs at VCM, so with +-0.15 V per side
 the top of the stack (tail, input pair and PMOS cascode) has 390 mV between
 VDDA and the high output. ota_gain prints Vds minus Vdsat (the model's vdss)
