@@ -202,12 +202,16 @@ below about 4 kT/q, 118 mV at 70 C, so the three top devices need at least
 about 10 mV above their Vdsat from 0 to 70 C, and the PMOS cascode takes the
 rest, 10 mV at ss, 1.08 V and 70 C and 80 mV at 0 C. The loads run at large
 overdrive, which keeps their share of the OTA noise low, and need about
-230 mV at 70 C, so the bottom keeps about 34 mV there, 12.8 mV on the
-cascode and 21.4 mV on the load (ota_gain at the crossings, schematic,
+230 mV at 70 C, so the bottom keeps about 34 mV there, 5.4 mV on the
+cascode and 28.9 mV on the load. At fast, 1.08 V and 0 C the loads' Vdsat
+falls less than their replica's, and XN1A's length shares the bottom's
+margin between that point (5.1 mV on the load) and slow at 70 C (ota_gain
+at 27 points of process, supply and temperature, schematic,
 headroom_hot.rst). ota_gain prints Vds less Vdsat of every device at both
 swing ends, and the project rows hold the worst of each OTA to 0 mV or more
-at every corner and at slow and 70 C. The plan's 40 mV on each device is out
-of reach at 1.08 V and 70 C.
+at every corner, at slow and 70 C, at fast, 1.08 V and 0 C and at fast and
+1.08 V. The plan's 40 mV on each device is out of reach at 1.08 V and
+70 C.
 
 Finite gain
 -----------

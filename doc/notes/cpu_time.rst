@@ -134,3 +134,25 @@ against 77.11, 74.24 and 80.74); every other value of spec/values.csv
 equalled the run of 71aec0c. The benches printed model 263, 257 and 248 s,
 startup 192 to 205 s, loops 55 to 72 s, noise 47 to 49 s and phasegen_flow
 60 s.
+
+The worst corner inside the range
+---------------------------------
+
+Runs while closing the filter at ss, 1.08 V and 70 C, each `signoff sim`
+of one bench on one thread unless a line says otherwise, CPU from `time`:
+
+- ota_gain: 6 to 10 s a point; each sweep over the 27 points of ss, tt
+  and ff, 1.08, 1.2 and 1.32 V and 0, 35 and 70 C took about 3 minutes of
+  wall time at three runs side by side (four sweeps, about 12 CPU minutes
+  in all, doc/notes/ota_gain_false_op.rst and headroom_hot.rst). The bias
+  start-up transient of the bench costs about 1 s a run.
+- make crossings on efbc3f4: 766 s of CPU in all, loops 76 to 82 s a
+  crossing (crossings.rst).
+- tgate_rc at the two passive crossings, 1.08 and 1.32 V, 0 and 70 C:
+  5.3 s for 8 runs.
+- Whole-filter runs at slow and 70 C with int1 extracted, before the last
+  change of XN1A: step at slow at both temperatures 696 s, thd 901 s,
+  startup about 210 s; tones at typ on the schematic 536 to 605 s; noise
+  50 to 58 s a corner; model 257 s; pd_current 9 to 10 s; int1's own
+  signoff run 77 s; step at typ 196 s; make main 11 min 34 s of wall time
+  and 910 CPU seconds with step and tones side by side.

@@ -41,3 +41,18 @@ A copy of the run deck at ff, 1.08 V and 0 C whose vbn_cas hold sits
 20 mV above the settled level stopped with the error (20.2 nA in the
 holds), which is how the check was seen to trip. Each run costs about 1 s
 more for the start-up.
+
+The model bench's block deck
+----------------------------
+
+The model bench measures the OTAs with the same servo and bias cell in a
+deck of its own, which kept the nodesets alone. After XN1A went to
+24.7 um, the CI run of 1aae137 stopped it at slow with OTA1's open-loop
+gain at -92.9 dB ('no amplifier'), the same false state, and so
+model_agreement, model_f3db and model_q gave no value and the planted C2
+slip could catch nothing. The block deck now starts the bias cell up and
+holds its lines in the same way, with the same checks before each gain
+point. `signoff sim` of model at slow, typ and fast, side by side, then
+met all three rows (agreement 0.0035 to 0.018 %, f3db 999.8 to 1000 Hz;
+5 min 12 s of wall time, 907 s of CPU), and its OTA1 figures at slow
+equal ota_gain's (A0 70.51 dB at the swing ends, n_f 2.144).
