@@ -5,7 +5,7 @@ kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
 and sampling at 32 kS/s. It sits ahead of the 10-bit ADC of the acoustic
 channel of a wearable sensor chip, drives the ADC's sampler and draws about
-4 uW from 1.2 V (4.03 uW at typ with int1 extracted, in the run of the
+4.3 uW from 1.2 V (4.28 uW at typ with int1 extracted, in the run of the
 performance table). It is built in IHP SG13G2 with sg13_lv MOS devices and
 cap_cmim capacitors, with no trim.
 
@@ -67,7 +67,7 @@ known state. While PD is high the bias is off, every phase is low and RST is
 high. After PD falls, its release passes two flip-flops, PHI1 first rises on
 the third CLK edge, and RST falls in the gap before the third PHI1. The
 filter is within its start-up limit (every OTA current within 5 % and every
-common mode within 10 mV) in under 100 us, 78.7 us at slow at worst with
+common mode within 10 mV) in under 100 us, 63.1 us at slow at worst with
 int1 extracted in the run of the performance table.
 
 In power-down the IBIAS pin is held at VDDA and the switch between the pin
@@ -83,13 +83,14 @@ open. VCM may stay driven. What the filter then draws from VDDA is leakage:
 ======  ========  ==================  ===============
 Corner  VDDA      Current from VDDA   IBIAS pin
 ======  ========  ==================  ===============
-typ     1.20 V    1.16 nA             1.20 V
-slow    1.08 V    0.14 nA             1.08 V
-fast    1.32 V    23.2 nA             1.32 V
+typ     1.20 V    1.28 nA             1.20 V
+slow    1.08 V    0.16 nA             1.08 V
+fast    1.32 V    26.4 nA             1.32 V
 ======  ========  ==================  ===============
 
-The figures come from the pd_current bench on commit 5bd3eff, with int1
-extracted and the rest on the schematic. It ramps the supply from zero with
+The figures come from the pd_current bench (`signoff sim` at the three
+corners on commit 22fbadf; the CI run of the performance table gives the
+same 26.4 nA at fast), with int1 extracted and the rest on the schematic. It ramps the supply from zero with
 PD high and CLK running and averages the supply current over the last
 10 us of a 40 us transient. The project's row holds the fast corner to
 40 nA.
@@ -194,7 +195,7 @@ performance table.
 =====================  ==============================================  ====================================
 Fault                  Slip                                            Caught by
 =====================  ==============================================  ====================================
-ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota2_gain_swing, 48.5 dB at slow
+ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota_margin, -151.9 mV at fast
 int1_open              a missing via on vbn_load in the drawn int1     lvs of int1, vbn_load split
 int2_c2_short          C2 typed out with 19 units instead of 21        model_f3db, 902.1 Hz at fast
 phasegen_early_phase   PHI1E decoded from the same counts as PHI1      logic_bench, 42 failures
@@ -204,14 +205,27 @@ Not run, and rows not met
 -------------------------
 
 - The noise stretch goal of 70 uVrms is missed at every corner, with
-  74.3 uVrms at slow the best and 80.8 uVrms at fast the worst (estimate,
-  int1 extracted, in the run of the performance table). Reaching it needs about 1.5 times the capacitance and
-  power, or an unswitched damping branch.
+  82.9 uVrms at slow the best and 90.5 uVrms at fast the worst (estimate
+  at 70 C, int1 extracted, in the run of the performance table). n_f is
+  the OTA's measured white noise in units of 16 kT/(3 g_m1), 2.14 to 2.18
+  over the crossings (make crossings, doc/notes/crossings.rst). No attempt
+  at the goal is recorded yet.
 - The plan's 40 mV margin above saturation on each device of the OTA stack
-  is not met at slow (24.7 mV in ota_gain on the schematic, in the run of
-  the performance table); three attempts and the
-  analysis are in doc/notes/input_pair_headroom.rst. It is the project's
-  budget and no row of the specification.
+  is not met: the worst device keeps 5.1 mV, the NMOS load at ff, 1.08 V
+  and 0 C, and 5.4 mV at ss, 1.08 V and 70 C (ota_gain on the schematic
+  at 27 points of process, supply and temperature, commit efbc3f4; 5.13
+  and 5.41 mV in the rows ota_margin_fast_cold and ota_margin_hot of the
+  run of the performance table). Every device stays in saturation at
+  every point. Three attempts and the analysis are in
+  doc/notes/headroom_hot.rst. It is the project's budget and no row of the
+  specification.
+- The ADC is told to sample at PHI1's falling edge, which kicks VOUT by
+  about 0.45 LSB, and the chip's ADC has no strobe that says when VOUT is
+  valid; every figure is read 10 ns ahead of that edge from a fixed 2 pF
+  load, not from a switched sampler (design review RC-3, open).
+- The model's THD without noise sits 10 to 15 dB below the transistors'
+  with no mechanism named, so its long-record THD is not the filter's;
+  take THD from the transistor rows (design review RC-4, open).
 - Noise is never simulated on the switched circuit. The estimate leaves out
   noise below 1 Hz, the driver ahead of the filter, and the part below fs/2
   of the switches, CMFB and bias lines in the frozen circuit.

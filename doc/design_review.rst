@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan had two reviews, the first build one, and the revised plan one
-more. Each table keeps the failing case, how serious it was, what we changed
+more. Each table keeps the failing case, how serious it was, what changed
 (or why nothing), and the test or run that covers it now. Where a run does
 not exist yet, the item stands in ``signoff/pending``.
 

@@ -1,7 +1,7 @@
 Error budget
 ============
 
-We size kutla-biquad from four budgets: noise, settling, finite gain and
+kutla-biquad is sized from four budgets: noise, settling, finite gain and
 capacitor ratio. Each budget below gives the figure it asks for, and the
 table at the end sets it against the bench that measures it. Numbers of the design come from ``kutla/filter.py``
 (the loop equations) and ``spice/gen_caparray.py`` (the unit counts).
@@ -127,8 +127,8 @@ budgeted at 45 uVrms. Each OTA's own noise inside the band, flicker and
 white from 1 Hz, reaches VOUT through the noise gain of its integrator and
 the loop: for OTA1 the virtual ground error enters INT1 as
 (1 + a1 + a4) e(n) - e(n-1), which is 2 e at low frequency, and for OTA2 the
-loop takes out the error at DC and passes it near the corner. We budget the
-two in-band terms at 21 and 15 uVrms. The total is then 89 uVrms, against
+loop takes out the error at DC and passes it near the corner. The two
+in-band terms are budgeted at 21 and 15 uVrms. The total is then 89 uVrms, against
 the design target of 90 uVrms and the specification's 100 uVrms.
 
 The noise bench computes the same sum from the netlist: the unit
@@ -150,8 +150,8 @@ The fast corner is 0.5 uVrms over the design target.
 Settling
 --------
 
-The time constant of each integrator is tau = C_L,eff / (beta gm). We budget
-tau = 1.0 us at ss and 1.08 V with the capacitors at wcs, which sets the gm
+The time constant of each integrator is tau = C_L,eff / (beta gm). The budget
+is tau = 1.0 us at ss and 1.08 V with the capacitors at wcs, which sets the gm
 of each OTA. The input pairs run in weak inversion, where gm = I/(n kT/q)
 falls as 1/T at a fixed tail current, so the budget is held at 70 C, where
 gm is about 20 % below its value at 0 C.
@@ -251,9 +251,9 @@ While PD is high every bias line is parked at a rail and the IBIAS pin is
 held at VDDA, so the reference delivers nothing and no branch carries a
 bias current. What the filter still draws from VDDA is the leakage of
 devices that hold a full VDDA across them, which grows more than a hundred
-times from slow to fast. We split the VDDA lead of every block and
-parking device with a 0 V source in the pd_current deck at each corner
-(int1 on the schematic, commit 186cbc5) and found:
+times from slow to fast. The VDDA lead of every block and parking
+device was split with a 0 V source in the pd_current deck at each corner
+(int1 on the schematic, commit 186cbc5):
 
 ==============================================  ======  ======  ======
 Leakage path, nA                                typ     slow    fast
@@ -267,14 +267,17 @@ rest of the bias cell and the integrators       -0.01   -0.01   1.11
 total                                           1.16    0.14    22.98
 ==============================================  ======  ======  ======
 
-The whole filter with int1 extracted draws 1.16 nA at typ, 0.14 nA at slow
-and 23.2 nA at fast (pd_current, commit 5bd3eff). Half of the fast figure
+The whole filter with int1 extracted drew 1.16 nA at typ, 0.14 nA at slow
+and 23.2 nA at fast (pd_current, commit 5bd3eff), which the table above
+splits; with the bias cell as built it draws 1.28, 0.16 and 26.4 nA
+(`signoff sim` of pd_current on commit 22fbadf), a rise that no run has
+split by device yet. Half of the fast figure
 comes from the minimum-length devices of the clock drivers, which leak
 whichever way their outputs rest, and more than a quarter from VICM, which
 is held at VDDA and tied to the inputs of both OTAs by RST.
 
 The project row holds the fast corner, where leakage is largest, to 40 nA.
-That is 1.7 times the fast figure, which leaves room for the local spread
+That is 1.5 times the fast figure, which leaves room for the local spread
 of the minimum-length devices that the corner models do not carry, and it
 stays well below the 100 nA that the reference or a single bias branch
 draws when power-down fails to stop it.
@@ -282,33 +285,41 @@ draws when power-down fails to stop it.
 Budget against simulation
 -------------------------
 
-The figures below are from the CI run of ``.ci/run`` on commit 55e8830 on
+The figures below are from the CI run of ``.ci/run`` on commit 22fbadf on
 2026-12-25, on the whole filter with int1 extracted (benches step, tones,
-thd, noise, loops, startup) and on the schematic blocks (ota_gain,
-tgate_rc, bias_start) at the same corners. The noise figures are
-estimates.
+thd, noise, startup) and on the schematic blocks (ota_gain, tgate_rc,
+bias_start) at the same corners; n_f is from `make crossings` on efbc3f4
+(ota_noise, schematic). The noise figures are estimates.
 
 ==================================  ========================  ==============================
 Quantity                            Budget                    Simulated
 ==================================  ========================  ==============================
-noise at 70 C                       82 uVrms, 90 target       77.1 typ, 74.2 slow, 80.7 fast
-C1, C4, C2, C6 terms at typ         31.1, 31.1, 31.8, 31.0    30.2, 30.2, 30.8, 30.1
+noise at 70 C                       89 uVrms, 90 target       86.3 typ, 82.9 slow, 90.5 fast
+C1, C4, C2, C6 terms at typ         35.9, 35.9, 36.6, 35.7    35.9, 35.9, 36.6, 35.7
 hold term at typ                    45 uVrms                  40.5 (42.2 at fast)
-in-band OTA1, OTA2 at typ           21, 15 uVrms              20.8, 14.0
-n_f                                 1.4 to 1.55               1.32 to 1.33 from gm, 1.45 to 1.47 from noise
-gm of OTA1, OTA2 at slow            10.3, 25 uS               15.6, 28.0 uS
-settling INT1, INT2 at slow         8.5 us                    5.30, 7.71 us
-switch time constant of C2, slow    0.15 us                   0.121 us
-A0 at +-0.15 V per side, slow       50 dB                     72.2, 72.9 dB
--3 dB corner                        +-2 %                     +0.03 % (1000.3 Hz at typ)
-DC gain                             +-0.1 dB                  -0.008 dB
-THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -92.6 dB slow, -91.5 dB typ
-power at 1.2 V, typ                 4.0 uW (3.34 uA)          4.03 uW (3.36 uA)
-bias start-up                       60 us                     36.4 us at slow
+in-band OTA1, OTA2 at typ           21, 15 uVrms              21.0, 13.3
+n_f                                 2.17 at 70 C              2.14 to 2.18 over the crossings
+gm of OTA1, OTA2 at slow, 70 C      10.3, 25 uS               12.5, 24.9 uS
+settling INT1, INT2 at slow, 0 C    8.5 us                    7.21, 7.18 us
+settling INT1, INT2 at slow, 70 C   8.5 us                    8.60, 8.69 us
+switch time constant of C2, slow    0.15 us                   0.126 us
+A0 at +-0.15 V per side, slow       50 dB                     70.5, 70.5 dB
+A0 at +-0.15 V per side, slow 70 C  50 dB                     67.0, 67.0 dB
+least margin above saturation       0 mV (40 mV plan)         5.1 mV, ff, 1.08 V, 0 C
+-3 dB corner                        +-2 %                     -0.002 % (999.98 Hz at typ)
+DC gain                             +-0.1 dB                  -0.005 dB at typ
+THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -93.0 dB slow, -93.7 dB typ
+THD at 0.6 Vpp, slow and 70 C       -50 dB                    -90.3 dB
+power at 1.2 V, typ                 4.25 uW (3.54 uA)         4.28 uW (3.57 uA)
+power-down current, fast            40 nA                     26.4 nA
+bias start-up                       60 us                     34.3 us at slow
 ==================================  ========================  ==============================
 
-Every budgeted figure is met but the power, which is 0.8 % over its budget
-(4.03 uW against 4.0 uW) and 0.97 uW under the specification's 5 uW. The n_f defined as
-1 + gm_load/gm_in comes out lower than the budget, while the noise-referred
-value of the OTA bench sits inside it. Every row of the specification that
-is built is met (README).
+The settling at slow and 70 C runs 1 to 2 % over the 8.5 us that the
+budget gives (0.10 and 0.19 us), and 1.3 us under the specification's
+10 us; the power is 0.7 % over the sum of its branches (the switch
+drivers' dynamic current and the leakage are not in that sum) and 0.72 uW
+under the specification's 5 uW. The noise at 70 C is 0.5 uVrms over the
+design target at fast, meets the specification's 100 uVrms at every corner
+and misses the 70 uVrms stretch goal (signoff/pending). Every row of the specification that is built is
+met (README).

@@ -6,7 +6,7 @@ M2.e to M5.e, M2.f to M5.f and TM2.bR) on a GDS with plain region arithmetic,
 and `make rules` runs it on INT1. It derives N+ Activ, substrate ties and
 wide lines as the IHP SG13G2 KLayout DRC deck does (sections 5.16, 5.17,
 5.25 and 7.2 of its rule tables). In two places it reads the rule more
-strictly than that deck, and we found both by running the deck on the drawn
+strictly than that deck; both showed when the deck ran on the drawn
 cases of tests/cases/rules.
 
 Latch-up

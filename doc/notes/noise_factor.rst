@@ -44,8 +44,8 @@ times the flicker corner.
 
 A post that exits with an error voids every row of its bench, so an OTA
 whose density does not fit leaves the ota_gain rows unmeasured. The planted
-OTA2 cascode fault does this. We ran the slow deck with that fault and the
-post by hand (schematic): OTA2 reads 48.49 dB at the worse swing end and its
+OTA2 cascode fault does this. The slow deck with that fault and the post,
+run outside CI (schematic), gave: OTA2 reads 48.49 dB at the worse swing end and its
 density misses white plus 1/f by 41.5 % rms, so the fault now fails
 ota2_gain_swing as unmeasured and no longer prints its 48.5 dB.
 
@@ -57,7 +57,7 @@ fitted up to 200 kHz, 1 MHz and 10 MHz, gave OTA1 57.70, 57.70 and
 Why n_f is near 2.2
 -------------------
 
-We ran the OTA bench deck of the after runs once more with .noise at 1 MHz
+The OTA bench deck of the after runs ran once more with .noise at 1 MHz
 and ngspice's per-device contributions (schematic, typ at 27 C and 70 C,
 slow at 0 C, fast at 70 C). The input pair carries 83 % of the output noise power
 and the four load devices 16 to 17 %, while the cascodes and the tail add
@@ -120,7 +120,7 @@ Q and agreement rows did not move (1000.12 Hz, 0.7085 and 0.014 %).
 The per-side formula counts the OTA's whole differential input noise at
 each virtual ground, where the fully differential circuit has half of it on
 each side with opposite signs, so the OTA part of every branch term above is
-a factor 2 high in power (doc/error_budget.rst). We kept the formula as it
+a factor 2 high in power (doc/error_budget.rst). The formula stays as it
 stands.
 
 CPU time of the runs (s), before / after: ota_gain 6.8 / 7.6 at typ (both

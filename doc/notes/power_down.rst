@@ -104,7 +104,7 @@ before, so every bias current is 0.12 % higher.
 The start-up at typ is half a period shorter. While RST is still high the
 tail currents overshoot, by 114 % before and 41 % after at the phase end
 31.9 us after PD falls, and after the change they are within 5 % at the
-next phase end, half a period sooner. We did not separate the part of the pin's charge, which now leaves
+next phase end, half a period sooner. No run has separated the part of the pin's charge, which now leaves
 VDDA at the release, from that of the bench's new reference.
 
 The pin's capacitance is dumped into the diode and vbn_load when PD falls.

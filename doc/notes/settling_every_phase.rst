@@ -1,7 +1,7 @@
 Settling judged on every phase
 ==============================
 
-We used to judge settling on one integration phase, the one with the
+Settling used to be judged on one integration phase, the one with the
 largest step, against 0.1 % of that phase's own step. A later phase with a
 smaller step but a slower path to its settled value was never looked at.
 

@@ -3,15 +3,19 @@
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass for the acoustic channel of a wearable sensor chip. It
 sits ahead of a 10-bit ADC, has its -3 dB corner at 1.00 kHz, runs at
-32 kS/s from a 1.024 MHz clock and draws about 4 uW (4.03 uW at typ, int1
+32 kS/s from a 1.024 MHz clock and draws about 4.3 uW (4.28 uW at typ, int1
 extracted, in the CI run of Results). It is built in IHP
 SG13G2 with sg13_lv MOS devices and cap_cmim capacitors. The sampling
 capacitors and the OTA currents follow from a written noise and settling
 budget ([doc/error_budget.rst](doc/error_budget.rst)), the OTAs are telescopic
-cascodes whose loads run at large overdrive so that their noise factor stays
-near 1.45 (ota_gain bench, schematic, 1.45 to 1.47 over the corners in the
-CI run of Results), and the OTA inputs sit at a replica-derived level VICM
-instead of VCM, so the stack keeps its headroom at 1.08 V and 0 C.
+cascodes whose loads run at large overdrive so that their noise factor n_f
+(the white input-referred noise in units of 16 kT/(3 g_m1)) stays near 2.15
+(ota_noise bench, schematic, 2.14 to 2.18 over the crossings of process,
+supply and temperature in `make crossings` on commit efbc3f4), and the OTA
+inputs sit at a replica-derived level VICM instead of VCM. Every OTA device
+stays in saturation at full swing over the whole specified range, with
+5.1 mV at the least (ota_gain at 27 points of process, supply and
+temperature, [doc/notes/headroom_hot.rst](doc/notes/headroom_hot.rst)).
 
 ```
              +------------------------------ kutla_biquad ------------------------------+
@@ -98,12 +102,12 @@ The drawn int1 covers 63,416 um² (int1.area_um2 of `signoff run
 signoff/int1.toml` in the same CI run). It passes DRC and LVS (328 devices
 and 24 ports), the project's own latch-up and wide-metal checks
 (`layout/rules.py`), and its own row: extracted INT1 alone settles to
-0.1 % in 7.27 us at slow on a full-scale step (share 1.002), against 10 us.
-Its extraction holds 2,308 fF of wiring (capacitance only).
+0.1 % in 7.33 us at slow on a full-scale step (share 1.002), against 10 us.
+Its extraction holds 2,312 fF of wiring (capacitance only).
 
 The four planted faults of `tests/faults/` were each caught in the same run:
 an open via on vbn_load in the drawn int1 (lvs), an OTA2 cascode gated by
-the wrong bias (ota2_gain_swing, 48.5 dB at slow), C2 of int2 two units
+the wrong bias (ota_margin, -151.9 mV at fast), C2 of int2 two units
 short a side (model_f3db, 902.1 Hz at fast, while the agreement row still
 passes) and an early phase that falls with its phase (logic_bench, 42
 failures).
