@@ -197,7 +197,7 @@ Fault                  Slip                                            Caught by
 =====================  ==============================================  ====================================
 ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota_margin, -151.9 mV at fast
 int1_open              a missing via on vbn_load in the drawn int1     lvs of int1, vbn_load split
-int2_c2_short          C2 typed out with 19 units instead of 21        model_f3db, 902.1 Hz at fast
+int2_c2_short          C2 typed out with 19 units instead of 21        model_f3db, 902.0 Hz at fast
 phasegen_early_phase   PHI1E decoded from the same counts as PHI1      logic_bench, 42 failures
 =====================  ==============================================  ====================================
 
@@ -223,9 +223,10 @@ Not run, and rows not met
   about 0.45 LSB, and the chip's ADC has no strobe that says when VOUT is
   valid; every figure is read 10 ns ahead of that edge from a fixed 2 pF
   load, not from a switched sampler (design review RC-3, open).
-- The model's THD without noise sits 10 to 15 dB below the transistors'
-  with no mechanism named, so its long-record THD is not the filter's;
-  take THD from the transistor rows (design review RC-4, open).
+- The model's THD without noise (-104.9 to -105.9 dB) sits 11 to 13 dB
+  below the transistors' (-93.0 to -93.7 dB) with no mechanism named, so
+  its long-record THD is not the filter's; take THD from the transistor
+  rows (design review RC-4, open).
 - Noise is never simulated on the switched circuit. The estimate leaves out
   noise below 1 Hz, the driver ahead of the filter, and the part below fs/2
   of the switches, CMFB and bias lines in the frozen circuit.

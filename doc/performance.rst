@@ -1,6 +1,6 @@
 .. Typed out by python3 -m kutla.datasheet from the run below; edit the script, not this file.
 
-Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an empty HOME, 2026-12-25.
+Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -28,93 +28,93 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      - met
    * - -3 dB corner fitted from the step response
      - 960 to 1040 Hz
-     - 1,000.3
-     - 1,000.2
      - 1,000.0
+     - 1,000.0
+     - 999.8
      - extracted
      - met
    * - -3 dB corner fitted from the step response, under mismatch
      - 960 to 1040 Hz
-     - 999.7 to 1,000.8 (8 samples)
+     - 999.8 to 1,000.3 (8 samples)
      -
      -
      - extracted
      - met
    * - DC gain fitted from the step response
      - -0.3 to 0.3 dB
-     - -0.0047
-     - -0.0035
-     - -0.0082
+     - -0.0049
+     - -0.0045
+     - -0.0084
      - extracted
      - met
    * - integrator step settling to 0.1%, each integrator
      - 10 us or less
      -
-     - 7.705
+     - 7.215
      -
      - extracted
      - met
    * - differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C
      - 100 uVrms or less
-     - 77.15 (temp=70)
-     - 74.28 (temp=70)
-     - 80.78 (temp=70)
+     - 86.31 (temp=70)
+     - 82.94 (temp=70)
+     - 90.49 (temp=70)
      - extracted, estimate
      - met
    * - stretch goal for the output noise, hot
      - 70 uVrms or less
-     - 77.15 (temp=70)
-     - 74.28 (temp=70)
-     - 80.78 (temp=70)
+     - 86.31 (temp=70)
+     - 82.94 (temp=70)
+     - 90.49 (temp=70)
      - extracted, estimate
      - stretch, missed
    * - THD at 0.6 Vpp differential and 500 Hz
      - -50 dB or less
-     - -91.5
-     - -92.65
-     - -89.45
+     - -93.7
+     - -93
+     - -93
      - extracted
      - met
    * - stretch goal for THD at typical
      - -60 dB or less
-     - -91.5
+     - -93.7
      -
      -
      - extracted
      - stretch, met
    * - analog supply power from a transient, with the bias reference
      - 5 uW or less
-     - 4.031
+     - 4.284
      -
      -
      - extracted
      - met
    * - differential loop phase margin of each integrator, in both phases
      - 60 deg or more
-     - 85.27
-     - 85.16
-     - 85.51
+     - 85.76
+     - 85.69
+     - 85.93
      - extracted
      - met
    * - common-mode feedback loop phase margin of each integrator, in both phases
      - 45 deg or more
-     - 82.23
-     - 82.24
-     - 82.22
+     - 83.84
+     - 83.86
+     - 83.86
      - extracted
      - met
    * - start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too
      - 100 us or less
+     - 47.48
      - 63.1
-     - 78.73
      - 31.85
      - extracted
      - met
    * - model -3 dB corner against the transistors at the same corner
      - 2 % or less
-     - 0.01392
-     - 0.00693
-     - 0.00822
+     - 0.005091
+     - 0.018
+     - 0.003481
      - model against extracted
      - met
    * - self-checking bench and reset test of the phase generator in Icarus
@@ -140,51 +140,51 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      - met
    * - pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80
      - 0.686 to 0.728
-     - 0.7085
-     - 0.7085
      - 0.7084
+     - 0.7084
+     - 0.7083
      - extracted
      - met
    * - each integrator's measured step against its full-scale step, so settling is judged on a full-scale step
      - 0.95 or more
-     - 0.9914
-     - 0.9915
-     - 0.9909
+     - 0.9912
+     - 0.9913
+     - 0.9906
      - extracted
      - met
    * - steady output common mode of each integrator against VCM at the end of each phase, both start-up runs
      - 10 mV or less
-     - 4.662
-     - 1.337
-     - 5.799
+     - 6.484
+     - 2.752
+     - 9.623
      - extracted
      - met
    * - RST falls inside the gap before PHI1, at least half a clock ahead of it
      - 0.5 to 1.95 us
-     - 0.976
-     - 0.979
      - 0.978
+     - 0.978
+     - 0.977
      - extracted
      - met
    * - series time constant of the two switches of the largest branch (C2) at VCM and VICM
      - 0.15 us or less
-     - 0.05562
-     - 0.1209
-     - 0.03306
+     - 0.05597
+     - 0.1263
+     - 0.0331
      - schematic
      - met
    * - OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end
      - 50 dB or more
-     - 72.51
-     - 72.18
-     - 71.81
+     - 70.38
+     - 70.51
+     - 69.68
      - schematic
      - met
    * - OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end
      - 50 dB or more
-     - 73.27
-     - 72.92
-     - 72.46
+     - 70.38
+     - 70.51
+     - 69.68
      - schematic
      - met
    * - worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF
@@ -196,23 +196,30 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      - met
    * - bias generator start-up from zero current after PD falls, inside RST
      - 60 us or less
-     - 31.38
-     - 36.4
-     - 24.56
+     - 27.84
+     - 34.28
+     - 20.12
      - schematic
+     - met
+   * - analog supply current in power-down from a transient, with the bias reference
+     - 40 nA or less
+     -
+     -
+     - 26.44
+     -
      - met
    * - -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot
      - 960 to 1040 Hz
-     - 1,000.1
-     - 1,000.3
+     - 999.9
      - 1,000.0
+     - 999.8
      - model
      - met
    * - pole Q of the model's own step
      - 0.686 to 0.728
-     - 0.7085
-     - 0.7085
+     - 0.7083
      - 0.7084
+     - 0.7083
      - model
      - met
    * - the self-checking bench and reset test on the flow's netlist with the kit's cell models
@@ -229,24 +236,52 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      -
      - routed netlist
      - met
+   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side around VCM
+     - 0 mV or more
+     - 8.719
+     - 10.63
+     - 5.501
+     - schematic
+     - met
+   * - integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot
+     - 10 us or less
+     -
+     - 8.695 (temp=70)
+     -
+     - extracted
+     - met
+   * - THD at 0.6 Vpp differential and 500 Hz, slow and hot
+     - -50 dB or less
+     -
+     - -90.25 (temp=70)
+     -
+     - extracted
+     - met
+   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, slow and hot
+     - 0 mV or more
+     -
+     - 5.41 (temp=70)
+     -
+     - schematic
+     - met
    * - OTA1 open-loop gain at +-0.15 V per side, slow and hot
      - 50 dB or more
      -
-     - 61.89 (temp=70)
+     - 66.97 (temp=70)
      -
      - schematic
      - met
    * - OTA2 open-loop gain at +-0.15 V per side, slow and hot
      - 50 dB or more
      -
-     - 61.64 (temp=70)
+     - 66.97 (temp=70)
      -
      - schematic
      - met
    * - bias generator start-up from zero current, slow and hot
      - 60 us or less
      -
-     - 36.4 (temp=70)
+     - 32.2 (temp=70)
      -
      - schematic
      - met
@@ -254,7 +289,7 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      - 0.15 us or less
      -
      -
-     - 0.04866 (vdd=1.08)
+     - 0.04881 (vdd=1.08)
      - schematic
      - met
    * - worst switch driver edge, slow and hot
@@ -262,6 +297,20 @@ Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an emp
      -
      - 4.38 (temp=70)
      -
+     - schematic
+     - met
+   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and cold at 1.08 V
+     - 0 mV or more
+     -
+     -
+     - 5.131 (temp=0 vdd=1.08)
+     - schematic
+     - met
+   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and hot at 1.08 V
+     - 0 mV or more
+     -
+     -
+     - 5.171 (vdd=1.08)
      - schematic
      - met
 
@@ -279,89 +328,101 @@ Model parameters and figures from the model bench, as it measured them at each c
      - 220.0
      - 180.4
    * - OTA1 gm (uS)
-     - 14.27
-     - 15.57
-     - 12.44
+     - 14.22
+     - 15.49
+     - 12.47
    * - OTA1 A0 at mid swing (dB)
-     - 73.24
-     - 73.39
-     - 72.43
+     - 70.91
+     - 71.07
+     - 70.24
    * - OTA1 A0 at +-0.15 V per side (dB)
-     - 72.51
-     - 72.18
-     - 71.81
+     - 70.38
+     - 70.51
+     - 69.68
    * - OTA1 n_f
-     - 1.433
-     - 1.422
-     - 1.45
+     - 2.159
+     - 2.144
+     - 2.182
    * - OTA1 white input noise (nV/rtHz)
-     - 57.7
-     - 52.5
-     - 66.48
+     - 57.92
+     - 52.75
+     - 66.5
    * - OTA2 gm (uS)
-     - 25.66
-     - 28.01
-     - 22.36
+     - 28.44
+     - 30.99
+     - 24.94
    * - OTA2 A0 at mid swing (dB)
-     - 74.02
-     - 74.21
-     - 73.11
+     - 70.91
+     - 71.07
+     - 70.24
    * - OTA2 A0 at +-0.15 V per side (dB)
-     - 73.27
-     - 72.92
-     - 72.46
+     - 70.38
+     - 70.51
+     - 69.68
    * - OTA2 n_f
-     - 1.433
-     - 1.423
-     - 1.451
+     - 2.159
+     - 2.144
+     - 2.182
    * - OTA2 white input noise (nV/rtHz)
-     - 43.03
-     - 39.15
-     - 49.59
+     - 40.96
+     - 37.3
+     - 47.02
    * - INT1 feedback factor
-     - 0.7614
-     - 0.764
-     - 0.7584
+     - 0.7615
+     - 0.7641
+     - 0.7585
    * - INT1 time constant (us)
-     - 0.8063
-     - 0.8015
-     - 0.8464
+     - 0.8089
+     - 0.8053
+     - 0.8442
    * - INT2 feedback factor
-     - 0.6478
-     - 0.6496
-     - 0.6458
+     - 0.6457
+     - 0.6477
+     - 0.6435
    * - INT2 time constant (us)
-     - 0.9882
-     - 0.9795
-     - 1.041
+     - 0.8964
+     - 0.8897
+     - 0.9389
    * - model -3 dB corner (Hz)
-     - 1,000.1
-     - 1,000.3
+     - 999.9
      - 1,000.0
+     - 999.8
    * - model Q
-     - 0.7085
-     - 0.7085
+     - 0.7083
      - 0.7084
+     - 0.7083
    * - transistor step -3 dB corner (Hz)
-     - 1,000.3
-     - 1,000.2
      - 1,000.0
+     - 1,000.2
+     - 999.8
    * - model against transistors (%)
-     - 0.01392
-     - 0.00693
-     - 0.00822
+     - 0.005091
+     - 0.018
+     - 0.003481
    * - model THD, long record (dB)
-     - -93.62
-     - -93.28
-     - -92.77
+     - -92.45
+     - -93.14
+     - -91.4
    * - model THD, long record without noise (dB)
+     - -105.9
      - -105.7
-     - -101.1
-     - -106.2
+     - -104.9
    * - model SNR, 0 to 16 kHz (dB)
-     - 68.87
-     - 69.63
-     - 67.88
+     - 67.55
+     - 68.33
+     - 66.55
+
+Differential output offset over the 8 mismatch samples of the step at typ (offset_mv, the constant term of each sample's step fit, with int1 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - value
+   * - mean (mV)
+     - -0.2185
+   * - standard deviation, n - 1 (mV)
+     - 0.5022
 
 Phase generator after the stock flow (phasegen_flow, slow and fast Liberty with a 5 % derate):
 

@@ -156,3 +156,28 @@ of one bench on one thread unless a line says otherwise, CPU from `time`:
   50 to 58 s a corner; model 257 s; pd_current 9 to 10 s; int1's own
   signoff run 77 s; step at typ 196 s; make main 11 min 34 s of wall time
   and 910 CPU seconds with step and tones side by side.
+
+CI runs, 8 cores, clean clone with an empty HOME:
+
+- 1aae137 (XN1A at 24.7 um, the model bench's block deck still without the
+  bias hold): 39 min 56 s of wall time and 12,074 CPU seconds (11,986 user,
+  88 system); it failed, because the model bench stopped at slow on a false
+  operating point (ota_gain_false_op.rst). Every other row gave the figures
+  of the run below.
+- 22fbadf: 44 min 37 s of wall time and 12,526 CPU seconds (12,432 user,
+  94 system), inside the budget of 45 minutes and 13,000 CPU seconds but
+  with 23 s of wall time to spare. The spec check of the filter took
+  2,012 s (1,457 s in the run of b6f8b39), its faults 566 s and int1's
+  spec check 67 s. Wall time of each whole-filter simulation, from its
+  command and log files: thd 974 to 1,004 s a corner, tones 742 to 756 s,
+  step 245 to 272 s at typ and its samples, 392 s at slow and 381 s at
+  slow and 70 C. The command benches printed startup 187 to 224 s, model
+  285 to 301 s, loops 72 to 73 s, noise 60 to 64 s and phasegen_flow 58 s.
+
+What the rows at the worst corner cost in that run: thd_hot about 980 s
+and settling_hot about 380 s of one core each, the three ota_margin rows
+away from the locked corners and pd_current about 10 s each. thd_hot is
+now one of the five longest simulations, and with the thd runs of the
+locked corners it sets the tail of the spec check; the wall time of the
+whole run sits at the edge of its budget, so the next row that adds a
+whole-filter run at a fourth point needs time taken elsewhere first.

@@ -42,46 +42,53 @@ the model's parameters, the phase generator's figures and the main curves.
 
 <!-- results table, typed out by python3 -m kutla.datasheet -->
 
-Figures of the CI run of .ci/run on commit b6f8b39, on a clean clone with an empty HOME, 2026-12-25.
+Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | 4 kHz attenuation against 500 Hz, whole circuit with its logic, typical | 20 dB or more | 23.46 |  |  | extracted | met |
 | 4 kHz attenuation against 500 Hz, whole circuit with its logic | 20 dB or more | 23.46 | 23.46 | 23.46 | extracted | met |
-| -3 dB corner fitted from the step response | 960 to 1040 Hz | 1,000.3 | 1,000.2 | 1,000.0 | extracted | met |
-| -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.7 to 1,000.8 (8 samples) |  |  | extracted | met |
-| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0047 | -0.0035 | -0.0082 | extracted | met |
-| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.705 |  | extracted | met |
-| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 77.15 (temp=70) | 74.28 (temp=70) | 80.78 (temp=70) | extracted, estimate | met |
-| stretch goal for the output noise, hot | 70 uVrms or less | 77.15 (temp=70) | 74.28 (temp=70) | 80.78 (temp=70) | extracted, estimate | stretch, missed |
-| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -91.5 | -92.65 | -89.45 | extracted | met |
-| stretch goal for THD at typical | -60 dB or less | -91.5 |  |  | extracted | stretch, met |
-| analog supply power from a transient, with the bias reference | 5 uW or less | 4.031 |  |  | extracted | met |
-| differential loop phase margin of each integrator, in both phases | 60 deg or more | 85.27 | 85.16 | 85.51 | extracted | met |
-| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 82.23 | 82.24 | 82.22 | extracted | met |
-| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 63.1 | 78.73 | 31.85 | extracted | met |
-| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.01392 | 0.00693 | 0.00822 | model against extracted | met |
+| -3 dB corner fitted from the step response | 960 to 1040 Hz | 1,000.0 | 1,000.0 | 999.8 | extracted | met |
+| -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.8 to 1,000.3 (8 samples) |  |  | extracted | met |
+| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0049 | -0.0045 | -0.0084 | extracted | met |
+| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.215 |  | extracted | met |
+| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 86.31 (temp=70) | 82.94 (temp=70) | 90.49 (temp=70) | extracted, estimate | met |
+| stretch goal for the output noise, hot | 70 uVrms or less | 86.31 (temp=70) | 82.94 (temp=70) | 90.49 (temp=70) | extracted, estimate | stretch, missed |
+| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -93.7 | -93 | -93 | extracted | met |
+| stretch goal for THD at typical | -60 dB or less | -93.7 |  |  | extracted | stretch, met |
+| analog supply power from a transient, with the bias reference | 5 uW or less | 4.284 |  |  | extracted | met |
+| differential loop phase margin of each integrator, in both phases | 60 deg or more | 85.76 | 85.69 | 85.93 | extracted | met |
+| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 83.84 | 83.86 | 83.86 | extracted | met |
+| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 47.48 | 63.1 | 31.85 | extracted | met |
+| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.005091 | 0.018 | 0.003481 | model against extracted | met |
 | self-checking bench and reset test of the phase generator in Icarus | 0 or less | 0 |  |  | RTL | met |
 | setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate | 0 ns or more | 0.1274 |  |  | routed netlist | met |
 | routing violations of the phase generator after the stock flow | 0 or less | 0 |  |  | routed netlist | met |
-| pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7085 | 0.7085 | 0.7084 | extracted | met |
-| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9914 | 0.9915 | 0.9909 | extracted | met |
-| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 4.662 | 1.337 | 5.799 | extracted | met |
-| RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.976 | 0.979 | 0.978 | extracted | met |
-| series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.05562 | 0.1209 | 0.03306 | schematic | met |
-| OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 72.51 | 72.18 | 71.81 | schematic | met |
-| OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 73.27 | 72.92 | 72.46 | schematic | met |
+| pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7084 | 0.7084 | 0.7083 | extracted | met |
+| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9912 | 0.9913 | 0.9906 | extracted | met |
+| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 6.484 | 2.752 | 9.623 | extracted | met |
+| RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.978 | 0.978 | 0.977 | extracted | met |
+| series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.05597 | 0.1263 | 0.0331 | schematic | met |
+| OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
+| OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
 | worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF | 20 ns or less | 2.645 | 4.199 | 1.827 | schematic | met |
-| bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 31.38 | 36.4 | 24.56 | schematic | met |
-| -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 1,000.1 | 1,000.3 | 1,000.0 | model | met |
-| pole Q of the model's own step | 0.686 to 0.728 | 0.7085 | 0.7085 | 0.7084 | model | met |
+| bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 27.84 | 34.28 | 20.12 | schematic | met |
+| analog supply current in power-down from a transient, with the bias reference | 40 nA or less |  |  | 26.44 |  | met |
+| -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 999.9 | 1,000.0 | 999.8 | model | met |
+| pole Q of the model's own step | 0.686 to 0.728 | 0.7083 | 0.7084 | 0.7083 | model | met |
 | the self-checking bench and reset test on the flow's netlist with the kit's cell models | 0 or less | 0 |  |  | routed netlist | met |
 | slew, capacitance and fanout violations of the routed phase generator | 0 or less | 0 |  |  | routed netlist | met |
-| OTA1 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 61.89 (temp=70) |  | schematic | met |
-| OTA2 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 61.64 (temp=70) |  | schematic | met |
-| bias generator start-up from zero current, slow and hot | 60 us or less |  | 36.4 (temp=70) |  | schematic | met |
-| series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.04866 (vdd=1.08) | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side around VCM | 0 mV or more | 8.719 | 10.63 | 5.501 | schematic | met |
+| integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot | 10 us or less |  | 8.695 (temp=70) |  | extracted | met |
+| THD at 0.6 Vpp differential and 500 Hz, slow and hot | -50 dB or less |  | -90.25 (temp=70) |  | extracted | met |
+| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, slow and hot | 0 mV or more |  | 5.41 (temp=70) |  | schematic | met |
+| OTA1 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
+| OTA2 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
+| bias generator start-up from zero current, slow and hot | 60 us or less |  | 32.2 (temp=70) |  | schematic | met |
+| series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.04881 (vdd=1.08) | schematic | met |
 | worst switch driver edge, slow and hot | 20 ns or less |  | 4.38 (temp=70) |  | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and cold at 1.08 V | 0 mV or more |  |  | 5.131 (temp=0 vdd=1.08) | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and hot at 1.08 V | 0 mV or more |  |  | 5.171 (vdd=1.08) | schematic | met |
 
 <!-- end of results table -->
 
@@ -108,7 +115,7 @@ Its extraction holds 2,312 fF of wiring (capacitance only).
 The four planted faults of `tests/faults/` were each caught in the same run:
 an open via on vbn_load in the drawn int1 (lvs), an OTA2 cascode gated by
 the wrong bias (ota_margin, -151.9 mV at fast), C2 of int2 two units
-short a side (model_f3db, 902.1 Hz at fast, while the agreement row still
+short a side (model_f3db, 902.0 Hz at fast, while the agreement row still
 passes) and an early phase that falls with its phase (logic_bench, 42
 failures).
 
