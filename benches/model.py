@@ -37,25 +37,7 @@ XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
 {otas}
 VTARGET target 0 0
 
-* BIAS HOLD
-* As in ota_gain.sp (doc/notes/ota_gain_false_op.rst): the bias cell starts up in a transient,
-* and each of its five lines is then held at its settled level through 1e12 H, a short at DC
-* and open from 1 Hz up, so no operating point can land the bias cell in a false state.
-VHBL hbl 0 0
-LHBL hbl hbl_l 1e12
-RHBL hbl_l vbn_load 1e15
-VHBC hbc 0 0
-LHBC hbc hbc_l 1e12
-RHBC hbc_l vbn_cas 1e15
-VHPT hpt 0 0
-LHPT hpt hpt_l 1e12
-RHPT hpt_l vbp_tail 1e15
-VHPC hpc 0 0
-LHPC hpc hpc_l 1e12
-RHPC hpc_l vbp_cas 1e15
-VHIC hic 0 0
-LHIC hic hic_l 1e12
-RHIC hic_l vicm 1e15
+.include {hold}
 
 * UNIT CAPACITOR AND KIT WIRE LOAD
 XCU unit_top 0 cunit
@@ -70,34 +52,21 @@ VCW wire_top 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-set numdgt = 12
-
-* BIAS START-UP, THEN THE HOLDS
-tran 0.5u 300u
-let last = length(time) - 1
-meas tran cas_250 find v(vbn_cas) at=250u
-meas tran tail_250 find v(vbp_tail) at=250u
-let drift_cas = abs(v(vbn_cas)[last] - cas_250)
-let drift_tail = abs(v(vbp_tail)[last] - tail_250)
-if (drift_cas > 20e-6) | (drift_tail > 20e-6)
-  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_tail $&drift_tail V over the last 50 us"
-  quit 1
+* OPERATING POINTS
+* Each level's operating point, both OTAs at once, must have the bias cell agree with the holds
+* of bias_hold.inc and the outputs at their targets, or the run ends with an error. Each later
+* ac at a level solves the same circuit from the same start, so this check stands for it.
+foreach level {levels}
+  alter vtarget dc=$level
+  op
+  let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
+  let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - $level) + abs(v(outp2) - v(outn2) - $level))
+  let cm_mv = 1e3 * (abs(v(outp1) + v(outn1) - 2*v(vcm)) + abs(v(outp2) + v(outn2) - 2*v(vcm))) / 2
+  if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
+    echo "error: operating point at level $level off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
+    quit 1
+  end
 end
-let hold = v(vbn_load)[last]
-alter vhbl dc = $&hold
-let hold = v(vbn_cas)[last]
-alter vhbc dc = $&hold
-let hold = v(vbp_tail)[last]
-alter vhpt dc = $&hold
-let hold = v(vbp_cas)[last]
-alter vhpc dc = $&hold
-let hold = v(vicm)[last]
-alter vhic dc = $&hold
-alter rhbl r = 1
-alter rhbc r = 1
-alter rhpt r = 1
-alter rhpc r = 1
-alter rhic r = 1
 setplot const
 
 * UNIT AND WIRE LOAD
@@ -164,18 +133,9 @@ CL{n}N outn{n} 0 5p
 CS{n} outp{n} cs{n} 1e-15
 VS{n} cs{n} outn{n} 0"""
 
-# The op before each ac checks the point that the ac solves again from the same start.
 GAIN_LINES = """alter vac1 ac={first}
 alter vac2 ac={second}
 alter vtarget dc={level}
-op
-let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
-let off_mv = 1e3 * abs(v(outp{n}) - v(outn{n}) - ({level}))
-let cm_mv = 1e3 * abs(v(outp{n}) + v(outn{n}) - 2*v(vcm)) / 2
-if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
-  echo "error: OTA{n} operating point at level {level} off: $&hold_na nA in the bias holds, differential output $&off_mv mV and common mode $&cm_mv mV from their levels"
-  quit 1
-end
 ac lin 1 1 1
 let ota{n}_a0_{name}_db = db(mag(v(outp{n})-v(outn{n})))
 print ota{n}_a0_{name}_db"""
@@ -212,6 +172,8 @@ def block_deck(run):
     if None in cells:
         raise frozen.BenchError("the netlist defines no bias or no cunit subcircuit")
     return BLOCK_DECK.format(header=run.header, ota=frozen.ROOT / "spice/ota.spice",
+                             hold=frozen.ROOT / "benches/bias_hold.inc",
+                             levels=f"{-model.SWING:g} 0 {model.SWING:g}",
                              cells="\n".join(cells[0] + cells[1]), otas=otas, gains="\n".join(gains),
                              unit_hz=model.UNIT_HZ, input_hz=model.INPUT_HZ)
 

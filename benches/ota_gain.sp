@@ -46,64 +46,29 @@ VS2 cs2 outn2 0
 
 VTARGET target 0 0
 
-* BIAS HOLD
-* The bias cell's DC solution is hard for Newton: with the outputs away from VCM the operating
-* point landed with vbn_cas 0.22 V or 20 to 40 mV off, states that a transient leaves within
-* 20 us (doc/notes/ota_gain_false_op.rst). So the bias cell starts up in a transient first, as on
-* the chip, and each of its five output lines is then held at the level it settled to, through
-* 1e12 H: a short at DC, 6e12 ohm at 1 Hz, so gain, gm and noise see the bias cell as it is.
-* The series resistor is 1e15 ohm during the start-up and 1 ohm after. The current in each hold
-* shows whether the bias cell agrees with its held level in every operating point below.
-VHBL hbl 0 0
-LHBL hbl hbl_l 1e12
-RHBL hbl_l vbn_load 1e15
-VHBC hbc 0 0
-LHBC hbc hbc_l 1e12
-RHBC hbc_l vbn_cas 1e15
-VHPT hpt 0 0
-LHPT hpt hpt_l 1e12
-RHPT hpt_l vbp_tail 1e15
-VHPC hpc 0 0
-LHPC hpc hpc_l 1e12
-RHPC hpc_l vbp_cas 1e15
-VHIC hic 0 0
-LHIC hic hic_l 1e12
-RHIC hic_l vicm 1e15
+.include bias_hold.inc
 
 .nodeset v(ibias)=0.4 v(xbias.ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={vdd-0.45} v(vbp_cas)={vdd-0.65}
 + v(vicm)={vdd-0.45} v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
 .options method=gear reltol=1e-4
 
 .control
-set numdgt = 12
-* BIAS START-UP
-* 300 us from the supplies on, against 20 to 35 us for the bias cell to start (bias_start). The
-* lines must not move by more than 20 uV over the last 50 us, or the run ends with an error.
-tran 0.5u 300u
-let last = length(time) - 1
-meas tran cas_250 find v(vbn_cas) at=250u
-meas tran tail_250 find v(vbp_tail) at=250u
-let drift_cas = abs(v(vbn_cas)[last] - cas_250)
-let drift_tail = abs(v(vbp_tail)[last] - tail_250)
-if (drift_cas > 20e-6) | (drift_tail > 20e-6)
-  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_tail $&drift_tail V over the last 50 us"
-  quit 1
+* OPERATING POINTS
+* Each level's operating point, both OTAs at once, must have the bias cell agree with its holds
+* and the outputs at their targets, or the run ends with an error and prints no figure. Each
+* later op and ac at a level solves the same circuit from the same start, so this check stands
+* for them.
+foreach level -0.3 0 0.3
+  alter vtarget dc=$level
+  op
+  let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
+  let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - $level) + abs(v(outp2) - v(outn2) - $level))
+  let cm_mv = 1e3 * (abs(v(outp1) + v(outn1) - 2*v(vcm)) + abs(v(outp2) + v(outn2) - 2*v(vcm))) / 2
+  if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
+    echo "error: operating point at level $level off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
+    quit 1
+  end
 end
-let hold = v(vbn_load)[last]
-alter vhbl dc = $&hold
-let hold = v(vbn_cas)[last]
-alter vhbc dc = $&hold
-let hold = v(vbp_tail)[last]
-alter vhpt dc = $&hold
-let hold = v(vbp_cas)[last]
-alter vhpc dc = $&hold
-let hold = v(vicm)[last]
-alter vhic dc = $&hold
-alter rhbl r = 1
-alter rhbc r = 1
-alter rhpt r = 1
-alter rhpc r = 1
-alter rhic r = 1
 setplot const
 
 * DC gain at 1 Hz, outputs at VCM - 0.15, VCM and VCM + 0.15 V per side
@@ -119,14 +84,6 @@ foreach ota 1 2
   let index = 0
   foreach level -0.3 0 0.3
     alter vtarget dc=$level
-    op
-    let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
-    let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - $level) + abs(v(outp2) - v(outn2) - $level))
-    let cm_mv = 1e3 * (abs(v(outp1) + v(outn1) - 2*v(vcm)) + abs(v(outp2) + v(outn2) - 2*v(vcm))) / 2
-    if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
-      echo "error: operating point at level $level off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
-      quit 1
-    end
     ac lin 1 1 1
     let adb[index] = db(mag(v(outp$ota)-v(outn$ota)))
     let index = index + 1
@@ -155,13 +112,6 @@ foreach ota 1 2
     end
     alter vtarget dc=$level
     op
-    let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
-    let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - $level) + abs(v(outp2) - v(outn2) - $level))
-    let cm_mv = 1e3 * (abs(v(outp1) + v(outn1) - 2*v(vcm)) + abs(v(outp2) + v(outn2) - 2*v(vcm))) / 2
-    if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
-      echo "error: operating point at level $level off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
-      quit 1
-    end
     let tail = @n.xota{$ota}.xmt.nsg13_lv_pmos[vds] - @n.xota{$ota}.xmt.nsg13_lv_pmos[vdss]
     let pair = min(@n.xota{$ota}.xm1.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm1.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm2.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm2.nsg13_lv_pmos[vdss])
     let pcas = min(@n.xota{$ota}.xm3.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm3.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm4.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm4.nsg13_lv_pmos[vdss])

@@ -51,8 +51,12 @@ deck of its own, which kept the nodesets alone. After XN1A went to
 gain at -92.9 dB ('no amplifier'), the same false state, and so
 model_agreement, model_f3db and model_q gave no value and the planted C2
 slip could catch nothing. The block deck now starts the bias cell up and
-holds its lines in the same way, with the same checks before each gain
-point. `signoff sim` of model at slow, typ and fast, side by side, then
+holds its lines in the same way, with the same checks at each gain level.
+Both decks take the start-up and the holds from one file,
+benches/bias_hold.inc, and each checks its three levels once, both OTAs
+together, before its gain and margin analyses (which solve the same
+circuit from the same start); the 27-point sweep gave the same figures
+after that change as before it. `signoff sim` of model at slow, typ and fast, side by side, then
 met all three rows (agreement 0.0035 to 0.018 %, f3db 999.8 to 1000 Hz;
 5 min 12 s of wall time, 907 s of CPU), and its OTA1 figures at slow
 equal ota_gain's (A0 70.51 dB at the swing ends, n_f 2.144).
