@@ -100,13 +100,18 @@ def ota_parameters(values, f, density, ota, kelvin):
         raise MeasurementError(f"{ota}: gm {gm:.4g} S and tail {tail:.4g} A must be positive")
     if min(gains.values()) <= 0:
         raise MeasurementError(f"{ota}: open-loop gain of {min(gains.values()):.4g} dB is no amplifier")
-    try:
-        nf, white, flicker = sampled.noise_factor(f, density, gm, kelvin)
-    except MeasurementError as error:
-        raise MeasurementError(f"{ota}: {error}") from None
+    nf, white, flicker = ota_noise_factor(ota, f, density, gm, kelvin)
     return {"gm": gm, "tail": tail, "input_cap": input_cap, "a0_low_db": gains["low"],
             "a0_mid_db": gains["mid"], "a0_high_db": gains["high"], "white": white,
             "flicker": flicker, "nf": nf}
+
+
+def ota_noise_factor(ota, f, density, gm, kelvin):
+    """sampled.noise_factor of one OTA, with the OTA named in any failure."""
+    try:
+        return sampled.noise_factor(f, density, gm, kelvin)
+    except MeasurementError as error:
+        raise MeasurementError(f"{ota}: {error}") from None
 
 
 def ota_bench_noise(text, folder):
@@ -119,10 +124,7 @@ def ota_bench_noise(text, folder):
     for ota in OTAS:
         gm = values[f"{ota}_gm_us"] * 1e-6
         f, density = sampled.read_spectrum(Path(folder) / f"{ota}_noise.dat")
-        try:
-            nf, white, flicker = sampled.noise_factor(f, density, gm, values["temperature_k"])
-        except MeasurementError as error:
-            raise MeasurementError(f"{ota}: {error}") from None
+        nf, white, flicker = ota_noise_factor(ota, f, density, gm, values["temperature_k"])
         found[ota] = {"gm": gm, "nf": nf, "white": white, "flicker": flicker}
     return found
 
