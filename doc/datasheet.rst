@@ -208,7 +208,8 @@ Not run, and rows not met
   82.9 uVrms at slow the best and 90.5 uVrms at fast the worst (estimate
   at 70 C, int1 extracted, in the run of the performance table). n_f is
   the OTA's measured white noise in units of 16 kT/(3 g_m1), 2.14 to 2.18
-  over the crossings (make crossings, doc/notes/crossings.rst). No attempt
+  over the crossings (ota_noise on the schematic, make crossings on commit
+  efbc3f4, doc/notes/crossings.rst). No attempt
   at the goal is recorded yet.
 - The plan's 40 mV margin above saturation on each device of the OTA stack
   is not met: the worst device keeps 5.1 mV, the NMOS load at ff, 1.08 V
@@ -223,8 +224,9 @@ Not run, and rows not met
   about 0.45 LSB, and the chip's ADC has no strobe that says when VOUT is
   valid; every figure is read 10 ns ahead of that edge from a fixed 2 pF
   load, not from a switched sampler (design review RC-3, open).
-- The model's THD without noise (-104.9 to -105.9 dB) sits 11 to 13 dB
-  below the transistors' (-93.0 to -93.7 dB) with no mechanism named, so
+- The model's THD without noise (-104.9 to -105.9 dB, model) sits 11 to
+  13 dB below the transistors' (-93.0 to -93.7 dB, int1 extracted), both
+  in the run of the performance table, with no mechanism named, so
   its long-record THD is not the filter's; take THD from the transistor
   rows (design review RC-4, open).
 - Noise is never simulated on the switched circuit. The estimate leaves out

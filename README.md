@@ -14,8 +14,9 @@ cascodes whose loads run at large overdrive so that their noise factor n_f
 supply and temperature in `make crossings` on commit efbc3f4), and the OTA
 inputs sit at a replica-derived level VICM instead of VCM. Every OTA device
 stays in saturation at full swing over the whole specified range, with
-5.1 mV at the least (ota_gain at 27 points of process, supply and
-temperature, [doc/notes/headroom_hot.rst](doc/notes/headroom_hot.rst)).
+5.1 mV at the least (ota_gain on the schematic at 27 points of process,
+supply and temperature, `signoff sim` on commit efbc3f4,
+[doc/notes/headroom_hot.rst](doc/notes/headroom_hot.rst)).
 
 ```
              +------------------------------ kutla_biquad ------------------------------+
@@ -114,8 +115,8 @@ Its extraction holds 2,312 fF of wiring (capacitance only).
 
 The four planted faults of `tests/faults/` were each caught in the same run:
 an open via on vbn_load in the drawn int1 (lvs), an OTA2 cascode gated by
-the wrong bias (ota_margin, -151.9 mV at fast), C2 of int2 two units
-short a side (model_f3db, 902.0 Hz at fast, while the agreement row still
+the wrong bias (ota_margin on the schematic, -151.9 mV at fast), C2 of int2 two units
+short a side (model_f3db of the model, 902.0 Hz at fast, while the agreement row still
 passes) and an early phase that falls with its phase (logic_bench, 42
 failures).
 
