@@ -4,11 +4,12 @@
 module phasegen_tb;
 
   localparam real CLK_PERIOD = 976.5625;
-  localparam real SAMPLE_DELAY = 200.0;  // after each rising CLK edge
+  localparam real CHECK_DELAY = 200.0;  // after each rising CLK edge
   localparam real NEAR_EDGE = 10.0;
   localparam real MID_CYCLE = 400.0;
   localparam real PD_SETTLE = 2.0;  // from PD rising to its check, no CLK edge between
   localparam real SHORT_PULSE = 50.0;
+  localparam real OUTPUT_SETTLE = 1.0;  // the cell models carry no delay
 
   localparam int PERIOD_COUNTS = 32;
   localparam int FIRST_PHI1_EDGE = 3;  // PD release passes two flip-flops
@@ -18,22 +19,31 @@ module phasegen_tb;
 
   logic clk;
   logic pd;
-  logic phi1, phi1e, phi2, phi2e, rst;
+  logic phi1, phi1e, phi2, phi2e, rst, sample;
 
   int edges_since_release;  // 0 while PD is high
   int clock_edges;
+  realtime last_edge_at;
   int checks;
   int failures;
 
-  phasegen dut (.clk, .pd, .phi1, .phi1e, .phi2, .phi2e, .rst);
+  phasegen dut (.clk, .pd, .phi1, .phi1e, .phi2, .phi2e, .rst, .sample);
 
   // CLOCK
+  // Each rising edge is numbered and timed before CLK moves. The gate-level outputs
+  // change in the same time step as the edge, and must never be seen ahead of it.
   initial clk = 1'b0;
-  always #(CLK_PERIOD / 2) clk = ~clk;
+  always #(CLK_PERIOD / 2) begin
+    if (!clk) begin
+      clock_edges = clock_edges + 1;
+      last_edge_at = $realtime;
+    end
+    clk = ~clk;
+  end
 
   // REFERENCE MODEL
   typedef struct packed {
-    logic phi1, phi1e, phi2, phi2e, rst;
+    logic phi1, phi1e, phi2, phi2e, rst, sample;
   } outputs_t;
 
   function automatic outputs_t expected(int edges);
@@ -48,15 +58,14 @@ module phasegen_tb;
     want.phi1e = count <= 12;
     want.phi2 = count >= 16 && count <= 29;
     want.phi2e = count >= 16 && count <= 28;
+    want.sample = !want.rst && count >= 2 && count <= 11;
     return want;
   endfunction
 
   always @(posedge pd) edges_since_release = 0;
 
-  always @(posedge clk) begin
-    clock_edges = clock_edges + 1;
+  always @(posedge clk)
     if (!pd) edges_since_release = edges_since_release + 1;
-  end
 
   // CHECKS
   task automatic check_signal(string name, logic actual, logic want, string where);
@@ -77,11 +86,60 @@ module phasegen_tb;
     check_signal("PHI2", phi2, want.phi2, where);
     check_signal("PHI2E", phi2e, want.phi2e, where);
     check_signal("RST", rst, want.rst, where);
+    check_signal("SAMPLE", sample, want.sample, where);
   endtask
 
+  task automatic check_rule(logic held, string rule);
+    checks = checks + 1;
+    if (held !== 1'b1) begin
+      failures = failures + 1;
+      if (failures <= REPORTED)
+        $display("FAIL at %0.3f ns, edge %0d since release: %s", $realtime, edges_since_release, rule);
+    end
+  endtask
+
+  // SAMPLE TIMING
+  // Only what moves while PD is low is timed here, because PD takes every output low at once.
+  int sample_moved_edge = -1;
+  int phases_moved_edge = -1;
+  int sample_fell_edge = -1;  // -1 once PHI1 has fallen after it
+  int phi1_fell_edge = -1;
+
+  always @(sample)
+    if (pd === 1'b0) begin
+      sample_moved_edge = clock_edges;
+      if (sample === 1'b0) sample_fell_edge = clock_edges;
+      check_rule($realtime - last_edge_at <= OUTPUT_SETTLE, "SAMPLE moved between CLK edges");
+    end
+
+  always @(phi1 or phi1e or phi2 or phi2e)
+    if (pd === 1'b0) phases_moved_edge = clock_edges;
+
+  always @(negedge phi1)
+    if (pd === 1'b0) phi1_fell_edge = clock_edges;
+    else sample_fell_edge = -1;
+
+  // The outputs that one event moves change in successive delta cycles, so the
+  // window is judged once they have all settled.
+  always @(sample or phi1 or phi1e or rst)
+    fork
+      begin
+        #(OUTPUT_SETTLE);
+        check_rule(sample === 1'b0 || (phi1 === 1'b1 && phi1e === 1'b1 && rst === 1'b0),
+                   $sformatf("SAMPLE is %b with PHI1 %b, PHI1E %b and RST %b", sample, phi1, phi1e, rst));
+      end
+    join_none
+
   always @(posedge clk) begin
-    #(SAMPLE_DELAY);
+    #(CHECK_DELAY);
     check_outputs("after CLK");
+    check_rule(sample_moved_edge != clock_edges || phases_moved_edge != clock_edges,
+               "SAMPLE moved on the same CLK edge as a phase");
+    if (phi1_fell_edge == clock_edges) begin
+      if (sample_fell_edge >= 0)
+        check_rule(sample_fell_edge < clock_edges, "SAMPLE fell less than one CLK period before PHI1");
+      sample_fell_edge = -1;
+    end
   end
 
   always @(posedge clk)

@@ -8,7 +8,8 @@ module phasegen (
     output logic phi1e,
     output logic phi2,
     output logic phi2e,
-    output logic rst
+    output logic rst,
+    output logic sample
 );
 
   logic [1:0] pd_sync;
@@ -45,6 +46,13 @@ module phasegen (
       phi2  <= count_next >= 5'd16 && count_next <= 5'd29;
       phi2e <= count_next >= 5'd16 && count_next <= 5'd28;
     end
+
+  // ADC STROBE
+  // SAMPLE is high in counts 2 to 11 of PHI1 once RST has fallen. It rises after the
+  // kicks of PHI1's rise and falls on an edge that moves no switch, two cycles ahead of PHI1.
+  always_ff @(posedge clk or posedge powered_down)
+    if (powered_down) sample <= 1'b0;
+    else sample <= !rst && count_next >= 5'd2 && count_next <= 5'd11;
 
   // RESET RELEASE
   // periods counts the edges that leave count 31. RST falls in the gap before

@@ -1,10 +1,13 @@
 Phase generator through the stock flow
 ======================================
 
-The phase generator has 51 cells on sg13g2_stdcell and goes through the
-stock OpenROAD flow of the kit in about 45 s of wall time and 53 s of CPU
-(`signoff sim ... phasegen_flow`, 2026-12-25). The worst slack is the hold
-slack at the fast corner, +0.127 ns, and routing leaves no violation.
+With SAMPLE, the phase generator has 61 cells on sg13g2_stdcell
+(1,226.5 um2) and goes through the stock OpenROAD flow of the kit in about
+72 s of wall time and 71 s of CPU (`signoff sim ... phasegen_flow`,
+2026-12-26). The worst slack is the hold slack at the fast corner,
++0.112 ns, from the RST flip-flop to the SAMPLE flip-flop, and routing leaves
+no violation. Before SAMPLE it had 51 cells, and its worst slack was
++0.127 ns (2026-12-25).
 
 Core snapped under 100 um
 -------------------------

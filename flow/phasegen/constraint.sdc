@@ -26,9 +26,11 @@ set_false_path -from [get_ports pd]
 
 # OUTPUTS
 # The phases and RST drive the inverter drivers of the switches (a few gate
-# inputs, about 10 fF), and no register captures them. A quarter of a clock is
-# allowed for every edge to arrive, so RST still falls three quarters of a
-# clock ahead of PHI1 and the two-cycle gaps keep more than a clock.
+# inputs, about 10 fF), and no register captures them. SAMPLE goes to the
+# ADC's sampler and is given the same load. A quarter of a clock is allowed
+# for every edge to arrive, so RST still falls three quarters of a clock ahead
+# of PHI1, the two-cycle gaps keep more than a clock, and SAMPLE falls at least
+# three quarters of a clock ahead of PHI1E.
 set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max [expr {$clk_period * 0.75}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
