@@ -85,16 +85,17 @@ test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
 # The step and the tones run side by side, each into its own folder and log; both must succeed.
+# The step is held at 27 C, since the slow-hot settling row would add a run at 70 C.
 main: logic layout
 	@mkdir -p $(MAIN_DIR)
-	@signoff sim $(MAIN_CONFIG) step --corner typ --samples 0 --out $(MAIN_DIR)/step > $(MAIN_DIR)/step.log 2>&1 & step=$$!; \
+	@signoff sim $(MAIN_CONFIG) step --corner typ --samples 0 --at temp=27 --out $(MAIN_DIR)/step > $(MAIN_DIR)/step.log 2>&1 & step=$$!; \
 	signoff sim $(MAIN_CONFIG) tones --corner typ --out $(MAIN_DIR)/tones > $(MAIN_DIR)/tones.log 2>&1 & tones=$$!; \
 	wait $$step; step_status=$$?; wait $$tones; tones_status=$$?; \
 	cat $(MAIN_DIR)/step.log $(MAIN_DIR)/tones.log; \
 	test $$step_status -eq 0 || echo "signoff sim step failed (exit $$step_status), see $(MAIN_DIR)/step.log"; \
 	test $$tones_status -eq 0 || echo "signoff sim tones failed (exit $$tones_status), see $(MAIN_DIR)/tones.log"; \
 	test $$step_status -eq 0 && test $$tones_status -eq 0
-	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_CONFIG) $(MAIN_DIR)/step/spec/step/typ/step.dat $(MAIN_DIR)/response.png 1.2
+	PYTHONPATH=. $(PYTHON) -m kutla.plot $(MAIN_CONFIG) $(MAIN_DIR)/step/spec/step/typ_temp_27.0/step.dat $(MAIN_DIR)/response.png 1.2
 
 signoff: logic layout
 	@test -n "$(CONFIGS)" || { echo "signoff/ holds no configuration"; exit 1; }

@@ -19,8 +19,24 @@ CSP vinp 0 0.5p
 CSN vinn 0 0.5p
 
 * ADC SAMPLER
-CLP voutp 0 2p
-CLN voutn 0 2p
+* 2 pF a side tracks VOUT while SAMPLE is high and holds from its fall while the ADC converts.
+* The ADC resets it to VCM in the first clock of PHI1, one clock before the next track, so
+* every track starts with the whole signal charge to deliver.
+STP voutp adcp sample_in 0 adc_switch
+STN voutn adcn sample_in 0 adc_switch
+CHP adcp 0 2p
+CHN adcn 0 2p
+SRP adcp vcm adc_reset_in 0 adc_switch
+SRN adcn vcm adc_reset_in 0 adc_switch
+.model adc_switch sw(vt={0.5*vddd} vh=0 ron=1k roff=1e12)
+
+* ADC RESET
+* high from PHI1E's rise until the next clock edge
+AADCLATE phi1e_logic clk_logic NULL NULL phi1e_late NULL adc_flop
+AADCRST [phi1e_logic ~phi1e_late] adc_reset_logic adc_and
+AADCOUT [adc_reset_logic] [adc_reset_in] phasegen_out
+.model adc_flop d_dff(clk_delay=100p set_delay=100p reset_delay=100p)
+.model adc_and d_and(rise_delay=100p fall_delay=100p)
 
 * DEVICE UNDER TEST
 XDUT vinp vinn voutp voutn vcm ibias pd phi1_in phi1e_in phi2_in phi2e_in rst_in vdda vssa

@@ -16,11 +16,14 @@ from kutla import measure, netlist, post  # noqa: E402
 BENCHES = ROOT / "benches"
 PERIOD = 31.25e-6
 CLOCK = PERIOD / 32
-CLOCK_EDGE = 102.5e-9  # mid-rise of the bench clock's first edge
+CLOCK_EDGE = 20e-9  # end of the bench clock's rising edges, where the phase generator takes them
 PD_FALL = 20e-6
 OP_TOLERANCE = 5e-3
 STOP_LEAD = 0.3e-6
 LOGIC = "build/logic/phasegen.vvp"
+# Transients of the whole filter take the time step from the charge of the largest capacitors,
+# not from the fF charges of the switch gates, as the whole-filter decks do.
+TRANSIENT_OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-12"
 
 INTEGRATORS = ("int1", "int2")
 # output ports of each integrator, and the top-level nets they drive
@@ -30,8 +33,8 @@ CASCODE_BIAS = ("vbp_cas", "vbn_cas")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Phase levels of each frozen state, the phase line whose edge ends it (a fall, or a rise after a
-# gap), and that edge in clocks after PHI1 rises. The ADC samples in phi1_late, where C6's top
-# plate is open.
+# gap), and that edge in clocks after PHI1 rises. The ADC's sampler tracks VOUT in phi1, which
+# holds SAMPLE (counts 2 to 11), and is off VOUT in every other state.
 STATES = {
     "phi1": ({"phi1": 1, "phi1e": 1, "phi2": 0, "phi2e": 0}, "phi1e", 13),
     "phi1_late": ({"phi1": 1, "phi1e": 0, "phi2": 0, "phi2e": 0}, "phi1", 14),
@@ -41,6 +44,10 @@ STATES = {
     "gap2": ({"phi1": 0, "phi1e": 0, "phi2": 0, "phi2e": 0}, "phi1", 32),
 }
 GAPS = ("gap1", "gap2")
+TRACKING = "phi1"  # the state that holds SAMPLE
+SAMPLE_LINE = "sample_in"
+ADC_RESET_LINE = "adc_reset_in"
+ADC_RESET_INPUTS = ("phi1e_logic", "clk_logic")  # logic inputs of the fixture's reset gates
 TOP_PHASES = {"phi1": "xdut.p1", "phi1e": "xdut.p1e", "phi2": "xdut.p2", "phi2e": "xdut.p2e"}
 
 
@@ -141,6 +148,54 @@ def top_subcircuit():
 
 def fixture():
     return (BENCHES / "fixture.inc").read_text().splitlines()
+
+
+def adc_track_switches():
+    """The sampler's track switches of the fixture: (name, output node, hold node, on-resistance), p side first."""
+    lines = fixture()
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("s") or words[3].lower() != SAMPLE_LINE:
+            continue
+        pattern = rf"\.model\s+{re.escape(words[5])}\s+sw\s*\(([^)]*)\)"
+        models = [re.search(pattern, text, re.I) for text in lines]
+        models = [match for match in models if match]
+        resistance = re.search(r"\bron\s*=\s*(\S+)", models[0].group(1), re.I) if len(models) == 1 else None
+        if resistance is None:
+            raise BenchError(f"fixture.inc gives no single ron for the model {words[5]} of {words[0]}")
+        found.append((words[0], words[1].lower(), words[2].lower(), netlist.number(resistance.group(1))))
+    outputs = [switch[1] for switch in found]
+    if sorted(outputs) != sorted(TOP_OUTPUTS["int2"]):
+        raise BenchError(f"fixture.inc switches {outputs} on {SAMPLE_LINE}, one on each of {TOP_OUTPUTS['int2']} needed")
+    return sorted(found, key=lambda switch: TOP_OUTPUTS["int2"].index(switch[1]))
+
+
+def statements(lines):
+    """SPICE statements of lines, each with its continuation lines."""
+    found = []
+    for line in lines:
+        if line.startswith("+") and found:
+            found[-1].append(line)
+        elif line.strip() and not line.lstrip().startswith("*"):
+            found.append([line])
+    return found
+
+
+def fixture_models():
+    """The .model statements of phasegen.inc that the fixture's XSPICE instances name and do not define."""
+    fixture_statements = statements(fixture())
+    defined = {lines[0].split()[1].lower() for lines in fixture_statements if lines[0].lower().startswith(".model")}
+    named = {" ".join(lines).split()[-1].lower() for lines in fixture_statements if lines[0].lower().startswith("a")}
+    found = []
+    for lines in statements((BENCHES / "phasegen.inc").read_text().splitlines()):
+        words = lines[0].split()
+        if words[0].lower() == ".model" and words[1].lower() in named - defined:
+            found += lines
+            defined.add(words[1].lower())
+    if named - defined:
+        raise BenchError(f"no model of {', '.join(sorted(named - defined))} in fixture.inc or phasegen.inc")
+    return found
 
 
 def clock_lines(run):
@@ -249,14 +304,14 @@ def reference(run, periods=3):
 
     deck = run.preamble("reference transient, quiet input", run.cell_lines())
     deck += [f".param pd_fall={PD_FALL}", *clock_lines(run), *fixture(), "VDDA vdda 0 pwl(0 0 5u {vdd})"]
-    deck += ["VSP sigp 0 pwl(0 0 5u {vdd/2})", "VSN sign 0 pwl(0 0 5u {vdd/2})", ".option method=gear reltol=1e-4"]
+    deck += ["VSP sigp 0 pwl(0 0 5u {vdd/2})", "VSN sign 0 pwl(0 0 5u {vdd/2})", TRANSIENT_OPTIONS]
     deck += [".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({node})" for node in nodes.values())]
     for index, state in enumerate(order):
         deck.append(f"stop when time > {ends[state] - STOP_LEAD:.6e}")
         deck.append(f"tran 50n {t_end:.6e} 0 200n" if index == 0 else "resume")
         deck += [f"wrnodev {state}.ic", "delete all"]
-    deck.append("resume")
+    deck += ["resume", "rusage all"]
     deck += [f"let {name} = v({node})" for name, node in nodes.items()]
     deck += ["wrdata reference.dat " + " ".join(nodes), ".endc", ".end"]
     run.ngspice("reference", "\n".join(deck) + "\n")
@@ -387,11 +442,26 @@ def frozen_cells(run, state, values, vg_resistance=None, input_probe=False):
     return run.cell_lines(edits)
 
 
+def sampler_lines(state):
+    """The ADC's sampler as the phase generator leaves it in state: its reset open, and on VOUT in TRACKING.
+
+    ngspice's voltage-controlled switch conducts in the operating point but is open in ac and
+    noise whatever its control, so each track switch is held open and a noiseless resistor of its
+    on-resistance stands in for it while the sampler tracks. The switch's own noise is the ADC's."""
+    lines = [f"VF_sample {SAMPLE_LINE} 0 0",
+             f"AFADC [0 0] [{' '.join(ADC_RESET_INPUTS)}] frozen_logic_low",
+             ".model frozen_logic_low adc_bridge(in_low=0.1 in_high=0.1)"]
+    if state == TRACKING:
+        lines += [f"RF{name} {output} {plate} {resistance:.6g} noisy=0"
+                  for name, output, plate, resistance in adc_track_switches()]
+    return lines
+
+
 def frozen_deck(run, state, values, title, vg_resistance=None, input_probe=False):
     levels, _, _ = STATES[state]
     phases = [f"VF_{line} {line}_in 0 {{{level}*vdd}}" for line, level in levels.items()]
     deck = run.preamble(title, frozen_cells(run, state, values, vg_resistance, input_probe))
-    deck += fixture() + phases
+    deck += fixture() + fixture_models() + phases + sampler_lines(state)
     deck += [f".nodeset v({node})={voltage:.9g}" for node, voltage in values[state]["ic"].items()
              if node.startswith("xdut.")]
     deck += ["VDDA vdda 0 {vdd}", "VFRST rst_in 0 0", "VFPD pd 0 0", "VSP sigp 0 {vdd/2}", "VSN sign 0 {vdd/2}"]
@@ -399,7 +469,7 @@ def frozen_deck(run, state, values, title, vg_resistance=None, input_probe=False
 
 
 def op_lines():
-    lines = []
+    lines = [f"let op_adc_reset = v({ADC_RESET_LINE})", "print op_adc_reset"]
     for cell in INTEGRATORS:
         outp, outn = TOP_OUTPUTS[cell]
         lines.append(f"let op_{cell}_incm = 0.5 * (v(xdut.x{cell}.inp) + v(xdut.x{cell}.inn))")
@@ -411,6 +481,10 @@ def op_lines():
 def op_check(state, values, text):
     """Common modes of the frozen operating point against the transient; prints both and returns the worst error."""
     found = printed(text)
+    if "op_adc_reset" not in found:
+        raise BenchError(f"{state}: op_adc_reset not printed")
+    if abs(found["op_adc_reset"]) > 0.01:
+        raise BenchError(f"{state}: the ADC's reset control sits at {found['op_adc_reset']:.3f} V, not low")
     tran = values[state]
     worst = 0.0
     for cell in INTEGRATORS:

@@ -1,4 +1,4 @@
-"""Output noise estimate at the ADC instant.
+"""Output noise estimate at the ADC instant, the fall of SAMPLE.
 
 ngspice has no periodic noise analysis, so this is an estimate and is printed
 as one. It counts three kinds of terms:
@@ -8,12 +8,17 @@ as one. It counts three kinds of terms:
   of the squared impulse response from the branch to VOUT. n_f of each OTA
   comes from the OTA bench deck (benches/ota_gain.sp), which this bench runs
   itself at its own corner and temperature;
-- the wideband noise on VOUT while the ADC samples it, from .noise of the
-  circuit frozen as the ADC sees it (PHI1 high, PHI1E low, so C6's top plate
-  is open), from fs/2 to 1 GHz, which the ADC folds;
+- the wideband noise that the ADC's hold capacitors take from VOUT when
+  SAMPLE falls, from .noise of the circuit frozen in that state (PHI1 and
+  PHI1E high, so C6 and CMFB2's Cs load VOUT, and the sampler's track switch
+  closed), from fs/2 to 1 GHz, which the ADC folds;
 - each OTA's own noise inside the band, from its input-referred .noise
   density from 1 Hz to 16 kHz, shaped by the noise gain of its integrator and
   the response of the loop.
+
+The kT/C of the ADC's own track switch belongs to the ADC, not to the filter,
+so the frozen circuit closes the track with a noiseless resistor of the
+switch's on-resistance and the estimate leaves it out.
 
 In the frozen circuit each virtual ground carries a noiseless resistor of the
 mean resistance T/C of its switched branches, so that the gate current of the
@@ -28,7 +33,7 @@ from kutla import model
 from kutla import noise as sampled
 from kutla.measure import MeasurementError
 
-STATE = "phi1_late"
+STATE = frozen.TRACKING
 BAND = (1.0, 16e3)
 # The virtual-ground resistors only set the impedance that the input pair's gate current
 # sees, and the deck that measures the unit at the corner is the one that needs them, so
@@ -62,13 +67,14 @@ def main():
                       for cell, branches in VG_BRANCHES.items()}
 
         deck = frozen.frozen_deck(run, STATE, values, "output noise at the ADC instant", resistance, input_probe=True)
+        plates = ", ".join(plate for _, _, plate, _ in frozen.adc_track_switches())
         deck += ["XCU unit_top 0 cunit", "VCU unit_top 0 dc 0 ac 0"]
         deck += [".control", "set wr_singlescale", "set wr_vecnames", "op"]
         deck += frozen.op_lines()
         deck += ["alter @vcu[acmag] = 1", "ac lin 1 1k 1k",
                  "let unit_cap = abs(imag(i(vcu))) / (2 * pi * 1k)", "print unit_cap",
                  "alter @vcu[acmag] = 0",
-                 "alter @vsp[acmag] = 1", "noise v(voutp, voutn) vsp dec 20 16k 1g", "setplot noise2",
+                 "alter @vsp[acmag] = 1", f"noise v({plates}) vsp dec 20 16k 1g", "setplot noise2",
                  "let hold_v = onoise_total", "print hold_v", "alter @vsp[acmag] = 0"]
         plot = 3
         for cell in frozen.INTEGRATORS:

@@ -32,8 +32,16 @@ RSPB sigp vinpb 10k
 RSNB sign vinnb 10k
 CSPB vinpb 0 0.5p
 CSNB vinnb 0 0.5p
-CLPB voutpb 0 2p
-CLNB voutnb 0 2p
+* its own ADC sampler and reset, as in fixture.inc
+STPB voutpb adcpb sample_in 0 adc_switch
+STNB voutnb adcnb sample_in 0 adc_switch
+CHPB adcpb 0 2p
+CHNB adcnb 0 2p
+SRPB adcpb vcmb adc_resetb_in 0 adc_switch
+SRNB adcnb vcmb adc_resetb_in 0 adc_switch
+AADCLATEB phi1e_logic clk_logic NULL NULL phi1e_lateb NULL adc_flop
+AADCRSTB [phi1e_logic ~phi1e_lateb] adc_resetb_logic adc_and
+AADCOUTB [adc_resetb_logic] [adc_resetb_in] phasegen_out
 XDUTB vinpb vinnb voutpb voutnb vcmb ibiasb pd phi1_in phi1e_in phi2_in phi2e_in rst_in vddb vssa kutla_biquad
 """
 
@@ -60,7 +68,7 @@ def deck(run):
     lines += SECOND_FILTER.splitlines()
     lines += [".ic v(xdut.xint1.cmfb)=0 v(xdut.xint2.cmfb)=0",
               ".ic v(xdutb.xint1.cmfb)={vdd} v(xdutb.xint2.cmfb)={vdd}",
-              ".option method=gear reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames"]
+              frozen.TRANSIENT_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames"]
 
     probes = {}
     saves = ["v(pd)"]
@@ -73,7 +81,7 @@ def deck(run):
         saves += [f"v({node})" for node in nodes.values()]
         saves += [term.split()[1] for terms in tails.values() for term in terms]
     lines.append("save " + " ".join(saves))
-    lines.append(f"tran 50n {T_END:.6e} 0 200n")
+    lines += [f"tran 50n {T_END:.6e} 0 200n", "rusage all"]
 
     for run_name, (nodes, tails) in probes.items():
         lines.append("let pd = v(pd)")

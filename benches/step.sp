@@ -16,7 +16,9 @@ VSUPPLY supply_level 0 {vdd}
 VSP sigp 0 pwl(0 0 5u {vdd/2-0.15} {t_step} {vdd/2-0.15} {t_step+100n} {vdd/2+0.15})
 VSN sign 0 pwl(0 0 5u {vdd/2+0.15} {t_step} {vdd/2+0.15} {t_step+100n} {vdd/2-0.15})
 
-.option method=gear reltol=1e-4
+* chgtol is the charge of the largest capacitors, so the time step follows them and not the fF
+* charges of the switch gates; the charge each phase leaves does not depend on the step.
+.option method=gear reltol=1e-4 chgtol=1e-12
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,8 +30,12 @@ if supply < 1.1
   option reltol=1e-5 vntol=1e-7
 end
 
-save v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.r) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
+save v(sample_in) v(adcp) v(adcn) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.r) v(xdut.v1p) v(xdut.v1n) v(voutp) v(voutn) v(vinp) v(vinn)
 tran 20n 1.0m 0 100n
+rusage all
+let sample = v(sample_in)
+let adcp = v(adcp)
+let adcn = v(adcn)
 let phi1 = v(xdut.p1)
 let phi1e = v(xdut.p1e)
 let phi2 = v(xdut.p2)
@@ -41,6 +47,6 @@ let voutp = v(voutp)
 let voutn = v(voutn)
 let vinp = v(vinp)
 let vinn = v(vinn)
-wrdata step.dat phi1 phi1e phi2 phi2e rst v1p v1n voutp voutn vinp vinn
+wrdata step.dat sample adcp adcn phi1 phi1e phi2 phi2e rst v1p v1n voutp voutn vinp vinn
 .endc
 .end

@@ -12,16 +12,19 @@ VSP sigp sigcm sin(0 0.15 500)
 VSN sign sigcm sin(0 -0.15 500)
 VSCM sigcm 0 pwl(0 0 5u {vdd/2})
 
-.option method=gear reltol=1e-4
+* chgtol is the charge of the largest capacitors, so the time step follows them and not the fF
+* charges of the switch gates; the charge each phase leaves does not depend on the step.
+.option method=gear reltol=1e-4 chgtol=1e-12
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.p1) v(xdut.r) v(voutp) v(voutn)
+save v(sample_in) v(xdut.r) v(adcp) v(adcn)
 tran 50n 4.12m 0 200n
-let phi1 = v(xdut.p1)
+rusage all
+let sample = v(sample_in)
 let rst = v(xdut.r)
-let voutp = v(voutp)
-let voutn = v(voutn)
-wrdata thd.dat phi1 rst voutp voutn
+let adcp = v(adcp)
+let adcn = v(adcn)
+wrdata thd.dat sample rst adcp adcn
 .endc
 .end

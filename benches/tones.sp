@@ -15,20 +15,22 @@ VSN1 sign sign1 sin(0 -0.075 500)
 VSN2 sign1 sigcm sin(0 -0.075 4k)
 VSCM sigcm 0 pwl(0 0 5u {vdd/2})
 
-.option method=gear reltol=1e-4
+* chgtol is the charge of the largest capacitors, so the time step follows them and not the fF
+* charges of the switch gates; the charge each phase leaves does not depend on the step.
+.option method=gear reltol=1e-4 chgtol=1e-12
 .control
 set wr_singlescale
 set wr_vecnames
-save v(phi1_in) v(voutp) v(voutn) v(vinp) v(vinn) i(vdda) v(xdut.p1) v(xdut.r)
+save v(sample_in) v(xdut.r) v(adcp) v(adcn) v(vinp) v(vinn) i(vdda)
 tran 50n 3.12m 0 200n
-let time_s = time
-let phi1 = v(xdut.p1)
+rusage all
+let sample = v(sample_in)
 let rst = v(xdut.r)
-let voutp = v(voutp)
-let voutn = v(voutn)
+let adcp = v(adcp)
+let adcn = v(adcn)
 let vinp = v(vinp)
 let vinn = v(vinn)
 let ivdd = i(vdda)
-wrdata tones.dat phi1 rst voutp voutn vinp vinn ivdd
+wrdata tones.dat sample rst adcp adcn vinp vinn ivdd
 .endc
 .end

@@ -4,7 +4,12 @@ import numpy as np
 
 from kutla.filter import pole_q
 
-ADC_LEAD = 10e-9  # read ahead of the phi1 falling edge
+PHASE_LEAD = 10e-9  # read ahead of the edge that ends a phase
+# The sampler's switch opens as SAMPLE crosses half the supply. The held value is read a little
+# later, once the edge is past, and must stay put from there to the end of the hold window.
+HOLD_DELAY = 20e-9
+HOLD_WINDOW = 500e-9  # after the fall of SAMPLE
+HOLD_TOLERANCE = 10e-6  # V, differential
 CYCLE_TOLERANCE = 1e-6
 SETTLE_TAIL = 1e-6  # spacing of the three points that extrapolate the settled value
 SETTLE_GUARD = 0.5  # share of the band that a phase may still have to move at its end
@@ -62,14 +67,31 @@ def crossings(time, phi, threshold, rising):
     return t0 + (threshold - p0) * (t1 - t0) / (p1 - p0)
 
 
-def adc_samples(time, phi, signal, vdd):
-    """Edge times and values of signal read ADC_LEAD before each falling edge of phi."""
-    time, (phi, signal) = _record(time, phi, signal)
-    edges = crossings(time, phi, 0.5 * vdd, rising=False)
-    edges = edges[edges - ADC_LEAD >= time[0]]
-    if edges.size < 2:
-        raise MeasurementError(f"{edges.size} falling edges of phi, at least 2 needed")
-    return edges, np.interp(edges - ADC_LEAD, time, signal)
+def adc_samples(time, sample, held, vdd):
+    """Falls of SAMPLE and the held value that the ADC converts at each.
+
+    held is read HOLD_DELAY after each fall, and must stay within HOLD_TOLERANCE of that
+    reading up to HOLD_WINDOW after the fall. A fall whose window runs past the end of the
+    record is left out.
+    """
+    time, (sample, held) = _record(time, sample, held)
+    falls = crossings(time, sample, 0.5 * vdd, rising=False)
+    falls = falls[falls + HOLD_WINDOW <= time[-1]]
+    if falls.size < 2:
+        raise MeasurementError(f"{falls.size} falls of SAMPLE with a whole hold, at least 2 needed")
+
+    values = np.interp(falls + HOLD_DELAY, time, held)
+    first = np.searchsorted(time, falls + HOLD_DELAY, side="right")
+    last = np.searchsorted(time, falls + HOLD_WINDOW, side="left")
+    ends = np.interp(falls + HOLD_WINDOW, time, held)
+    for fall, value, start, stop, end in zip(falls, values, first, last, ends):
+        window = np.append(held[start:stop], end)
+        moved = np.max(np.abs(window - value))
+        if moved > HOLD_TOLERANCE:
+            raise MeasurementError(
+                f"held value moves by {moved * 1e6:.4g} uV within {HOLD_WINDOW * 1e9:g} ns of the fall "
+                f"of SAMPLE at {fall * 1e6:.6g} us, more than {HOLD_TOLERANCE * 1e6:g} uV")
+    return falls, values
 
 
 # TONES
@@ -264,7 +286,7 @@ def settle_time(time, v, t_start, t_end, band):
     time, (v,) = _record(time, v)
     if not band > 0:
         raise MeasurementError(f"settling band of {band:g} V is not positive")
-    t_final = t_end - ADC_LEAD
+    t_final = t_end - PHASE_LEAD
     if not time[0] <= t_start < t_final - 2 * SETTLE_TAIL or t_final > time[-1]:
         raise MeasurementError("integration phase lies outside the record or is too short for its tail")
 
@@ -310,8 +332,8 @@ def integration_phases(time, phi, vdd, after=None, early=None):
 
     phases = []
     for start in rises:
-        later = ends[ends > start + ADC_LEAD]
-        if later.size and later[0] - ADC_LEAD <= time[-1]:
+        later = ends[ends > start + PHASE_LEAD]
+        if later.size and later[0] - PHASE_LEAD <= time[-1]:
             phases.append((float(start), float(later[0])))
     if not phases:
         where = "" if after is None else f" after {after * 1e6:.4g} us"
@@ -371,7 +393,7 @@ def startup_time(time, pd, phis, rst, checks, vdd, periods_after_rst=8):
     if rst_falls.size != 1:
         raise MeasurementError(f"{rst_falls.size} falls of RST after PD, exactly 1 needed")
 
-    ends = [crossings(time, phi, threshold, rising=False) - ADC_LEAD for phi in phis]
+    ends = [crossings(time, phi, threshold, rising=False) - PHASE_LEAD for phi in phis]
     after = min(np.count_nonzero(phase_ends > rst_falls[0]) for phase_ends in ends)
     if after < periods_after_rst:
         raise MeasurementError(
@@ -402,9 +424,9 @@ def startup_time(time, pd, phis, rst, checks, vdd, periods_after_rst=8):
 
 
 def phase_end_average(time, phi, value, vdd, periods):
-    """Mean of value over the last ends of phase of phi, as many as periods, each read ADC_LEAD ahead."""
+    """Mean of value over the last ends of phase of phi, as many as periods, each read PHASE_LEAD ahead."""
     time, (phi, value) = _record(time, phi, value)
-    ends = crossings(time, phi, 0.5 * vdd, rising=False) - ADC_LEAD
+    ends = crossings(time, phi, 0.5 * vdd, rising=False) - PHASE_LEAD
     if ends.size < periods:
         raise MeasurementError(f"{ends.size} ends of phase in the record, {periods} needed")
     return float(np.mean(np.interp(ends[-periods:], time, value)))
@@ -412,14 +434,14 @@ def phase_end_average(time, phi, value, vdd, periods):
 
 # SUPPLY AND NOISE
 
-def power_uw(time, phi, ivdd, vdd, periods=None):
-    """Supply power in uW over whole periods between rising edges of phi.
+def power_uw(time, strobe, ivdd, vdd, periods=None):
+    """Supply power in uW over whole periods between rising edges of strobe, a phase or SAMPLE.
 
     ivdd is the VDDA source current in the ngspice sign (negative when sourcing).
     periods takes the last so many periods of the record, otherwise all whole ones.
     """
-    time, (phi, ivdd) = _record(time, phi, ivdd)
-    rises = crossings(time, phi, 0.5 * vdd, rising=True)
+    time, (strobe, ivdd) = _record(time, strobe, ivdd)
+    rises = crossings(time, strobe, 0.5 * vdd, rising=True)
     if periods is not None:
         if rises.size < periods + 1:
             raise MeasurementError(f"{rises.size - 1} whole periods, {periods} needed")

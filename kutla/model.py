@@ -19,7 +19,7 @@ DRIVE = 1.0  # V, differential AC drive of the OTA deck, split +-DRIVE/2 between
 SWING = 0.3  # V differential output, +-0.15 V per side, at which the gain is measured
 INPUT_HZ = 10e3  # frequency of the input-capacitance run
 UNIT_HZ = 1e3  # frequency of the unit-capacitance run, 1 V AC
-ADC_LOAD = 2e-12  # F per side, the ADC sampler
+ADC_LOAD = 2e-12  # F per side, the ADC's sampler, on VOUT while SAMPLE is high
 
 # LONG RECORD
 RECORD = 16384  # ADC samples
@@ -239,13 +239,14 @@ def virtual_ground(caps, otas, cell):
 def settling(caps, otas):
     """beta, C_L,eff (F) and tau (s) of each integrator in its transfer, and of INT2 while the ADC samples.
 
-    The ADC instant follows the fall of PHI1E, so C6 has left VOUT, and CMFB2's
-    Cs sits on it."""
+    The ADC takes VOUT at the fall of SAMPLE, while PHI1 and PHI1E are high, so
+    VOUT carries C6 (its top plate at VICM), CMFB2's Cs and the ADC's sampler.
+    The sampler is off VOUT while INT2 transfers."""
     grounds = {cell: virtual_ground(caps, otas, cell) for cell in CELL_OTA}
     phases = {
         "int1": (caps["CA"], grounds["int1"] + caps["C1"] + caps["C4"], caps["int1_output"] + caps["C2"]),
-        "int2": (caps["CB"], grounds["int2"] + caps["C2"] + caps["C6"], caps["int2_output"] + caps["C4"] + ADC_LOAD),
-        "hold": (caps["CB"], grounds["int2"], caps["int2_output"] + caps["int2_sense"] + ADC_LOAD),
+        "int2": (caps["CB"], grounds["int2"] + caps["C2"] + caps["C6"], caps["int2_output"] + caps["C4"]),
+        "hold": (caps["CB"], grounds["int2"], caps["int2_output"] + caps["C6"] + caps["int2_sense"] + ADC_LOAD),
     }
     ota_of = {**CELL_OTA, "hold": CELL_OTA["int2"]}
     found = {}
@@ -257,7 +258,9 @@ def settling(caps, otas):
 
 
 def hold_sigma(nf, kelvin, beta, load):
-    """Differential rms V of OTA2's wideband noise that the ADC samples, (4 n_f/3) kT/(beta C_L) on each side."""
+    """Differential rms V of OTA2's wideband noise that the ADC takes, (4 n_f/3) kT/(beta C_L) on each side.
+
+    beta and C_L are INT2's in the state of the fall of SAMPLE (settling()["hold"])."""
     if not (nf >= sampled.LEAST_NOISE_FACTOR and kelvin > 0 and 0 < beta <= 1 and load > 0):
         raise MeasurementError(f"no hold noise for n_f {nf:.4g}, T {kelvin:.4g} K, beta {beta:.4g}, C_L {load:.4g} F")
     return float(np.sqrt(2 * 4 * nf / 3 * BOLTZMANN * kelvin / (beta * load)))

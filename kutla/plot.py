@@ -135,7 +135,7 @@ def main(argv):
     instants = (edges[0] + np.arange(u.size) / post.FS - landed) * 1e3
     record_end = (edges[-1] - landed) * 1e3
     step.plot(instants, y, "-", lw=1, color="C1", label="fit to the run, continued past the record")
-    step.plot((edges - landed) * 1e3, vout, ".", ms=3, color="C0", label="VOUT at the ADC instant, simulated")
+    step.plot((edges - landed) * 1e3, vout, ".", ms=3, color="C0", label="VOUT held by the ADC's sampler, simulated")
     step.plot(instants, u, "-", lw=0.8, color="grey", label="VIN, held after the record")
     step.axvline(record_end, color="k", ls=":", lw=0.8)
     step.annotate("end of the record", (record_end, 0.5 * (u[-1] + u[0])), xytext=(4, 0),

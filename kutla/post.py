@@ -23,10 +23,10 @@ SETTLE_TOL = 1e-3  # of the integrator's full-scale step, the one band every pha
 LANDED = 0.1  # of the input step, the distance from its final level at which the step has landed
 
 COLUMNS = {
-    "tones": ("time", "phi1", "rst", "voutp", "voutn", "vinp", "vinn", "ivdd"),
-    "step": ("time", "phi1", "phi1e", "phi2", "phi2e", "rst", "v1p", "v1n", "voutp", "voutn",
-             "vinp", "vinn"),
-    "thd": ("time", "phi1", "rst", "voutp", "voutn"),
+    "tones": ("time", "sample", "rst", "adcp", "adcn", "vinp", "vinn", "ivdd"),
+    "step": ("time", "sample", "adcp", "adcn", "phi1", "phi1e", "phi2", "phi2e", "rst", "v1p", "v1n",
+             "voutp", "voutn", "vinp", "vinn"),
+    "thd": ("time", "sample", "rst", "adcp", "adcn"),
     "int1_settle": ("time", "phi1", "phi1e", "rst", "v1p", "v1n"),
     "startup": ("time", "pd", "phi1", "phi2", "rst", "vicm", "vcm", "in1p", "in1n",
                 "out1p", "out1n", "in2p", "in2n", "out2p", "out2n", "tail1", "tail2"),
@@ -122,10 +122,11 @@ def _last(values, count, what):
     return values[-count:]
 
 
-def _check_rate(edges):
-    period = np.mean(np.diff(edges))
-    if abs(period * FS - 1) > PERIOD_TOLERANCE:
-        raise MeasurementError(f"ADC period {period * 1e6:.4g} us does not match {FS:g} S/s")
+def _check_rate(falls):
+    periods = np.diff(falls)
+    worst = periods[np.argmax(np.abs(periods * FS - 1))]
+    if abs(worst * FS - 1) > PERIOD_TOLERANCE:
+        raise MeasurementError(f"ADC period {worst * 1e6:.4g} us does not match {FS:g} S/s")
 
 
 def rst_release(data, vdd, bench):
@@ -136,44 +137,59 @@ def rst_release(data, vdd, bench):
     return falls[0]
 
 
-def _planned(edges, released, planned):
-    count = np.count_nonzero(edges > released)
-    if count < planned:
+def _planned(falls, planned):
+    if falls.size < planned:
         raise MeasurementError(
-            f"short record: {count} ADC samples after the fall of RST, {planned} planned")
+            f"short record: {falls.size} ADC samples after the fall of RST, {planned} planned")
+
+
+# ADC
+
+def adc_output(data, vdd, bench):
+    """Falls of SAMPLE and the differential output that the ADC's sampler holds at each.
+
+    SAMPLE runs only once RST has fallen, so a fall ahead of RST's is a garbled record.
+    """
+    falls, held = measure.adc_samples(data["time"], data["sample"], data["adcp"] - data["adcn"], vdd)
+    released = rst_release(data, vdd, bench)
+    if falls[0] <= released:
+        raise MeasurementError(
+            f"SAMPLE falls at {falls[0] * 1e6:.6g} us, before RST falls at {released * 1e6:.6g} us")
+    return falls, held
+
+
+def adc_input(data, falls):
+    """Differential input at the falls of SAMPLE, where the ADC's switch opens."""
+    return np.interp(falls, data["time"], data["vinp"] - data["vinn"])
 
 
 # BENCHES
 
 def tones(data, vdd):
-    time, phi = data["time"], data["phi1"]
-    edges, vout = measure.adc_samples(time, phi, data["voutp"] - data["voutn"], vdd)
-    _, vin = measure.adc_samples(time, phi, data["vinp"] - data["vinn"], vdd)
-    _planned(edges, rst_release(data, vdd, "tones"), TONE_RECORD)
-    edges = _last(edges, TONE_SAMPLES, "ADC samples")
-    _check_rate(edges)
+    falls, vout = adc_output(data, vdd, "tones")
+    _planned(falls, TONE_RECORD)
+    _check_rate(falls)
+    falls = _last(falls, TONE_SAMPLES, "ADC samples")
 
     frequencies = (500.0, 4000.0)
     gains = design.design_gain(frequencies)
     input_floor = {freq: SIGNAL_SHARE * TONE_AMPLITUDE for freq in frequencies}
     output_floor = {freq: SIGNAL_SHARE * TONE_AMPLITUDE * gain for freq, gain in zip(frequencies, gains)}
     figures = measure.stopband(
-        _last(vin, TONE_SAMPLES, "ADC samples"), _last(vout, TONE_SAMPLES, "ADC samples"), FS,
-        input_floor, output_floor)
-    figures["power_uw"] = measure.power_uw(time, phi, data["ivdd"], vdd, periods=TONE_SAMPLES)
+        adc_input(data, falls), _last(vout, TONE_SAMPLES, "ADC samples"), FS, input_floor, output_floor)
+    figures["power_uw"] = measure.power_uw(
+        data["time"], data["sample"], data["ivdd"], vdd, periods=TONE_SAMPLES)
     return list(figures.items())
 
 
 def step_samples(data, vdd):
-    """ADC instants, input and output of a step record, from one period after RST."""
-    time = data["time"]
-    edges, vout = measure.adc_samples(time, data["phi1"], data["voutp"] - data["voutn"], vdd)
-    _, vin = measure.adc_samples(time, data["phi1"], data["vinp"] - data["vinn"], vdd)
-    _check_rate(edges)
+    """Falls of SAMPLE, input and held output of a step record, from one period after RST."""
+    falls, vout = adc_output(data, vdd, "step")
+    _check_rate(falls)
 
     # The filter runs its difference equation only from the first whole period after RST.
-    running = edges > rst_release(data, vdd, "step") + 1 / FS
-    return edges[running], vin[running], vout[running]
+    running = falls > rst_release(data, vdd, "step") + 1 / FS
+    return falls[running], adc_input(data, falls[running]), vout[running]
 
 
 def fit_step(vin, vout, what="output"):
@@ -272,10 +288,9 @@ def int1_settle(data, vdd):
 
 
 def thd(data, vdd):
-    edges, vout = measure.adc_samples(
-        data["time"], data["phi1"], data["voutp"] - data["voutn"], vdd)
-    _planned(edges, rst_release(data, vdd, "thd"), THD_RECORD)
-    _check_rate(_last(edges, THD_SAMPLES, "ADC samples"))
+    falls, vout = adc_output(data, vdd, "thd")
+    _planned(falls, THD_RECORD)
+    _check_rate(falls)
     floor = SIGNAL_SHARE * THD_AMPLITUDE * design.design_gain(500.0)
     return [("thd_db", measure.thd(_last(vout, THD_SAMPLES, "ADC samples"), FS, 500.0, floor))]
 

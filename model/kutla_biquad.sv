@@ -27,10 +27,11 @@ module kutla_biquad (
     input  logic phi2,
     input  logic phi2e,
     input  logic rst,
+    input  logic sample,
     input  real  vin,   // V, differential
     output real  v1,    // V, differential, at the last phase edge
     output real  vout,  // V, differential, at the last phase edge
-    output real  adc    // VOUT as the ADC takes it when PHI1 falls
+    output real  adc    // VOUT as the ADC takes it when SAMPLE falls
 );
 
   import kutla_parameters::*;
@@ -45,7 +46,7 @@ module kutla_biquad (
 
   // CAPACITORS, F PER SIDE
   real c1, c4, ca, c2, c6, cb;
-  real c_adc;
+  real c_adc;  // ADC sampler, on VOUT while SAMPLE is high
   real c_virtual[1:2];  // wiring and OTA input on the virtual ground
   real c_output[1:2];  // wiring, CMFB Cc and CO on the output
   real c_sense[1:2];  // CMFB Cs, on the output while the integrator holds
@@ -61,7 +62,7 @@ module kutla_biquad (
   real sample_rate;
   real noise_scale;  // 1 with the noise sources on, 0 without
   real noise_c1, noise_c4, noise_c2, noise_c6;  // V rms, differential, sampled by each branch
-  real noise_hold;  // V rms, differential, OTA2's wideband noise that the ADC takes with VOUT
+  real noise_hold;  // V rms, differential, OTA2's wideband noise that the ADC takes at SAMPLE's fall
   integer seed;
 
   // INTEGRATOR STATE
@@ -103,7 +104,7 @@ module kutla_biquad (
     c_int[2] = cb;
     for (int i = 1; i <= 2; i++) begin
       c_ground[i] = c_virtual[i];
-      c_load[i] = c_output[i] + (i == 2 ? c_adc : 0.0);
+      c_load[i] = c_output[i];
       clear(i);
       for (int k = 0; k < SECTIONS; k++) flicker_state[i][k] = $sqrt(flicker[i] * LN2) * gauss();
     end
@@ -173,11 +174,12 @@ module kutla_biquad (
   // Icarus gives $isunknown of a concatenation as 1 even when every bit is known, so the
   // reduction XOR, which is x where any bit is x or z, tells instead.
   function automatic logic known();
-    return (^{phi1, phi1e, phi2, phi2e, rst}) !== 1'bx;
+    return (^{phi1, phi1e, phi2, phi2e, rst, sample}) !== 1'bx;
   endfunction
 
   // INT1 transfers in PHI1 into C2's load, and its CMFB's Cs joins V1 in PHI2. INT2 transfers
-  // in PHI2 into C4's load, and in PHI1 VOUT carries C6 and CMFB2's Cs. The ADC is always on VOUT.
+  // in PHI2 into C4's load, and in PHI1 VOUT carries C6 and CMFB2's Cs, and the ADC's sampler
+  // while SAMPLE is high.
   function automatic real ground_capacitance(input int i);
     if (i == 1) return c_virtual[1] + (phi1 ? c1 + c4 : 0.0);
     return c_virtual[2] + (phi2 ? c2 + c6 : 0.0);
@@ -185,7 +187,7 @@ module kutla_biquad (
 
   function automatic real load_capacitance(input int i);
     if (i == 1) return c_output[1] + (phi1 ? c2 : 0.0) + (phi2 ? c_sense[1] : 0.0);
-    return c_output[2] + c_adc + (phi2 ? c4 : 0.0) + (phi1 ? c6 + c_sense[2] : 0.0);
+    return c_output[2] + (phi2 ? c4 : 0.0) + (phi1 ? c6 + c_sense[2] : 0.0) + (sample ? c_adc : 0.0);
   endfunction
 
   function automatic real virtual_ground(input int i, input real v);
@@ -236,8 +238,9 @@ module kutla_biquad (
   // CHARGE TRANSFER
   // A phase edge moves capacitors on or off the two nodes of integrator i. A capacitor that
   // leaves takes its charge with it; a branch joins the virtual ground with the charge it
-  // sampled (q_branch), and a load joins the output empty. The charge on each node then
-  // sets both nodes at once, and the OTA settles from there. RST holds the zero state.
+  // sampled (q_branch), and a load joins the output empty, as the ADC's sampler does from its
+  // reset to VCM. The charge on each node then sets both nodes at once, and the OTA settles
+  // from there. RST holds the zero state.
   task automatic rearrange(input int i, input real at, input real q_branch);
     real v, x, q_out, ground, load, total, det;
     v = level(i, at);
@@ -289,11 +292,27 @@ module kutla_biquad (
     q_c6 = -c6 * (-level(2, t) + noise_scale * noise_c6 * gauss());
   end
 
-  // PHI1 FALLS
-  // The ADC takes VOUT. INT1 holds, and its branches leave with their charge.
-  always @(negedge phi1) if (known()) begin
+  // SAMPLE RISES
+  // The sampler joins VOUT, which INT2 settles again from the kick.
+  always @(posedge sample) if (known()) begin
+    t = now();
+    rearrange(2, t, 0.0);
+    show(t);
+  end
+
+  // SAMPLE FALLS
+  // The ADC takes VOUT, and the sampler leaves with its charge.
+  always @(negedge sample) if (known()) begin
     t = now();
     adc = level(2, t) + noise_scale * noise_hold * gauss();
+    rearrange(2, t, 0.0);
+    show(t);
+  end
+
+  // PHI1 FALLS
+  // INT1 holds, and its branches leave with their charge.
+  always @(negedge phi1) if (known()) begin
+    t = now();
     phase_edge(1, t, 0.0);
   end
 

@@ -7,14 +7,13 @@ module kutla_biquad_tb;
 
   localparam real TWO_PI = 6.283185307179586;
   localparam real CLOCK_PERIOD = 976.5625;  // ns, 1.024 MHz
-  localparam real CLOCK_START = 102.5;  // ns, mid-rise of the first bench clock edge
-  localparam real EDGE = 5.0;  // ns, bench clock and PD edges
+  localparam real CLOCK_EDGE = 20.0;  // ns, bench clock edges, taken at their end
+  localparam real PD_EDGE = 5.0;  // ns
   localparam real RAMP = 100.0;  // ns, rise of the input step
-  localparam real ADC_LEAD = 10.0;  // ns ahead of PHI1 falling, where the transistor benches read VIN
 
-  logic clk = 1'b0;
+  logic clk = 1'b1;
   logic pd = 1'b0;
-  logic phi1, phi1e, phi2, phi2e, rst;
+  logic phi1, phi1e, phi2, phi2e, rst, sample;
   real vin = 0.0;
   real v1, vout, adc;
 
@@ -26,10 +25,11 @@ module kutla_biquad_tb;
   integer file;
 
   phasegen phases (
-      .clk(clk), .pd(pd), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .rst(rst)
+      .clk(clk), .pd(pd), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .rst(rst),
+      .sample(sample)
   );
   kutla_biquad dut (
-      .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .rst(rst),
+      .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .phi2e(phi2e), .rst(rst), .sample(sample),
       .vin(vin), .v1(v1), .vout(vout), .adc(adc)
   );
 
@@ -64,19 +64,21 @@ module kutla_biquad_tb;
 
     // PD rises after time zero, so the phase generator sees an edge and starts from its reset.
     #1 pd = 1'b1;
-    #(pd_fall * 1.0e9 + EDGE / 2.0 - 1.0) pd = 1'b0;
+    #(pd_fall * 1.0e9 + PD_EDGE / 2.0 - 1.0) pd = 1'b0;
     #(stop_time * 1.0e9 - $realtime);
     $fclose(file);
     $finish;
   end
 
   // BENCH CLOCK
+  // The clock starts high and the phase generator takes each edge at its end, 20 ns past each
+  // whole period, as in the transistor benches.
   initial begin
-    #(CLOCK_START);
+    #(CLOCK_PERIOD / 2.0 + CLOCK_EDGE);
     forever begin
-      clk = 1'b1;
-      #(CLOCK_PERIOD / 2.0);
       clk = 1'b0;
+      #(CLOCK_PERIOD / 2.0);
+      clk = 1'b1;
       #(CLOCK_PERIOD / 2.0);
     end
   end
@@ -88,12 +90,12 @@ module kutla_biquad_tb;
   // ADC RECORD
   always @(negedge rst) rst_fall = $realtime;
 
-  always @(negedge phi1) if (rst === 1'b0 && rst_fall >= 0.0) begin : adc_sample
+  always @(negedge sample) if (rst === 1'b0 && rst_fall >= 0.0) begin : adc_sample
     real at;
     at = $realtime;
     #1;  // the model has taken its sample
     $fdisplay(file, "%.12e %.12e %.12e %.12e %.12e", at * 1.0e-9, (at - rst_fall) * 1.0e-9,
-              source((at - ADC_LEAD) * 1.0e-9), v1, adc);
+              source(at * 1.0e-9), v1, adc);
   end
 
 endmodule

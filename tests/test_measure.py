@@ -49,6 +49,34 @@ def clock(time, rises, falls):
     return np.interp(time, corners, levels)
 
 
+def sample_edges(periods, released=START - 0.5 * CLOCK, start=START):
+    """Threshold crossings of SAMPLE, high in counts 2 to 11 of every period that starts after released."""
+    rises = start + np.arange(periods) * PERIOD + 2 * CLOCK
+    rises = rises[rises - 2 * CLOCK > released]
+    return rises, rises + 10 * CLOCK
+
+
+def resets(falls):
+    """Starts of the ADC's resets, in the first clock of the period after each fall of SAMPLE."""
+    return falls + 20 * CLOCK
+
+
+def sampler(time, vout, rises, falls):
+    """The ADC's hold capacitor, differential: it tracks vout while SAMPLE is high, holds the value
+    at each fall and is reset to zero (VCM) in the first clock of the next period."""
+    held = np.zeros(time.shape)
+    for rise, fall in zip(rises, falls):
+        tracking = (time >= rise) & (time <= fall)
+        held[tracking] = vout[tracking]
+        held[(time > fall) & (time < fall + 20 * CLOCK)] = np.interp(fall, time, vout)
+    return held
+
+
+def adc_columns(time, vout, rises, falls, vcm=0.6):
+    held = sampler(time, vout, rises, falls)
+    return {"sample": clock(time, rises, falls), "adcp": vcm + held / 2, "adcn": vcm - held / 2}
+
+
 def integrator(time, on, off, targets, tau, start=0.0):
     """Output that settles exponentially toward each target while its phase is high and holds otherwise."""
     tau = np.broadcast_to(np.asarray(tau, dtype=float), np.shape(on))
@@ -116,23 +144,24 @@ def expected_step_phases(case):
     return expected
 
 
-def step_record(case):
+def step_record(case, rst_fall=START - 0.5 * CLOCK):
+    """Step through the filter model, RST falling at rst_fall, as the first period starts unless given."""
     periods = case["periods"]
     rise1, fall1 = phase_edges(periods, 0)
     rise2, fall2 = phase_edges(periods, 16)
+    rises, falls = sample_edges(periods, rst_fall)
     v1, v2, step_time = loop_states(case)
 
     early1, early2 = fall1 - CLOCK, fall2 - CLOCK
-    # RST falls as the first period starts
-    rst_fall = START - 0.5 * CLOCK
     time = time_grid(0.0, START + periods * PERIOD, 20e-9, rise1, fall1, rise2, fall2,
-                     early1, early2, [step_time, rst_fall])
+                     early1, early2, rises, falls, resets(falls), [step_time, rst_fall])
     vin = case["amplitude"] * np.interp(time, [step_time - EDGE / 2, step_time + EDGE / 2], [0, 1])
     int1 = integrator(time, rise1, fall1, v1, step_taus(case, "int1"))
     vout = integrator(time, rise2, fall2, v2, step_taus(case, "int2")) + case["output_offset"]
     vcm = case["vcm"]
     return {
         "time": time,
+        **adc_columns(time, vout, rises, falls, vcm),
         "phi1": clock(time, rise1, fall1),
         "phi1e": clock(time, rise1, early1),
         "phi2": clock(time, rise2, fall2),
@@ -173,9 +202,9 @@ def reset(time, falls=(START - 0.5 * CLOCK,)):
 def tones_record(case):
     """Tones at the input and, where gain_db is given, at the output. RST falls before the first period."""
     periods = case["periods"]
-    rise1, fall1 = phase_edges(periods, 0)
-    rise2, _ = phase_edges(periods, 16)
-    time = time_grid(0.0, START + periods * PERIOD, 100e-9, rise1, fall1, pulse_points(rise1),
+    rise1, _ = phase_edges(periods, 0)
+    rises, falls = sample_edges(periods)
+    time = time_grid(0.0, START + periods * PERIOD, 100e-9, rises, falls, resets(falls), pulse_points(rise1),
                      [START - 0.5 * CLOCK])
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
@@ -188,9 +217,8 @@ def tones_record(case):
     vcm = case["vcm"]
     return {
         "time": time,
-        "phi1": clock(time, rise1, fall1),
         "rst": reset(time),
-        "voutp": vcm + vout / 2, "voutn": vcm - vout / 2,
+        **adc_columns(time, vout, rises, falls, vcm),
         "vinp": vcm + vin / 2, "vinn": vcm - vin / 2,
         "ivdd": supply_current(time, [(rise1, case["pulse_pc"] * 1e-12)], case["supply_ua"] * 1e-6),
     }
@@ -208,8 +236,8 @@ def thd_samples(case, count=None):
 
 def thd_record(case, periods=136, noise=None):
     """Distorted tone, or seeded noise alone. RST falls before the first period."""
-    rise1, fall1 = phase_edges(periods, 0)
-    time = time_grid(0.0, START + periods * PERIOD, 200e-9, rise1, fall1, [START - 0.5 * CLOCK])
+    rises, falls = sample_edges(periods)
+    time = time_grid(0.0, START + periods * PERIOD, 200e-9, rises, falls, resets(falls), [START - 0.5 * CLOCK])
     if noise is None:
         phase = 2 * np.pi * case["f0"] * time
         vout = case["amplitude"] * np.sin(phase)
@@ -218,8 +246,7 @@ def thd_record(case, periods=136, noise=None):
                      * np.sin(harmonic["order"] * phase + np.radians(harmonic["phase_deg"])))
     else:
         vout = noise["rms_mv"] * 1e-3 * np.random.default_rng(noise["seed"]).standard_normal(time.size)
-    return {"time": time, "phi1": clock(time, rise1, fall1), "rst": reset(time),
-            "voutp": 0.6 + vout / 2, "voutn": 0.6 - vout / 2}
+    return {"time": time, "rst": reset(time), **adc_columns(time, vout, rises, falls)}
 
 
 def write_wrdata(path, columns):
@@ -253,43 +280,92 @@ def assert_fails(bench, directory, monkeypatch, capsys, message):
 
 # ADC SAMPLING
 
-def staircase():
-    rises, falls = phase_edges(6, 0)
-    time = time_grid(0.0, START + 6 * PERIOD, 50e-9, rises, falls)
-    index = np.searchsorted(rises, time, side="right") - 1
-    after_fall = time >= falls[np.maximum(index, 0)]
-    signal = index + 0.5 * after_fall
-    return time, clock(time, rises, falls), signal, falls
+def held_staircase(periods=6, droop=0.0):
+    """A sampler that holds n at the nth fall of SAMPLE and n + 0.5 from 1 us after it, until the ADC's
+    reset. VOUT recovers from a kick of 0.1 V while SAMPLE is high and steps to n + 0.25 100 ns
+    after the fall. droop (V/s) pulls the held value down from the fall on."""
+    rises, falls = sample_edges(periods)
+    _, phi_falls = phase_edges(periods, 0)
+    time = time_grid(0.0, START + periods * PERIOD, 50e-9, rises, falls, resets(falls), phi_falls,
+                     falls + 100e-9, falls + 1e-6)
+    index = np.maximum(np.searchsorted(rises, time, side="right") - 1, 0)
+    since_rise, since_fall = time - rises[index], time - falls[index]
+    vout = index - 0.1 * np.exp(-np.clip(since_rise, 0, None) / 0.5e-6) + 0.25 * (since_fall > 100e-9)
+    held = sampler(time, vout, rises, falls)
+    holding = (since_fall > 0) & (since_fall < 20 * CLOCK)
+    held += np.where(holding, 0.5 * (since_fall >= 1e-6) - droop * np.clip(since_fall, 0, None), 0.0)
+    return time, clock(time, rises, falls), held, vout, falls, phi_falls
 
 
-def test_adc_reads_before_falling_edge():
-    time, phi, signal, falls = staircase()
-    edges, samples = measure.adc_samples(time, phi, signal, VDD)
+def test_adc_reads_held_value_at_fall_of_sample():
+    time, sample, held, vout, falls, phi_falls = held_staircase()
+    edges, samples = measure.adc_samples(time, sample, held, VDD)
     assert edges == pytest.approx(falls, abs=1e-12)
-    assert samples == pytest.approx(np.arange(6))
+    assert samples == pytest.approx(np.arange(6), abs=1e-9)
+
+    # Ahead of PHI1's fall the sampler holds n + 0.5 and VOUT is at n + 0.25.
+    assert np.interp(phi_falls - 10e-9, time, held) == pytest.approx(np.arange(6) + 0.5)
+    assert np.interp(phi_falls - 10e-9, time, vout) == pytest.approx(np.arange(6) + 0.25)
 
 
-def test_adc_on_wrong_edge_differs():
-    time, phi, signal, _ = staircase()
-    _, samples = measure.adc_samples(time, VDD - phi, signal, VDD)
-    assert not np.allclose(samples[: 5], np.arange(5))
+def test_adc_on_wrong_edge_fails_or_differs():
+    """Read at the rises of SAMPLE, the sampler is still tracking VOUT's recovery from its kick."""
+    time, sample, held, _, _, _ = held_staircase()
+    try:
+        _, samples = measure.adc_samples(time, VDD - sample, held, VDD)
+    except MeasurementError as error:
+        assert "held value moves" in str(error)
+        return
+    assert not np.allclose(samples[:5], np.arange(5), atol=1e-3)
+
+
+@pytest.mark.parametrize("share, passes", [(0.5, True), (2.0, False)])
+def test_adc_drooping_sampler(share, passes):
+    """A droop of half the tolerance over the hold window passes and one of twice it fails."""
+    window = measure.HOLD_WINDOW - measure.HOLD_DELAY
+    time, sample, held, _, _, _ = held_staircase(droop=share * measure.HOLD_TOLERANCE / window)
+    if passes:
+        _, samples = measure.adc_samples(time, sample, held, VDD)
+        assert samples == pytest.approx(np.arange(6) - share * measure.HOLD_TOLERANCE * measure.HOLD_DELAY / window,
+                                        abs=1e-9)
+    else:
+        with pytest.raises(MeasurementError, match="held value moves by 20 uV"):
+            measure.adc_samples(time, sample, held, VDD)
+
+
+def test_adc_sampler_that_opens_late_fails():
+    """A switch that opens 200 ns after the fall of SAMPLE follows VOUT's step at 100 ns."""
+    time, sample, held, vout, falls, _ = held_staircase()
+    index = np.maximum(np.searchsorted(falls, time, side="right") - 1, 0)
+    late = (time > falls[index]) & (time < falls[index] + 200e-9)
+    held = np.where(late, vout, held)
+    with pytest.raises(MeasurementError, match="held value moves by 2.5e\\+05 uV"):
+        measure.adc_samples(time, sample, held, VDD)
 
 
 def test_adc_rejects_bad_records():
-    time, phi, signal, falls = staircase()
-    one_edge = time < falls[1] - 100e-9
-    with pytest.raises(MeasurementError, match="falling edges"):
-        measure.adc_samples(time[one_edge], phi[one_edge], signal[one_edge], VDD)
+    time, sample, held, _, falls, _ = held_staircase()
+    one_fall = time < falls[1] - 100e-9
+    with pytest.raises(MeasurementError, match="1 falls of SAMPLE"):
+        measure.adc_samples(time[one_fall], sample[one_fall], held[one_fall], VDD)
+
+    # The last fall needs its whole hold window in the record.
+    cut = time <= falls[-1] + 0.5 * measure.HOLD_WINDOW
+    edges, _ = measure.adc_samples(time[cut], sample[cut], held[cut], VDD)
+    assert edges == pytest.approx(falls[:-1], abs=1e-12)
+
+    with pytest.raises(MeasurementError, match="0 falls of SAMPLE"):
+        measure.adc_samples(time, np.zeros_like(sample), held, VDD)
 
     backwards = time.copy()
     backwards[100], backwards[101] = backwards[101], backwards[100]
     with pytest.raises(MeasurementError, match="monotonic"):
-        measure.adc_samples(backwards, phi, signal, VDD)
+        measure.adc_samples(backwards, sample, held, VDD)
 
-    broken = signal.copy()
+    broken = held.copy()
     broken[200] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
-        measure.adc_samples(time, phi, broken, VDD)
+        measure.adc_samples(time, sample, broken, VDD)
 
 
 # TONES AND THD
@@ -384,9 +460,8 @@ def test_design_gain_reads_generator(tmp_path, monkeypatch):
 # STEP RESPONSE
 
 def step_adc(record):
-    _, vout = measure.adc_samples(record["time"], record["phi1"], record["voutp"] - record["voutn"], VDD)
-    _, vin = measure.adc_samples(record["time"], record["phi1"], record["vinp"] - record["vinn"], VDD)
-    return vin, vout
+    falls, vout = measure.adc_samples(record["time"], record["sample"], record["adcp"] - record["adcn"], VDD)
+    return np.interp(falls, record["time"], record["vinp"] - record["vinn"]), vout
 
 
 def test_step_fit_known_corner():
@@ -792,9 +867,12 @@ def test_post_step_phase_moving_at_its_end_fails(tmp_path, monkeypatch, capsys):
     assert_fails("step", tmp_path, monkeypatch, capsys, "still moving")
 
 
-def test_post_step_swapped_polarity_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("pairs", [[("adcp", "adcn")], [("adcp", "adcn"), ("voutp", "voutn")]])
+def test_post_step_swapped_polarity_fails(tmp_path, monkeypatch, capsys, pairs):
+    """The sampler's sides swapped, alone or with VOUT's."""
     record = step_record(load("step.json"))
-    record["voutp"], record["voutn"] = record["voutn"], record["voutp"]
+    for p, n in pairs:
+        record[p], record[n] = record[n], record[p]
     write_wrdata(tmp_path / "step.dat", record)
     assert_fails("step", tmp_path, monkeypatch, capsys, "inverted")
 
@@ -808,6 +886,104 @@ def test_post_step_swapped_phases_differs(tmp_path, monkeypatch, capsys):
     if status == 0:
         int1 = max(settle for _, settle in expected_step_phases(case)[0]) * 1e6
         assert figures["settle_int1_us"][0] != pytest.approx(int1, rel=0.05)
+
+
+def test_post_step_reads_held_value(tmp_path, monkeypatch, capsys):
+    """The sampler holds the filter's state at the fall of SAMPLE, then 7 mV more from 1 us after it until
+    its reset, over a VOUT 20 mV off; the figures follow what it held at the fall."""
+    case = load("step.json")
+    record = step_record(case)
+    time = record["time"]
+    rises, falls = sample_edges(case["periods"])
+    _, phi_falls = phase_edges(case["periods"], 0)
+    index = np.maximum(np.searchsorted(falls, time, side="right") - 1, 0)
+    since = time - falls[index]
+    later = 7e-3 * ((since >= 1e-6) & (since < 20 * CLOCK))
+    held = record["adcp"] - record["adcn"]
+    before_phi1 = np.interp(phi_falls - 10e-9, time, held + later)
+    assert before_phi1 - np.interp(falls + 20e-9, time, held) == pytest.approx(np.full(falls.size, 7e-3))
+    record["adcp"], record["adcn"] = record["adcp"] + later / 2, record["adcn"] - later / 2
+    record["voutp"], record["voutn"] = record["voutp"] + 0.01, record["voutn"] - 0.01
+
+    status, figures, _ = run_post_record("step", record, tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["offset_mv"][0] == pytest.approx(1e3 * case["output_offset"], abs=1e-3)
+    assert figures["f3db_hz"][0] == pytest.approx(case["f3db_hz"], rel=5e-3)
+    assert figures["q"][0] == pytest.approx(case["q"], rel=0.01)
+
+
+@pytest.mark.parametrize("bench", ["tones", "step", "thd"])
+@pytest.mark.parametrize("column", ["sample", "adcp", "adcn"])
+def test_post_without_sampler_column_fails(tmp_path, monkeypatch, capsys, bench, column):
+    record = {"tones": lambda: tones_record(load("tones.json")), "step": lambda: step_record(load("step.json")),
+              "thd": lambda: thd_record(load("thd_tone.json"))}[bench]()
+    del record[column]
+    write_wrdata(tmp_path / f"{bench}.dat", record)
+    assert_fails(bench, tmp_path, monkeypatch, capsys, f"column {column} is missing")
+
+
+def garble_sample(record, how):
+    time = record["time"]
+    falls = np.flatnonzero((record["sample"][:-1] > VDD / 2) & (record["sample"][1:] <= VDD / 2))
+    if how == "stuck":
+        record["sample"] = np.zeros_like(time)
+    elif how == "every other period":
+        rises, falls = sample_edges(int(round(time[-1] / PERIOD)))
+        record["sample"] = clock(time, rises[::2], falls[::2])
+    elif how == "before RST":
+        record["rst"] = reset(time, [START + 3.5 * PERIOD])
+    elif how == "twice in a period":
+        rises, falls = sample_edges(int(round(time[-1] / PERIOD)))
+        extra = falls[len(falls) // 2] + 5e-6
+        record["sample"] = clock(time, np.sort(np.append(rises, extra - CLOCK)), np.sort(np.append(falls, extra)))
+    return record
+
+
+@pytest.mark.parametrize("how, message", [
+    ("stuck", "0 falls of SAMPLE"),
+    ("every other period", "ADC period 62.5 us does not match 32000 S/s"),
+    ("before RST", "before RST falls at 110.375 us"),
+    ("twice in a period", "ADC period 4.99"),
+])
+def test_post_step_garbled_sample_fails(tmp_path, monkeypatch, capsys, how, message):
+    record = garble_sample(step_record(load("step.json")), how)
+    write_wrdata(tmp_path / "step.dat", record)
+    assert_fails("step", tmp_path, monkeypatch, capsys, message)
+
+
+def test_post_unparsable_sample_fails(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "thd.dat", thd_record(load("thd_tone.json")))
+    lines = (tmp_path / "thd.dat").read_text().splitlines(keepends=True)
+    fields = lines[30].split()
+    lines[30] = lines[30].replace(fields[1], fields[1].replace("e", "E+", 1), 1)
+    (tmp_path / "thd.dat").write_text("".join(lines))
+    assert_fails("thd", tmp_path, monkeypatch, capsys, "line 31: unparsable number")
+
+
+@pytest.mark.parametrize("bench", ["tones", "step", "thd"])
+@pytest.mark.parametrize("share, passes", [(0.5, True), (2.0, False)])
+def test_post_drooping_sampler(tmp_path, monkeypatch, capsys, bench, share, passes):
+    """Every hold leaks toward zero; half the tolerance over the window passes and twice it fails."""
+    record = {"tones": lambda: tones_record(load("tones.json")), "step": lambda: step_record(load("step.json")),
+              "thd": lambda: thd_record(load("thd_tone.json"))}[bench]()
+    time = record["time"]
+    falls = measure.crossings(time, record["sample"], VDD / 2, rising=False)
+    index = np.maximum(np.searchsorted(falls, time, side="right") - 1, 0)
+    since = time - falls[index]
+    rate = share * measure.HOLD_TOLERANCE / (measure.HOLD_WINDOW - measure.HOLD_DELAY)
+    droop = np.where((since > 0) & (since < 20 * CLOCK), rate * since, 0.0)
+    held = record["adcp"] - record["adcn"]
+    worst = np.max(np.abs(held))
+    assert worst > 0.1
+    # Only the largest held value, 0.1 V or more, droops at the full rate.
+    droop *= np.abs(held) / worst * np.sign(held)
+    record["adcp"], record["adcn"] = record["adcp"] - droop / 2, record["adcn"] + droop / 2
+    write_wrdata(tmp_path / f"{bench}.dat", record)
+    if passes:
+        status, _, error = run_post(bench, tmp_path, monkeypatch, capsys, vdd=VDD)
+        assert status == 0, error
+    else:
+        assert_fails(bench, tmp_path, monkeypatch, capsys, "held value moves by")
 
 
 def test_post_thd(tmp_path, monkeypatch, capsys):
@@ -857,7 +1033,7 @@ def test_post_missing_column_fails(tmp_path, monkeypatch, capsys):
 
 def test_post_nan_fails(tmp_path, monkeypatch, capsys):
     record = thd_record(load("thd_tone.json"))
-    record["voutp"][500] = np.nan
+    record["adcp"][500] = np.nan
     write_wrdata(tmp_path / "thd.dat", record)
     assert_fails("thd", tmp_path, monkeypatch, capsys, "line 502")
 
@@ -1090,18 +1266,19 @@ def test_settle_phases_ends_at_early_edge():
     assert without > 13 * CLOCK
 
 
-def test_post_step_ignores_samples_during_rst(tmp_path, monkeypatch, capsys):
-    """Samples held during RST would bias the fit, so they are left out."""
-    record = step_record(load("step.json"))
-    status, clean, _ = run_post_record("step", record, tmp_path, monkeypatch, capsys)
+def test_post_step_ignores_first_period_after_rst(tmp_path, monkeypatch, capsys):
+    """The first sample after RST would bias the fit, so it is left out."""
+    case = load("step.json")
+    status, clean, _ = run_post_record("step", step_record(case), tmp_path, monkeypatch, capsys)
     assert status == 0
-    held = dict(record)
-    first = record["time"] < START + 2 * PERIOD
-    held["voutp"] = np.where(first, record["voutp"] + 0.05, record["voutp"])
-    held["rst"] = np.interp(record["time"], [START + 2 * PERIOD - EDGE, START + 2 * PERIOD], [VDD, 0.0])
-    status, figures, _ = run_post_record("step", held, tmp_path, monkeypatch, capsys)
+    record = step_record(case, rst_fall=START + 2 * PERIOD - 0.5 * CLOCK)
+    first = record["time"] < START + 3 * PERIOD
+    assert np.count_nonzero(np.diff((record["sample"][first] > VDD / 2).astype(int)) < 0) == 1
+    record["adcp"] = np.where(first, record["adcp"] + 0.05, record["adcp"])
+    status, figures, _ = run_post_record("step", record, tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["f3db_hz"][0] == pytest.approx(clean["f3db_hz"][0], rel=2e-3)
+    assert figures["offset_mv"][0] == pytest.approx(clean["offset_mv"][0], abs=1e-3)
 
 
 def run_post_record(bench, record, directory, monkeypatch, capsys):

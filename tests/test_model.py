@@ -1,7 +1,9 @@
+import importlib.util
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -215,8 +217,11 @@ def test_settling_known_answer():
     assert found["int1"]["beta"] == pytest.approx(15 / 20)
     assert found["int1"]["load"] == pytest.approx(5e-12 + 0.25 * 15e-12)
     assert found["int1"]["tau"] == pytest.approx(8.75e-12 / (0.75 * 10e-6))
+    assert found["int2"]["beta"] == pytest.approx(16 / 25)
+    assert found["int2"]["load"] == pytest.approx(8e-12 + 9 / 25 * 16e-12)  # output and C4, no ADC
     assert found["hold"]["beta"] == pytest.approx(16 / 17)
-    assert found["hold"]["load"] == pytest.approx(8.4e-12 + 16e-12 / 17)
+    assert found["hold"]["load"] == pytest.approx(12.4e-12 + 16e-12 / 17)  # output, C6, Cs and the ADC
+    assert found["hold"]["tau"] == pytest.approx((12.4e-12 + 16e-12 / 17) / (16 / 17 * 20e-6))
 
 
 # LONG RECORD
@@ -375,3 +380,52 @@ def test_model_without_a_parameter_fails(compiled, tmp_path):
     result = subprocess.run(["vvp", "-n", str(compiled), *arguments], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert "int2_gm" in result.stdout + result.stderr
+
+
+def run_model(compiled, folder, **changes):
+    values = ideal_parameters("step.dat")
+    values.update(changes)
+    subprocess.run(["vvp", "-n", str(compiled), *model.plusargs(values)], cwd=folder, check=True, capture_output=True)
+    return model.read_record(folder / "step.dat")
+
+
+def test_model_samples_at_the_fall_of_sample(compiled, tmp_path):
+    """The bench clock's edges end 20 ns past each whole clock period, PHI1 first rises on the 23rd
+    and SAMPLE falls 12 clocks after each rise of PHI1."""
+    record = run_model(compiled, tmp_path)
+    clock = 1 / (32 * model.FS)
+    clocks = (record["time"] - 20e-9) / clock
+    assert np.allclose(clocks, np.round(clocks), atol=1e-6)
+    assert set(np.round(clocks).astype(int) % 32) == {(23 + 12) % 32}
+    assert record["vin"][record["time"] < 560.9e-6] == pytest.approx(-0.3)
+    assert record["vin"][record["time"] > 561.0e-6] == pytest.approx(0.3)
+
+
+def test_sampler_kicks_a_slow_output(compiled, tmp_path):
+    """The sampler joins VOUT from VCM and pulls it a quarter of the way to zero. A fast OTA2
+    settles that out by the fall of SAMPLE. One with a hold time constant of 3 us leaves
+    exp(-9.77/3), about 4 %, of the kick, so the ADC's samples sit about 1 % under those of
+    a sampler too small to kick."""
+    def last(name, **changes):
+        (tmp_path / name).mkdir()
+        return run_model(compiled, tmp_path / name, stop_time=2e-3, **changes)["vout"][-1]
+
+    fast = last("fast")
+    assert last("fast_light", c_adc=1e-18) == pytest.approx(fast, rel=1e-9)
+    light = last("slow_light", c_adc=1e-18, int2_gm=2.7e-6)
+    loaded = last("slow", int2_gm=2.7e-6)
+    assert 0.005 < 1 - loaded / light < 0.03
+
+
+# TRANSISTOR STEP DECK
+
+sys.path.insert(0, str(ROOT / "benches"))
+bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(bench)
+
+
+def test_project_step_deck_writes_the_sampler():
+    written = [line.split() for line in bench.STEP_DECK.read_text().splitlines() if line.startswith("wrdata step.dat")]
+    assert len(written) == 1 and {"sample", "adcp", "adcn"} <= set(written[0])
+    assert {"sample", "adcp", "adcn"} <= set(bench.post.COLUMNS["step"])

@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 
 import numpy as np
@@ -201,3 +202,58 @@ def test_ota_noise_gain_at_dc_and_in_band():
                 loop_response(counts, cell, freq), rel=2e-3)
     with pytest.raises(ValueError):
         filter.ota_noise_gain([1.0], counts, "int3")
+
+
+# FROZEN SAMPLER
+
+frozen_spec = importlib.util.spec_from_file_location("frozen", ROOT / "benches" / "frozen.py")
+frozen = importlib.util.module_from_spec(frozen_spec)
+frozen_spec.loader.exec_module(frozen)
+FIXTURE = ROOT / "tests" / "cases" / "frozen" / "fixture.inc"
+
+
+def fixture_case(monkeypatch, edit=lambda text: text):
+    text = edit(FIXTURE.read_text())
+    monkeypatch.setattr(frozen, "fixture", lambda: text.splitlines())
+
+
+def test_sampler_tracks_in_phi1_alone(monkeypatch):
+    """The track switches stay open, and noiseless resistors of their 1 kOhm close the track in phi1."""
+    fixture_case(monkeypatch)
+    for state in frozen.STATES:
+        lines = frozen.sampler_lines(state)
+        assert "VF_sample sample_in 0 0" in lines
+        assert any(line.startswith("AFADC [0 0] [phi1e_logic clk_logic]") for line in lines)
+        resistors = [line for line in lines if line.startswith("R")]
+        expected = ["RFSTP voutp adcp 1000 noisy=0", "RFSTN voutn adcn 1000 noisy=0"] if state == "phi1" else []
+        assert resistors == expected
+
+
+def test_track_resistance_follows_the_switch_model(monkeypatch):
+    fixture_case(monkeypatch, lambda text: text.replace("ron=1k", "ron=2.5k"))
+    assert [switch[3] for switch in frozen.adc_track_switches()] == [2500.0, 2500.0]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("STN voutn adcn sample_in", "STN voutp adcn sample_in"), "one on each"),
+    (lambda text: text.replace("ron=1k ", ""), "no single ron"),
+])
+def test_broken_sampler_fails(monkeypatch, edit, message):
+    fixture_case(monkeypatch, edit)
+    with pytest.raises(frozen.BenchError, match=message):
+        frozen.adc_track_switches()
+
+
+def test_reset_gates_take_their_bridge_model(monkeypatch):
+    fixture_case(monkeypatch)
+    models = frozen.fixture_models()
+    assert models[0].startswith(".model phasegen_out dac_bridge(")
+    fixture_case(monkeypatch, lambda text: text.replace("phasegen_out", "adc_out"))
+    with pytest.raises(frozen.BenchError, match="no model of adc_out"):
+        frozen.fixture_models()
+
+
+def test_project_fixture_holds_the_sampler():
+    switches = frozen.adc_track_switches()
+    assert [(output, plate) for _, output, plate, _ in switches] == [("voutp", "adcp"), ("voutn", "adcn")]
+    assert all(line.startswith((".model", "+")) for line in frozen.fixture_models())
