@@ -14,7 +14,7 @@ OTA with switched-capacitor common-mode feedback, CMOS transmission-gate
 switches with bottom-plate sampling, and cap_cmim unit arrays of 200 fF. The
 first integrator (int1) is drawn and extracted. A synchronous phase generator
 (rtl/phasegen.sv) divides CLK by 32 and makes the two phases, their early
-copies and the reset.
+copies, the reset and the ADC's sampling strobe.
 
 ::
 
@@ -26,6 +26,8 @@ copies and the reset.
                  |  clkdrv: inverter drivers of every switch phase                     |
                  +----------------------------------^-----------------------------------+
    CLK, PD ---> phasegen (divide by 32) ------------+
+                    |
+                    +--------------------------------------------------------------------------> SAMPLE
 
 Pins
 ----
@@ -39,6 +41,7 @@ VCM              in         VDDA/2, bottom-plate reference and output common mod
 IBIAS            in         100 nA from VDDA, held at VDDA while PD is high
 CLK              in         1.024 MHz, logic level (phase generator)
 PD               in         power-down, active high, the only reset
+SAMPLE           out        ADC sampling strobe, logic level (phase generator)
 VDDA, VSSA       supply     1.08 V to 1.32 V
 VDDD, VSSD       supply     logic supply of the phase generator, equal to VDDA
 ===============  =========  =====================================================
@@ -56,19 +59,31 @@ PHI1E      0 to 12             early copy, opens the top plates first
 PHI2       16 to 29            INT2 integrates, C1 and C4 sample
 PHI2E      16 to 28            early copy
 RST        see below           holds both integrators at zero
+SAMPLE     2 to 11             ADC tracks VOUT, low while RST is high
 =========  ==================  =========================================
 
-Counts 14, 15, 30 and 31 are the non-overlap gaps. VOUT is valid at the
-falling edge of PHI1, while INT2 holds, which is when the ADC must sample it.
+Counts 14, 15, 30 and 31 are the non-overlap gaps. VOUT settles in PHI2 and
+INT2 holds it through PHI1. The ADC tracks VOUT while SAMPLE is high
+and takes it at SAMPLE's fall. SAMPLE rises on the CLK edge that starts
+count 2, two clocks after PHI1 rises, so the kicks of PHI1's rise come
+before the track. It falls on the edge that starts count 12, which moves no
+switch, one clock before PHI1E and two clocks (1.95 us) before PHI1, so no
+switch edge reaches VOUT while the ADC takes it. The testbench holds SAMPLE
+to three rules:
+
+- it changes only on CLK edges that move none of PHI1, PHI1E, PHI2 and PHI2E;
+- each fall comes at least one clock before the next fall of PHI1;
+- it is high only while PHI1 and PHI1E are high and RST is low.
 
 PD is the only reset of the phase generator, and it acts without a clock.
 PD must be high while the supply comes up, so that the logic starts from a
-known state. While PD is high the bias is off, every phase is low and RST is
-high. After PD falls, its release passes two flip-flops, PHI1 first rises on
-the third CLK edge, and RST falls in the gap before the third PHI1. The
-filter is within its start-up limit (every OTA current within 5 % and every
-common mode within 10 mV) in under 100 us, 63.1 us at slow at worst with
-int1 extracted in the run of the performance table.
+known state. While PD is high the bias is off, every phase and SAMPLE are
+low and RST is high. After PD falls, its release passes two flip-flops, PHI1
+first rises on the third CLK edge, and RST falls in the gap before the third
+PHI1, so SAMPLE first rises in the third PHI1. The filter is within its
+start-up limit (every OTA current within 5 % and every common mode within
+10 mV) in under 100 us, 63.0 us at slow at worst with int1 extracted in the
+run of the performance table.
 
 In power-down the IBIAS pin is held at VDDA and the switch between the pin
 and the input diode of the bias cell is open. The reference must source the
@@ -205,7 +220,7 @@ Not run, and rows not met
 -------------------------
 
 - The noise stretch goal of 70 uVrms is missed at every corner, with
-  82.9 uVrms at slow the best and 90.5 uVrms at fast the worst (estimate
+  82.1 uVrms at slow the best and 89.5 uVrms at fast the worst (estimate
   at 70 C, int1 extracted, in the run of the performance table). n_f is
   the OTA's measured white noise in units of 16 kT/(3 g_m1), 2.14 to 2.18
   over the crossings (ota_noise on the schematic, make crossings on commit
@@ -220,12 +235,18 @@ Not run, and rows not met
   every point. Three attempts and the analysis are in
   doc/notes/headroom_hot.rst. It is the project's budget and no row of the
   specification.
-- The ADC is told to sample at PHI1's falling edge, which kicks VOUT by
-  about 0.45 LSB, and the chip's ADC has no strobe that says when VOUT is
-  valid; every figure is read 10 ns ahead of that edge from a fixed 2 pF
-  load, not from a switched sampler (design review RC-3, open).
+- The OTAs' noise factor n_f is about 2.15, not near 1, because the input
+  pairs are PMOS (design review RD-1, open). The margins above saturation
+  are judged at +-0.15 V per side, not at the 1.09 times larger swing of a
+  full-scale input (RD-2, open).
+- The noise estimate leaves out the wideband noise on V1 and VOUT that C2,
+  C6 and C4 sample, and sums the correlated parts of one OTA's noise in
+  power, so it is not yet a bound (RD-4, open).
+- cm_error keeps less than 3 mV of margin at fast, and the bias bench loads
+  VICM with less than the 72 pF that RST ties to it at wcs (design review
+  of the worst corner, minor items, open).
 - The model's THD without noise (-104.9 to -105.9 dB, model) sits 11 to
-  13 dB below the transistors' (-93.0 to -93.7 dB, int1 extracted), both
+  14 dB below the transistors' (-92.0 to -94.1 dB, int1 extracted), both
   in the run of the performance table, with no mechanism named, so
   its long-record THD is not the filter's; take THD from the transistor
   rows (design review RC-4, open).

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan had two reviews, the first build one, and the revised plan one
-more. Each table keeps the failing case, how serious it was, what changed
+The plan had two reviews, and the first build, the revised plan, the
+specification as built and the worst corner as built one each. Each table keeps the failing case, how serious it was, what changed
 (or why nothing), and the test or run that covers it now. Where a run does
 not exist yet, the item stands in ``signoff/pending``.
 
@@ -191,7 +191,8 @@ Review of the first build
      - The noise estimate left out the OTAs' in-band noise and froze the
        hold term with PHI1E high.
      - serious
-     - The hold term is taken with PHI1E low, as the ADC sees it, and each
+     - The hold term is taken as the ADC sees it (with PHI1E low then, at
+       SAMPLE's fall with the sampler on VOUT since RC-3), and each
        OTA adds an in-band term from its input-referred .noise density,
        1 Hz to 16 kHz, shaped by its noise gain and the loop. README says
        what the estimate counts.
@@ -256,7 +257,8 @@ Review of the first build
        phase low.
      - minor
      - loops freezes six states (each phase early and late, and both gaps)
-       and noise freezes PHI1 with PHI1E low.
+       and noise freezes the state in which the ADC takes VOUT (PHI1E low
+       then, PHI1E high with the sampler tracking since RC-3).
      - loops (24 loops per corner)
    * - RB-11
      - CI printed the open items only on success, passed with no
@@ -392,9 +394,14 @@ range and no signoff corner held, the ADC interface and the model's claims.
        VOUT, and the benches read VOUT from a fixed 2 pF just ahead of the
        edge.
      - serious
-     - Open: a SAMPLE strobe from the phase generator and the ADC's
-       switched sampler as the bench load.
-     - adc_sample_strobe on signoff/pending
+     - A SAMPLE strobe from the phase generator (counts 2 to 11, falling on
+       an edge that moves no switch, two clocks ahead of PHI1) and the ADC's
+       switched sampler as the bench load; every whole-filter figure is read
+       from the held value at SAMPLE's fall (adc_sampler.rst). Closed with
+       RD-3.
+     - phasegen_tb and phasegen_flow (logic_bench, logic_gate_level);
+       tones, step, thd, startup and model through the sampler; noise's
+       hold term at SAMPLE's fall; tests of kutla.measure.adc_samples
    * - RC-4
      - The model's THD without noise sits 10 to 15 dB below the
        transistors' with no mechanism named, and its time constants are
@@ -437,3 +444,90 @@ range and no signoff corner held, the ADC interface and the model's claims.
        job's plot carries the fitted response on past the record's end and
        labels it as the fit.
      - step (f3db, dc_gain, q); make main
+
+Review of the worst corner as built
+-----------------------------------
+
+This review read the design after the slow and hot rows were added, ran a
+start-up at fast, the bias cell with OTA1 at two corners and the OTA bench at
+a wider swing, and timed the clock path of a whole-filter run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD-1
+     - The input pairs are PMOS, whose card sets the thermal-noise factor
+       to 1.85, so n_f is 2.13 to 2.18 where the technique keeps it near 1,
+       and the branch factor is 3.9 where C1 was sized for 2.9.
+     - serious
+     - Open: both OTAs rebuilt around an NMOS input pair in weak
+       inversion, with n_f of 1.5 or less as a project row.
+     - ota_noise at every corner (n_f of each OTA); noise_factor on
+       signoff/pending
+   * - RD-2
+     - The margins above saturation are judged at +-0.15 V per side, while
+       a full-scale input drives V1 and VOUT to 1.09 times that; at
+       ss, 1.08 V, 70 C two cascodes sit 2.7 and 7.0 mV below saturation
+       there.
+     - serious
+     - Open: margin and gain rows at the l1-norm swing of each integrator,
+       with 40 mV judged per end of the stack.
+     - ota_gain at +-0.15 V today; headroom_full_scale on signoff/pending
+   * - RD-3
+     - No sample strobe, and the datasheet points the ADC at the edge that
+       kicks VOUT.
+     - serious
+     - As RC-3. At slow and 70 C the sampler's kick is back within 10 uV
+       5.4 us after SAMPLE rises, 4.4 us before its fall, and the held value
+       equals VOUT before PHI1E's fall within 0.05 uV.
+     - as RC-3; step at typ and slow (adc_sampler.rst)
+   * - RD-4
+     - The estimate leaves out the wideband noise on V1 and VOUT that C2,
+       C6 and C4 sample, about 26 uVrms in quadrature by hand, and sums the
+       correlated parts of one OTA's noise in power.
+     - serious
+     - Open: every sampled node counted once at its sampling instant, the
+       correlated parts summed as amplitudes, and a transient-noise check
+       of one integrator.
+     - noise at every corner; noise_estimate_complete on signoff/pending
+   * - RD-5
+     - The whole CI run cost 13,721 CPU s, which two cores cannot finish in
+       CI's 120 minutes; every CLK edge broke the time step, although the
+       switches move at 10 edges a period.
+     - serious
+     - The bench clock is an XSPICE square, whose edges are temporary
+       breakpoints, with no load on it, and the whole-filter decks run at a
+       charge tolerance of the largest capacitors (chgtol 1e-12). At typ
+       the counts fell by 65 to 75 % and every figure stayed within its
+       tolerance; a whole-filter run takes 89 CPU s per simulated ms
+       against 264, and the whole CI run of fab4c11 7,531 CPU s and
+       27 min on 8 cores (cpu_time.rst).
+     - rusage of tones, step and thd before and after at typ; the CPU of
+       the whole CI run (cpu_time.rst)
+   * - minor
+     - cm_error is 9.62 mV at fast against 10 mV, with no mismatch run
+       behind it.
+     - minor
+     - Open: 3 mV of margin at every corner and a start-up over 8
+       mismatch samples.
+     - startup (row cm_error); cm_error_margin on signoff/pending
+   * - minor
+     - bias_start.sp loads VICM with 57 pF where RST ties about 72 pF to it
+       at wcs, and the whole-filter start-up at slow ends with RST.
+     - minor
+     - Open: VICM's real load in the bias bench and 10 us of margin before
+       RST falls.
+     - bias_start, startup; bias_start_vicm_load on signoff/pending
+   * - cleared
+     - The bias replicas track the stack over temperature; settling is
+       judged on every phase; power-down parks every line; one n_f
+       definition serves the estimate, the budget and the model.
+     - none
+     - None needed.
+     - ota_gain at 27 points (headroom_hot.rst); step; pd_current; noise

@@ -11,8 +11,8 @@ Loop and phases
 
 INT1 integrates in PHI1 and holds in PHI2. INT2 integrates in PHI2 and holds
 in PHI1, so each integrator settles alone from charge packets that were
-sampled before its phase began. The ADC samples VOUT at the end of PHI1,
-while INT2 holds.
+sampled before its phase began. The ADC takes VOUT at the fall of SAMPLE,
+one clock before PHI1E falls, while INT2 holds.
 
 ======  ==========================  ========================  ============  =====
 Branch  Samples                     Delivers                  Coefficient   Units
@@ -117,13 +117,13 @@ output holds the OTA part once where the formula counts it twice. The OTA
 part of each branch term is therefore an upper bound, a factor 2 high in
 power. With it halved, C1's term would be 28.4 uVrms instead of 35.9.
 
-VOUT itself is noisy while the ADC samples it at the end of PHI1, after
-PHI1E has fallen, and the ADC folds that noise wideband. OTA2 adds
-(4/3) n_f kT/(beta C_L,hold), and the switches and the CMFB that load VOUT
-add kT/C-like terms of their own; all of them fall with the load on VOUT.
-With C6's top plate open in that last clock, VOUT carries CO (6 pF per
-side), the ADC (2 pF) and the CMFB, about 8.4 pF, and the hold term is
-budgeted at 45 uVrms. Each OTA's own noise inside the band, flicker and
+VOUT itself is noisy while the ADC samples it at SAMPLE's fall, and the
+ADC folds that noise wideband. OTA2 adds (4/3) n_f kT/(beta C_L,hold), and
+the switches and the CMFB that load VOUT add kT/C-like terms of their own;
+all of them fall with the load on VOUT. PHI1E is still high then, so VOUT
+carries CO (6 pF per side), C6 (4 pF) with its top plate at VICM, the
+ADC's sampler (2 pF) and the CMFB, and the hold term is budgeted at
+45 uVrms. Each OTA's own noise inside the band, flicker and
 white from 1 Hz, reaches VOUT through the noise gain of its integrator and
 the loop: for OTA1 the virtual ground error enters INT1 as
 (1 + a1 + a4) e(n) - e(n-1), which is 2 e at low frequency, and for OTA2 the
@@ -134,7 +134,8 @@ the design target of 90 uVrms and the specification's 100 uVrms.
 The noise bench computes the same sum from the netlist: the unit
 capacitance at the corner, the counts by nets, n_f of each OTA from the OTA
 bench deck, which it runs at its own corner and temperature, .noise of the
-circuit frozen as the ADC sees it (PHI1 high, PHI1E low) from fs/2 to 1 GHz
+circuit frozen as the ADC sees it (PHI1 and PHI1E high, the sampler tracking
+VOUT through a noiseless resistor of its switch's on-resistance) from fs/2 to 1 GHz
 for the hold term, and the input-referred .noise density of each OTA from
 1 Hz to 16 kHz for the in-band terms, shaped as above. In the frozen circuit
 the virtual grounds carry a noiseless resistor of T/C of their branches, so
@@ -142,10 +143,9 @@ that the gate current of the input pair sees the loop's impedance instead of
 integrating on CA or CB. The estimate does not count noise below 1 Hz, the
 noise of the driver ahead of the filter, or the part of an OTA's wideband
 output noise that the next branch samples at its own instant beyond what the
-branch terms carry. At 70 C it comes to 86.3 uVrms at typ, 83.0 at slow and
-90.5 at fast (noise bench, `signoff sim` on commit 764652e, int1 extracted,
-an estimate), with the branch terms at 35.8, 35.8, 36.6 and 35.7 uVrms at typ.
-The fast corner is 0.5 uVrms over the design target.
+branch terms carry. At 70 C it comes to 85.4 uVrms at typ, 82.1 at slow and
+89.5 at fast (noise bench in the CI run of fab4c11, int1 extracted, an
+estimate), with the branch terms at 35.9, 35.9, 36.6 and 35.7 uVrms at typ.
 
 Settling
 --------
@@ -285,8 +285,8 @@ draws when power-down fails to stop it.
 Budget against simulation
 -------------------------
 
-The figures below are from the CI run of ``.ci/run`` on commit 22fbadf on
-2026-12-25, on the whole filter with int1 extracted (benches step, tones,
+The figures below are from the CI run of ``.ci/run`` on commit fab4c11 on
+2026-12-26, on the whole filter with int1 extracted (benches step, tones,
 thd, noise, startup) and on the schematic blocks (ota_gain, tgate_rc,
 bias_start) at the same corners; n_f is from `make crossings` on efbc3f4
 (ota_noise, schematic). The noise figures are estimates.
@@ -294,32 +294,33 @@ bias_start) at the same corners; n_f is from `make crossings` on efbc3f4
 ==================================  ========================  ==============================
 Quantity                            Budget                    Simulated
 ==================================  ========================  ==============================
-noise at 70 C                       89 uVrms, 90 target       86.3 typ, 82.9 slow, 90.5 fast
+noise at 70 C                       89 uVrms, 90 target       85.4 typ, 82.1 slow, 89.5 fast
 C1, C4, C2, C6 terms at typ         35.9, 35.9, 36.6, 35.7    35.9, 35.9, 36.6, 35.7
-hold term at typ                    45 uVrms                  40.5 (42.2 at fast)
+hold term at typ                    45 uVrms                  38.6 (40.0 at fast)
 in-band OTA1, OTA2 at typ           21, 15 uVrms              21.0, 13.3
 n_f                                 2.17 at 70 C              2.14 to 2.18 over the crossings
 gm of OTA1, OTA2 at slow, 70 C      10.3, 25 uS               12.5, 24.9 uS
-settling INT1, INT2 at slow, 0 C    8.5 us                    7.21, 7.18 us
-settling INT1, INT2 at slow, 70 C   8.5 us                    8.60, 8.69 us
+settling INT1, INT2 at slow, 0 C    8.5 us                    7.24, 6.55 us
+settling INT1, INT2 at slow, 70 C   8.5 us                    8.63, 7.89 us
 switch time constant of C2, slow    0.15 us                   0.126 us
 A0 at +-0.15 V per side, slow       50 dB                     70.5, 70.5 dB
 A0 at +-0.15 V per side, slow 70 C  50 dB                     67.0, 67.0 dB
 least margin above saturation       0 mV (40 mV plan)         5.1 mV, ff, 1.08 V, 0 C
--3 dB corner                        +-2 %                     -0.002 % (999.98 Hz at typ)
+-3 dB corner                        +-2 %                     +0.002 % (1000.02 Hz at typ)
 DC gain                             +-0.1 dB                  -0.005 dB at typ
-THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -93.0 dB slow, -93.7 dB typ
-THD at 0.6 Vpp, slow and 70 C       -50 dB                    -90.3 dB
+THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -93.8 dB slow, -94.1 dB typ
+THD at 0.6 Vpp, slow and 70 C       -50 dB                    -91.8 dB
 power at 1.2 V, typ                 4.25 uW (3.54 uA)         4.28 uW (3.57 uA)
 power-down current, fast            40 nA                     26.4 nA
 bias start-up                       60 us                     34.3 us at slow
 ==================================  ========================  ==============================
 
-The settling at slow and 70 C runs 1 to 2 % over the 8.5 us that the
-budget gives (0.10 and 0.19 us), and 1.3 us under the specification's
-10 us; the power is 0.7 % over the sum of its branches (the switch
+The settling of INT1 at slow and 70 C runs 1.6 % over the 8.5 us that the
+budget gives (0.13 us), and 1.4 us under the specification's 10 us; INT2
+settles in 7.89 us there, since the ADC's sampler leaves VOUT while INT2
+integrates; the power is 0.7 % over the sum of its branches (the switch
 drivers' dynamic current and the leakage are not in that sum) and 0.72 uW
-under the specification's 5 uW. The noise at 70 C is 0.5 uVrms over the
-design target at fast, meets the specification's 100 uVrms at every corner
+under the specification's 5 uW. The noise at 70 C is under the 90 uVrms
+design target at every corner (89.5 at fast), meets the specification's 100 uVrms at every corner
 and misses the 70 uVrms stretch goal (signoff/pending). Every row of the specification that is built is
 met (README).

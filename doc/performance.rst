@@ -1,6 +1,6 @@
 .. Typed out by python3 -m kutla.datasheet from the run below; edit the script, not this file.
 
-Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
+Figures of the CI run of .ci/run on commit fab4c11, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -42,49 +42,49 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
      - met
    * - DC gain fitted from the step response
      - -0.3 to 0.3 dB
-     - -0.0049
+     - -0.005
      - -0.0045
-     - -0.0084
+     - -0.0086
      - extracted
      - met
    * - integrator step settling to 0.1%, each integrator
      - 10 us or less
      -
-     - 7.215
+     - 7.24
      -
      - extracted
      - met
    * - differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C
      - 100 uVrms or less
-     - 86.31 (temp=70)
-     - 82.94 (temp=70)
-     - 90.49 (temp=70)
+     - 85.42 (temp=70)
+     - 82.05 (temp=70)
+     - 89.52 (temp=70)
      - extracted, estimate
      - met
    * - stretch goal for the output noise, hot
      - 70 uVrms or less
-     - 86.31 (temp=70)
-     - 82.94 (temp=70)
-     - 90.49 (temp=70)
+     - 85.42 (temp=70)
+     - 82.05 (temp=70)
+     - 89.52 (temp=70)
      - extracted, estimate
      - stretch, missed
    * - THD at 0.6 Vpp differential and 500 Hz
      - -50 dB or less
-     - -93.7
-     - -93
-     - -93
+     - -94.09
+     - -93.77
+     - -92.04
      - extracted
      - met
    * - stretch goal for THD at typical
      - -60 dB or less
-     - -93.7
+     - -94.09
      -
      -
      - extracted
      - stretch, met
    * - analog supply power from a transient, with the bias reference
      - 5 uW or less
-     - 4.284
+     - 4.283
      -
      -
      - extracted
@@ -98,23 +98,23 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
      - met
    * - common-mode feedback loop phase margin of each integrator, in both phases
      - 45 deg or more
-     - 83.84
-     - 83.86
-     - 83.86
+     - 83.85
+     - 83.87
+     - 83.88
      - extracted
      - met
    * - start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too
      - 100 us or less
-     - 47.48
-     - 63.1
-     - 31.85
+     - 47.39
+     - 63.02
+     - 31.77
      - extracted
      - met
    * - model -3 dB corner against the transistors at the same corner
      - 2 % or less
-     - 0.005091
-     - 0.018
-     - 0.003481
+     - 0.009496
+     - 0.0007376
+     - 0.004798
      - model against extracted
      - met
    * - self-checking bench and reset test of the phase generator in Icarus
@@ -126,7 +126,7 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
      - met
    * - setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate
      - 0 ns or more
-     - 0.1274
+     - 0.1116
      -
      -
      - routed netlist
@@ -149,19 +149,19 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
      - 0.95 or more
      - 0.9912
      - 0.9913
-     - 0.9906
+     - 0.9905
      - extracted
      - met
    * - steady output common mode of each integrator against VCM at the end of each phase, both start-up runs
      - 10 mV or less
-     - 6.484
-     - 2.752
-     - 9.623
+     - 6.598
+     - 2.807
+     - 9.734
      - extracted
      - met
    * - RST falls inside the gap before PHI1, at least half a clock ahead of it
      - 0.5 to 1.95 us
-     - 0.978
+     - 0.977
      - 0.978
      - 0.977
      - extracted
@@ -189,9 +189,9 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
      - met
    * - worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF
      - 20 ns or less
-     - 2.645
-     - 4.199
-     - 1.827
+     - 2.643
+     - 4.2
+     - 1.828
      - schematic
      - met
    * - bias generator start-up from zero current after PD falls, inside RST
@@ -246,14 +246,14 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
    * - integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot
      - 10 us or less
      -
-     - 8.695 (temp=70)
+     - 8.632 (temp=70)
      -
      - extracted
      - met
    * - THD at 0.6 Vpp differential and 500 Hz, slow and hot
      - -50 dB or less
      -
-     - -90.25 (temp=70)
+     - -91.82 (temp=70)
      -
      - extracted
      - met
@@ -295,7 +295,7 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
    * - worst switch driver edge, slow and hot
      - 20 ns or less
      -
-     - 4.38 (temp=70)
+     - 4.383 (temp=70)
      -
      - schematic
      - met
@@ -380,9 +380,9 @@ Model parameters and figures from the model bench, as it measured them at each c
      - 0.6477
      - 0.6435
    * - INT2 time constant (us)
-     - 0.8964
-     - 0.8897
-     - 0.9389
+     - 0.7875
+     - 0.7901
+     - 0.8143
    * - model -3 dB corner (Hz)
      - 999.9
      - 1,000.0
@@ -393,24 +393,24 @@ Model parameters and figures from the model bench, as it measured them at each c
      - 0.7083
    * - transistor step -3 dB corner (Hz)
      - 1,000.0
-     - 1,000.2
+     - 1,000.0
      - 999.8
    * - model against transistors (%)
-     - 0.005091
-     - 0.018
-     - 0.003481
+     - 0.009496
+     - 0.0007376
+     - 0.004798
    * - model THD, long record (dB)
-     - -92.45
-     - -93.14
-     - -91.4
+     - -95.66
+     - -96.36
+     - -94.63
    * - model THD, long record without noise (dB)
      - -105.9
      - -105.7
      - -104.9
    * - model SNR, 0 to 16 kHz (dB)
-     - 67.55
-     - 68.33
-     - 66.55
+     - 67.98
+     - 68.77
+     - 66.96
 
 Differential output offset over the 8 mismatch samples of the step at typ (offset_mv, the constant term of each sample's step fit, with int1 extracted):
 
@@ -422,7 +422,7 @@ Differential output offset over the 8 mismatch samples of the step at typ (offse
    * - mean (mV)
      - -0.2185
    * - standard deviation, n - 1 (mV)
-     - 0.5022
+     - 0.4998
 
 Phase generator after the stock flow (phasegen_flow, slow and fast Liberty with a 5 % derate):
 
@@ -434,22 +434,22 @@ Phase generator after the stock flow (phasegen_flow, slow and fast Liberty with 
    * - setup slack, slow (ns)
      - 243.1
    * - hold slack, slow (ns)
-     - 0.3688
+     - 0.3319
    * - setup slack, fast (ns)
      - 243.6
    * - hold slack, fast (ns)
-     - 0.1274
+     - 0.1116
    * - routing and antenna violations
      - 0
    * - slew, load and fanout violations
      - 0
    * - cells
-     - 51
+     - 61
    * - cell area (um²)
-     - 1,095.9
+     - 1,226.5
    * - core area (um²)
      - 10,238.7
    * - testbench failures on the routed netlist
      - 0
    * - checks on the routed netlist
-     - 6,805
+     - 9,742

@@ -181,3 +181,147 @@ now one of the five longest simulations, and with the thd runs of the
 locked corners it sets the tail of the spec check; the wall time of the
 whole run sits at the edge of its budget, so the next row that adds a
 whole-filter run at a fourth point needs time taken elsewhere first.
+
+A clock that keeps the time step
+--------------------------------
+
+The CI run of 78d8b19 took 13,721 CPU seconds, about 115 minutes on two
+cores. The tones deck cut to 0.5 ms at typ, with int1 extracted, showed
+where a whole-filter run spends it (`rusage all`, two decks side by side
+on an idle machine, 2026-12-26):
+
+==============================  ==========  ==========  ============  ==========
+Deck (0.5 ms of tones, typ)     Accepted    Rejected    Iterations    Analysis
+==============================  ==========  ==========  ============  ==========
+bench of 78d8b19                30,504      5,346       92,674        132.1 s
+bench of this change            8,474       504         30,994        44.3 s
+==============================  ==========  ==========  ============  ==========
+
+That is 264 and 89 CPU seconds per simulated millisecond. The same deck
+of 78d8b19 took 122 s on the machine of an earlier run, so this machine is
+about 8 % slower; the counts do not depend on the machine.
+
+In one phase period of 32 clocks the old bench took 1,901 time points: 44
+in each of the 26 clocks where no phase moves and 80 to 133 in the others.
+Each corner of the PULSE clock was a breakpoint, after which ngspice
+restarts at a tenth of the gap to the next one, and the clock's 5 fF load
+then set tiny steps through its truncation error. The steps after each
+edge were not set by trtol (7, 20 and 50 gave the same counts) nor by the
+iteration limit (itl4 of 4, 30 and 100 the same), but by the charge
+tolerance, and by the doubling of the step after each restart.
+
+What each change gave on the 0.5 ms deck, accepted time points and the
+points in one phase period:
+
+=============================================================  ==========  ===========
+Bench                                                          Accepted    One period
+=============================================================  ==========  ===========
+78d8b19: PULSE clock, 1 kOhm and 5 fF                          30,504      1,901
+XSPICE square clock, 5 ns edges, no load                       15,208      962
+the same with chgtol = 1e-12                                   9,641       603
+the same with 20 ns edges                                      7,783       487
+the same with the ADC's switched sampler (this change)         8,474       534
+=============================================================  ==========  ===========
+
+- The XSPICE square places its edges by temporary breakpoints, which cut
+  the step to land on the edge and then let it grow again, where a PULSE
+  corner restarts it at a tenth. The clock feeds only the input bridge of
+  the phase generator, which draws no current, so its 1 kOhm and 5 fF are
+  gone.
+- chgtol of 1e-12 C is about the charge of the largest capacitors (2 pF
+  at 0.5 V). The step then follows those charges and not the fF charges
+  of the switch gates. The charge that a phase leaves on a capacitor does
+  not depend on the step, so the settled values keep their figures.
+- 20 ns clock edges let the step regrow in fewer doublings (10 points in a
+  quiet clock against 14). The phase generator takes each edge at its end.
+- Tried and not taken: reltol of 1e-3 (10,958 points with the 5 ns square)
+  loosens every Newton solution, not only the step, and was too coarse for
+  the step and THD benches before (clock_pad.rst); dac_bridge edges of 1 ns
+  (more points, and the driver edges would change); a smooth tanh clock
+  from a B source (three times the points of the square); the SIN clock
+  and the XSPICE d_osc clock of the earlier runs (edges that wander by 30
+  to 150 ns, and a time reversal in the Icarus shim).
+
+Each bench before and after, at typ unless named, int1 extracted, from
+`signoff sim` with `rusage all` in the decks. "Before" is commit 78d8b19;
+"after" is 78d8b19 with the square clock of 20 ns edges and chgtol =
+1e-12 and nothing else, so the figures compare like with like. Up to
+eleven simulations shared the 8 cores, so the analysis times are high;
+the counts are exact.
+
+==================  ===========================  ===========================  =============
+Bench               Accepted (rejected)          Iterations                   Analysis
+==================  ===========================  ===========================  =============
+tones, 3.12 ms      194,485 (33,802) / 48,759    587,729 / 181,956            1,136 / 351 s
+                    (2,893)
+thd, 4.12 ms        257,833 (44,373) / 64,819    780,555 / 243,846            1,446 / 476 s
+                    (4,071)
+step, 1.0 ms        68,521 (11,585) / 19,710     199,660 / 67,868             348 / 162 s
+                    (1,020)
+step, slow, 1e-5    105,572 (13,929) / 24,252    297,385 / 88,447             497 / 136 s
+                    (2,499)
+==================  ===========================  ===========================  =============
+
+The figures, with the tolerance that each was held to:
+
+=======================  ============  ============  ===========
+Figure                   Before        After         Tolerance
+=======================  ============  ============  ===========
+stopband_db              23.4628       23.4627       0.05 dB
+power_uw                 4.2836        4.2831        0.5 %
+thd_db                   -93.698       -93.818       0.5 dB
+f3db_hz                  999.979       999.999       0.05 %
+dc_gain_db               -0.0049       -0.0050       0.005 dB
+q                        0.70838       0.70838       0.001
+settling, INT1, INT2     6.879, 6.915  6.911, 6.946  0.05 us
+f3db_hz, slow            1000.027      1000.061      0.05 %
+settling, slow           7.215, 7.181  7.245, 7.208  0.05 us
+settling, slow, 70 C     8.604, 8.695  8.635, 8.722  0.05 us
+startup_us               47.475        47.392        0.5 us
+cm_error_mv              6.484         6.522         0.2 mV
+=======================  ============  ============  ===========
+
+The start-up and the frozen reference transients of loops and noise take
+the same charge tolerance. The command benches printed their CPU at typ:
+startup 303.5 s before and 118.2 s after; with the sampler too, startup
+114.9 s, model 152.0 s, loops 41.8 s and noise 31.7 s, against 238 to 247,
+300 to 313, 82 to 88 and 63 to 74 s over the corners in the CI run of
+78d8b19.
+
+The CI run of fab4c11, with the ADC's sampler and the changes above, on a
+clean clone with an empty HOME and 8 cores (2026-12-26): 27 min 13 s of
+wall time and 7,531 CPU seconds (7,448 user, 83 system), against 48 min
+16 s and 13,721 CPU seconds for 78d8b19 and the budget of 35 minutes and
+9,000 CPU seconds. Two cores would need about 63 minutes. The spec check
+of the filter took 1,196 s (2,211 s), its faults 322 s (586 s) and int1's
+spec check 51 s. Analysis time that ngspice printed for each whole-filter
+simulation, up to eight side by side (wall time of 78d8b19 in brackets):
+
+==================  ===========================  =======================
+Bench               Seconds                      Accepted time points
+==================  ===========================  =======================
+thd, 4.12 ms        548 to 630 (1,067 to 1,135)  72,066
+tones, 3.12 ms      348 to 395 (790 to 819)      53,812
+step, typ, 1.0 ms   123 to 153 with the samples  21,477
+                    (272 to 278)
+step, slow          174 (408)                    26,555
+step, slow, 70 C    218 (425)                    26,179
+==================  ===========================  =======================
+
+The longest single simulation is thd at fast, 630 s. The command benches
+printed model 194 to 227 s a corner, startup 138 to 180 s, loops 57 to
+59 s, noise 35 to 39 s and phasegen_flow 86 s. The ADC's sampler costs
+about 10 % more time points than the same bench without it (534 against
+487 a period), mostly at the rise of SAMPLE, where the sampler's kick
+settles.
+
+CPU of the design runs for this change (user plus system, several side by
+side on 8 cores): the 0.5 ms and shorter experiment decks of the clock and
+tolerances 30 runs, 2,050 s in all (13 to 158 s each); the before and after
+benches at typ and slow for the tables above 7,900 s (tones 1,033 and 318 s,
+thd 2,670 s for typ and 70 C before, step 685 and 260 s at typ, 975 and 269 s
+at slow, startup 308 and 122 s); the benches through the sampler at typ and
+slow 1,533 s (thd 827, step at slow 256, model 154, startup 118 and 105 at
+fast, loops 44, noise 34 s); the logic bench, flow and tests about 100 s;
+the runs of the sampler's bench and model code while writing them about
+2,000 s.

@@ -51,3 +51,17 @@ pair sees the impedance of the running loop instead of integrating on CA or
 CB. At fast and 70 C with int1 extracted the two in-band terms came to 21.1
 and 14.1 uVrms and the total to 80.8 uVrms (noise bench, a run of 2026-12-25 before the
 final CI run; the final figures are in README).
+
+At SAMPLE's fall
+----------------
+
+Since the ADC takes VOUT at the fall of SAMPLE, one clock before PHI1E
+falls, the hold term is taken in the state that holds SAMPLE high: PHI1 and
+PHI1E high, C6 on VOUT with its top plate at VICM, and the ADC's sampler on
+VOUT. The sampler joins the frozen circuit as a noiseless resistor of its
+switch's on-resistance and its 2 pF, because the ADC's own switch noise is
+the ADC's (adc_sampler.rst). At typ and 70 C, int1 extracted, the hold term
+fell from 40.48 to 38.56 uVrms and the estimate from 86.31 to 85.42 uVrms
+(`signoff sim` of noise at typ on commits 78d8b19 and cdd7729). It falls less
+than the larger load alone would give. The noise of C6's top-plate switch,
+now on VOUT, is a likely part of the difference, which no run has separated.

@@ -27,6 +27,8 @@ supply and temperature, `signoff sim` on commit efbc3f4,
              |  clkdrv: inverter drivers -> PHI1/B PHI1E/B PHI2/B PHI2E/B RST/B               |
              +-----------------------------------------^----------------------------------------+
  CLK, PD --> phasegen (SystemVerilog, divide by 32) --+
+                 |
+                 +----------------------------------------------------------------------------------> SAMPLE
 ```
 
 ## Results
@@ -43,7 +45,7 @@ the model's parameters, the phase generator's figures and the main curves.
 
 <!-- results table, typed out by python3 -m kutla.datasheet -->
 
-Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
+Figures of the CI run of .ci/run on commit fab4c11, 2026-12-26.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,28 +53,28 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
 | 4 kHz attenuation against 500 Hz, whole circuit with its logic | 20 dB or more | 23.46 | 23.46 | 23.46 | extracted | met |
 | -3 dB corner fitted from the step response | 960 to 1040 Hz | 1,000.0 | 1,000.0 | 999.8 | extracted | met |
 | -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.8 to 1,000.3 (8 samples) |  |  | extracted | met |
-| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0049 | -0.0045 | -0.0084 | extracted | met |
-| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.215 |  | extracted | met |
-| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 86.31 (temp=70) | 82.94 (temp=70) | 90.49 (temp=70) | extracted, estimate | met |
-| stretch goal for the output noise, hot | 70 uVrms or less | 86.31 (temp=70) | 82.94 (temp=70) | 90.49 (temp=70) | extracted, estimate | stretch, missed |
-| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -93.7 | -93 | -93 | extracted | met |
-| stretch goal for THD at typical | -60 dB or less | -93.7 |  |  | extracted | stretch, met |
-| analog supply power from a transient, with the bias reference | 5 uW or less | 4.284 |  |  | extracted | met |
+| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.005 | -0.0045 | -0.0086 | extracted | met |
+| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.24 |  | extracted | met |
+| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 85.42 (temp=70) | 82.05 (temp=70) | 89.52 (temp=70) | extracted, estimate | met |
+| stretch goal for the output noise, hot | 70 uVrms or less | 85.42 (temp=70) | 82.05 (temp=70) | 89.52 (temp=70) | extracted, estimate | stretch, missed |
+| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -94.09 | -93.77 | -92.04 | extracted | met |
+| stretch goal for THD at typical | -60 dB or less | -94.09 |  |  | extracted | stretch, met |
+| analog supply power from a transient, with the bias reference | 5 uW or less | 4.283 |  |  | extracted | met |
 | differential loop phase margin of each integrator, in both phases | 60 deg or more | 85.76 | 85.69 | 85.93 | extracted | met |
-| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 83.84 | 83.86 | 83.86 | extracted | met |
-| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 47.48 | 63.1 | 31.85 | extracted | met |
-| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.005091 | 0.018 | 0.003481 | model against extracted | met |
+| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 83.85 | 83.87 | 83.88 | extracted | met |
+| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 47.39 | 63.02 | 31.77 | extracted | met |
+| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.009496 | 0.0007376 | 0.004798 | model against extracted | met |
 | self-checking bench and reset test of the phase generator in Icarus | 0 or less | 0 |  |  | RTL | met |
-| setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate | 0 ns or more | 0.1274 |  |  | routed netlist | met |
+| setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate | 0 ns or more | 0.1116 |  |  | routed netlist | met |
 | routing violations of the phase generator after the stock flow | 0 or less | 0 |  |  | routed netlist | met |
 | pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7084 | 0.7084 | 0.7083 | extracted | met |
-| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9912 | 0.9913 | 0.9906 | extracted | met |
-| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 6.484 | 2.752 | 9.623 | extracted | met |
-| RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.978 | 0.978 | 0.977 | extracted | met |
+| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9912 | 0.9913 | 0.9905 | extracted | met |
+| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 6.598 | 2.807 | 9.734 | extracted | met |
+| RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.977 | 0.978 | 0.977 | extracted | met |
 | series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.05597 | 0.1263 | 0.0331 | schematic | met |
 | OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
 | OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
-| worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF | 20 ns or less | 2.645 | 4.199 | 1.827 | schematic | met |
+| worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF | 20 ns or less | 2.643 | 4.2 | 1.828 | schematic | met |
 | bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 27.84 | 34.28 | 20.12 | schematic | met |
 | analog supply current in power-down from a transient, with the bias reference | 40 nA or less |  |  | 26.44 |  | met |
 | -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 999.9 | 1,000.0 | 999.8 | model | met |
@@ -80,37 +82,51 @@ Figures of the CI run of .ci/run on commit 22fbadf, 2026-12-25.
 | the self-checking bench and reset test on the flow's netlist with the kit's cell models | 0 or less | 0 |  |  | routed netlist | met |
 | slew, capacitance and fanout violations of the routed phase generator | 0 or less | 0 |  |  | routed netlist | met |
 | worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side around VCM | 0 mV or more | 8.719 | 10.63 | 5.501 | schematic | met |
-| integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot | 10 us or less |  | 8.695 (temp=70) |  | extracted | met |
-| THD at 0.6 Vpp differential and 500 Hz, slow and hot | -50 dB or less |  | -90.25 (temp=70) |  | extracted | met |
+| integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot | 10 us or less |  | 8.632 (temp=70) |  | extracted | met |
+| THD at 0.6 Vpp differential and 500 Hz, slow and hot | -50 dB or less |  | -91.82 (temp=70) |  | extracted | met |
 | worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, slow and hot | 0 mV or more |  | 5.41 (temp=70) |  | schematic | met |
 | OTA1 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
 | OTA2 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
 | bias generator start-up from zero current, slow and hot | 60 us or less |  | 32.2 (temp=70) |  | schematic | met |
 | series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.04881 (vdd=1.08) | schematic | met |
-| worst switch driver edge, slow and hot | 20 ns or less |  | 4.38 (temp=70) |  | schematic | met |
+| worst switch driver edge, slow and hot | 20 ns or less |  | 4.383 (temp=70) |  | schematic | met |
 | worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and cold at 1.08 V | 0 mV or more |  |  | 5.131 (temp=0 vdd=1.08) | schematic | met |
 | worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and hot at 1.08 V | 0 mV or more |  |  | 5.171 (vdd=1.08) | schematic | met |
 
 <!-- end of results table -->
 
 The noise estimate counts the sampled kT/C of C1, C4, C2 and C6, each as
-(1 + 4 n_f / 3) kT/C per side; the wideband noise on VOUT from fs/2 to
-1 GHz, which the ADC folds, from .noise of the circuit frozen as the ADC
-sees it (PHI1 high, PHI1E low); and each OTA's in-band noise from its
+(1 + 4 n_f / 3) kT/C per side; the wideband noise that the ADC's hold
+capacitors take from VOUT when SAMPLE falls, from fs/2 to 1 GHz, which the
+ADC folds, from .noise of the circuit frozen in that state (PHI1 and PHI1E
+high, the sampler's track switch closed); and each OTA's in-band noise from its
 input-referred .noise density from 1 Hz to 16 kHz, shaped by the noise gain
 of its integrator and the filter's response. It does not count noise below
-1 Hz, the noise of the driver ahead of the filter, the part of an OTA's
+1 Hz, the noise of the driver ahead of the filter, the kT/C of the ADC's own
+track switch, which belongs to the ADC, the part of an OTA's
 wideband noise that the next branch samples beyond what the branch terms
 carry, or the part below fs/2 of the frozen circuit's sources other than
 the two OTAs (switches, CMFB, bias lines). ngspice has no
 periodic noise analysis, so the figure is an estimate and not a simulation
 of the switched circuit ([doc/notes/hold_noise.rst](doc/notes/hold_noise.rst)).
 
+The ADC tracks VOUT while the phase generator's SAMPLE output is high and
+takes it at SAMPLE's fall, two clocks before PHI1 falls, on an edge that
+moves no switch. Every whole-filter bench loads VOUT with the ADC's
+switched sampler (2 pF a side, reset to VCM one clock before each track)
+and reads each figure from its held value at SAMPLE's fall
+([doc/notes/adc_sampler.rst](doc/notes/adc_sampler.rst)). The bench clock
+is an XSPICE square and the whole-filter decks run at a charge tolerance of
+the largest capacitors, which brought a whole-filter run from 264 to 89 CPU
+seconds per simulated millisecond at typ (0.5 ms of the tones deck with int1
+extracted, before and after side by side on an idle machine, 2026-12-26,
+[doc/notes/cpu_time.rst](doc/notes/cpu_time.rst)).
+
 The drawn int1 covers 63,416 um² (int1.area_um2 of `signoff run
 signoff/int1.toml` in the same CI run). It passes DRC and LVS (328 devices
 and 24 ports), the project's own latch-up and wide-metal checks
 (`layout/rules.py`), and its own row: extracted INT1 alone settles to
-0.1 % in 7.33 us at slow on a full-scale step (share 1.002), against 10 us.
+0.1 % in 7.34 us at slow on a full-scale step (share 1.002), against 10 us.
 Its extraction holds 2,312 fF of wiring (capacitance only).
 
 The four planted faults of `tests/faults/` were each caught in the same run:
