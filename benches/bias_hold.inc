@@ -1,6 +1,6 @@
 * BIAS HOLD
 * For the OTA decks (ota_gain.sp and the model bench's block deck), which hold the bias cell as
-* XBIAS with its lines vbn_load, vbn_cas, vbp_tail, vbp_cas and vicm. The bias cell's DC solution
+* XBIAS with its lines vbn_tail, vbn_cas, vbp_cas, vbp_load and vicm. The bias cell's DC solution
 * is hard for Newton: with the outputs away from VCM the operating point landed with vbn_cas
 * 0.22 V or 20 to 40 mV off, states that a transient leaves within 20 us
 * (doc/notes/ota_gain_false_op.rst). So the bias cell starts up in a transient first, as on the
@@ -12,13 +12,13 @@
 * analyses then run with the holds in place.
 VHBL hbl 0 0
 LHBL hbl hbl_l 1e12
-RHBL hbl_l vbn_load 1e15
+RHBL hbl_l vbp_load 1e15
 VHBC hbc 0 0
 LHBC hbc hbc_l 1e12
 RHBC hbc_l vbn_cas 1e15
 VHPT hpt 0 0
 LHPT hpt hpt_l 1e12
-RHPT hpt_l vbp_tail 1e15
+RHPT hpt_l vbn_tail 1e15
 VHPC hpc 0 0
 LHPC hpc hpc_l 1e12
 RHPC hpc_l vbp_cas 1e15
@@ -34,18 +34,18 @@ set numdgt = 12
 tran 0.5u 300u
 let last = length(time) - 1
 meas tran cas_250 find v(vbn_cas) at=250u
-meas tran tail_250 find v(vbp_tail) at=250u
+meas tran tail_250 find v(vbp_load) at=250u
 let drift_cas = abs(v(vbn_cas)[last] - cas_250)
-let drift_tail = abs(v(vbp_tail)[last] - tail_250)
+let drift_tail = abs(v(vbp_load)[last] - tail_250)
 if (drift_cas > 20e-6) | (drift_tail > 20e-6)
-  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_tail $&drift_tail V over the last 50 us"
+  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_load $&drift_tail V over the last 50 us"
   quit 1
 end
-let hold = v(vbn_load)[last]
+let hold = v(vbp_load)[last]
 alter vhbl dc = $&hold
 let hold = v(vbn_cas)[last]
 alter vhbc dc = $&hold
-let hold = v(vbp_tail)[last]
+let hold = v(vbn_tail)[last]
 alter vhpt dc = $&hold
 let hold = v(vbp_cas)[last]
 alter vhpc dc = $&hold

@@ -1,5 +1,6 @@
 Bias start-up from zero current after PD release
 .include ../spice/ota.spice
+.include ../spice/caparray.spice
 * PD falls at 20 us and RST stays high for 62.5 us after it
 
 * SUPPLY, REFERENCE AND CONTROLS
@@ -14,7 +15,7 @@ VRSTBS rstbs 0 pwl 0 0 82.5u 0 82.52u {vdd}
 RRSTB rstbs rstb 1k
 
 * BIAS AND VICM LOAD
-XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
+XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda 0 bias
 CVICM vicm 0 57p ; OTA-input plates of CA and CB, both sides, and decoupling
 
 * OTA LOADS
@@ -23,13 +24,13 @@ CVICM vicm 0 57p ; OTA-input plates of CA and CB, both sides, and decoupling
 * They have their own supply, so the supply current below is the bias cell's alone.
 VDDO vddo 0 pwl 0 0 10u {vdd}
 VCM vcm 0 pwl 0 0 10u {vdd/2}
-XOTA1 vicm vicm vcm vcm vbn_load vbp_tail vbp_cas vbn_cas vbn_load vddo 0 ota1
-XOTA2 vicm vicm vcm vcm vbn_load vbp_tail vbp_cas vbn_cas vbn_load vddo 0 ota2
+XOTA1 vicm vicm vcm vcm vbp_load vbn_tail vbn_cas vbp_cas vbp_load vddo 0 ota1
+XOTA2 vicm vicm vcm vcm vbp_load vbn_tail vbn_cas vbp_cas vbp_load vddo 0 ota2
 
 * The default charge tolerance of 10 fC is more than any small node of the bias cell holds, so
 * the step control did not see them and stalled on the PD edge near 70 C at slow.
 .options method=gear reltol=1e-4 chgtol=1e-16
-.save v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
+.save v(vbn_tail) v(vbn_cas) v(vbp_cas) v(vbp_load) v(vicm) i(vdd)
 
 .control
 tran 20n 250u 0 100n
@@ -37,12 +38,12 @@ if time[length(time) - 1] lt 250u
   echo the transient stopped early and no figure is printed
   quit 1
 end
-linearize v(vbp_tail) v(vbp_cas) v(vbn_cas) v(vbn_load) v(vicm) i(vdd)
+linearize v(vbn_tail) v(vbn_cas) v(vbp_cas) v(vbp_load) v(vicm) i(vdd)
 
 * settling, last time each output is outside max(1 %, 5 mV) of its final value
 let last = length(time) - 1
 let worst = 0
-foreach node vbp_tail vbp_cas vbn_cas vbn_load vicm
+foreach node vbn_tail vbn_cas vbp_cas vbp_load vicm
   let final = v($node)[last]
   let band = 0.005 + (0.01*abs(final) - 0.005)*(0.01*abs(final) gt 0.005)
   let outside = abs(v($node) - final) gt band
@@ -53,6 +54,8 @@ foreach node vbp_tail vbp_cas vbn_cas vbn_load vicm
 end
 let start_us = (worst - 20u)*1e6
 echo "bias_start_us = $&start_us"
+let rst_lead_us = 62.5 - start_us
+echo "rst_lead_us = $&rst_lead_us"
 
 * level and supply current with RST low, averaged over the last 50 us
 let vicm_v = v(vicm)[last]

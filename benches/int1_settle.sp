@@ -17,7 +17,7 @@ RIB ibias 0 10G
 CIB ibias 0 0.5p
 
 * BIAS, DRIVERS AND CLOCK LINES
-XBIAS ibias pd r rb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda vssa bias
+XBIAS ibias pd r rb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda vssa bias
 XCLK phi1_in phi1e_in phi2_in phi2e_in rst_in p1 p1b p1e p1eb p2 p2b p2e p2eb r rb vdda vssa clkdrv
 XWP1 p1 vssa cparasitic c=100f
 XWP1B p1b vssa cparasitic c=100f
@@ -49,7 +49,7 @@ COP voutp 0 8p
 CON voutn 0 8p
 
 * DEVICE UNDER TEST
-XDUT vinp vinn v1p v1n voutp voutn vcm vicm vbp_tail vbp_cas vbn_cas vbn_load
+XDUT vinp vinn v1p v1n voutp voutn vcm vicm vbn_tail vbn_cas vbp_cas vbp_load
 + p1 p1b p1e p1eb p2 p2b p2e p2eb r rb vdda vssa int1
 
 * LOAD, THE C2 BRANCH OF THE SECOND INTEGRATOR

@@ -33,7 +33,7 @@ VRST rst 0 0
 VRSTB rstb 0 {{vdd}}
 IREF 0 ibias 100n
 RREF ibias 0 1g
-XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
+XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda 0 bias
 {otas}
 VTARGET target 0 0
 
@@ -45,8 +45,8 @@ VCU unit_top 0 dc 0 ac 1
 XCW wire_top 0 cparasitic c=1p
 VCW wire_top 0 dc 0 ac 1
 
-.nodeset v(ibias)=0.4 v(xbias.ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={{vdd-0.45}} v(vbp_cas)={{vdd-0.65}}
-+ v(vicm)={{vdd-0.45}} v(outp1)={{vdd/2}} v(outn1)={{vdd/2}} v(outp2)={{vdd/2}} v(outn2)={{vdd/2}}
+.nodeset v(ibias)=0.2 v(xbias.ibias)=0.2 v(vbn_tail)=0.2 v(vbn_cas)=0.45 v(vbp_load)={{vdd-0.6}} v(vbp_cas)={{vdd-0.6}}
++ v(vicm)=0.3 v(outp1)={{vdd/2}} v(outn1)={{vdd/2}} v(outp2)={{vdd/2}} v(outn2)={{vdd/2}}
 .options method=gear reltol=1e-4
 
 .control
@@ -119,8 +119,8 @@ wrdata ota2_noise.dat inoise_spectrum
 # servo holds the output level through a filter of 1e12 s, so at 1 Hz the loop is open.
 OTA_LINES = """
 * OTA{n} WITH OUTPUT SERVOS
-XOTA{n} inp{n} inn{n} outp{n} outn{n} cmfb{n} vbp_tail vbp_cas vbn_cas vbn_load vdda{n} 0 {ota}
-ECM{n} cmfb{n} 0 vol='min(max(V(vbn_load) + 30*((V(outp{n})+V(outn{n}))/2 - V(vcm)), 0), {{vdd}})'
+XOTA{n} inp{n} inn{n} outp{n} outn{n} cmfb{n} vbn_tail vbn_cas vbp_cas vbp_load vdda{n} 0 {ota}
+ECM{n} cmfb{n} 0 vol='min(max(V(vbp_load) + 30*((V(outp{n})+V(outn{n}))/2 - V(vcm)), 0), {{vdd}})'
 EERR{n} err{n} 0 vol='V(target) - (V(outp{n})-V(outn{n}))'
 RF{n} err{n} errf{n} 1e12
 CF{n} errf{n} 0 1

@@ -12,14 +12,14 @@ VRST rst 0 0
 VRSTB rstb 0 {vdd}
 IREF 0 ibias 100n
 RREF ibias 0 1g ; source impedance of the reference
-XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda 0 bias
+XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda 0 bias
 BTEMP tcelsius 0 v=temper
 
 * OTA1 WITH OUTPUT SERVOS
 * The differential servo holds vod at the target through a filter of 1e12 s, so at 1 Hz the loop is open.
-XOTA1 inp1 inn1 outp1 outn1 cmfb1 vbp_tail vbp_cas vbn_cas vbn_load vdda1 0 ota1
-ECM1 cmfb1 0 vol='min(max(V(vbn_load) + 30*((V(outp1)+V(outn1))/2 - V(vcm)), 0), {vdd})'
-EERR1 err1 0 vol='V(target) - (V(outp1)-V(outn1))'
+XOTA1 inp1 inn1 outp1 outn1 cmfb1 vbn_tail vbn_cas vbp_cas vbp_load vdda1 0 ota1
+ECM1 cmfb1 0 vol='min(max(V(vbp_load) + 30*((V(outp1)+V(outn1))/2 - V(vcm)), 0), {vdd})'
+EERR1 err1 0 vol='V(target1) - (V(outp1)-V(outn1))'
 RF1 err1 errf1 1e12
 CF1 errf1 0 1
 VAC1 vid1 errf1 dc 0 ac 1
@@ -31,9 +31,9 @@ CS1 outp1 cs1 1e-15
 VS1 cs1 outn1 0
 
 * OTA2 WITH OUTPUT SERVOS
-XOTA2 inp2 inn2 outp2 outn2 cmfb2 vbp_tail vbp_cas vbn_cas vbn_load vdda2 0 ota2
-ECM2 cmfb2 0 vol='min(max(V(vbn_load) + 30*((V(outp2)+V(outn2))/2 - V(vcm)), 0), {vdd})'
-EERR2 err2 0 vol='V(target) - (V(outp2)-V(outn2))'
+XOTA2 inp2 inn2 outp2 outn2 cmfb2 vbn_tail vbn_cas vbp_cas vbp_load vdda2 0 ota2
+ECM2 cmfb2 0 vol='min(max(V(vbp_load) + 30*((V(outp2)+V(outn2))/2 - V(vcm)), 0), {vdd})'
+EERR2 err2 0 vol='V(target2) - (V(outp2)-V(outn2))'
 RF2 err2 errf2 1e12
 CF2 errf2 0 1
 VAC2 vid2 errf2 dc 0 ac 0
@@ -44,12 +44,14 @@ CL2N outn2 0 5p
 CS2 outp2 cs2 1e-15
 VS2 cs2 outn2 0
 
-VTARGET target 0 0
+VTARGET1 target1 0 0
+VTARGET2 target2 0 0
 
+.include swing.inc
 .include bias_hold.inc
 
-.nodeset v(ibias)=0.4 v(xbias.ibias)=0.4 v(vbn_load)=0.4 v(vbn_cas)=0.45 v(vbp_tail)={vdd-0.45} v(vbp_cas)={vdd-0.65}
-+ v(vicm)={vdd-0.45} v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
+.nodeset v(ibias)=0.2 v(xbias.ibias)=0.2 v(vbn_tail)=0.2 v(vbn_cas)=0.45 v(vbp_load)={vdd-0.6} v(vbp_cas)={vdd-0.6}
++ v(vicm)=0.3 v(outp1)={vdd/2} v(outn1)={vdd/2} v(outp2)={vdd/2} v(outn2)={vdd/2}
 .options method=gear reltol=1e-4
 
 .control
@@ -58,20 +60,24 @@ VTARGET target 0 0
 * and the outputs at their targets, or the run ends with an error and prints no figure. Each
 * later op and ac at a level solves the same circuit from the same start, so this check stands
 * for them.
-foreach level -0.3 0 0.3
-  alter vtarget dc=$level
+foreach end -1 0 1
+  let level1 = $end * $swing1
+  let level2 = $end * $swing2
+  alter vtarget1 dc=$&level1
+  alter vtarget2 dc=$&level2
   op
   let hold_na = 1e9 * (abs(i(vhbl)) + abs(i(vhbc)) + abs(i(vhpt)) + abs(i(vhpc)) + abs(i(vhic)))
-  let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - $level) + abs(v(outp2) - v(outn2) - $level))
+  let off_mv = 1e3 * (abs(v(outp1) - v(outn1) - v(target1)) + abs(v(outp2) - v(outn2) - v(target2)))
   let cm_mv = 1e3 * (abs(v(outp1) + v(outn1) - 2*v(vcm)) + abs(v(outp2) + v(outn2) - 2*v(vcm))) / 2
   if (hold_na > 1) | (off_mv > 1) | (cm_mv > 5)
-    echo "error: operating point at level $level off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
+    echo "error: operating point at level $end off: $&hold_na nA in the bias holds, differential outputs $&off_mv mV and common mode $&cm_mv mV from their levels"
     quit 1
   end
 end
 setplot const
 
-* DC gain at 1 Hz, outputs at VCM - 0.15, VCM and VCM + 0.15 V per side
+* DC GAIN AT 1 HZ
+* outputs at VCM and at each OTA's full-scale swing (swing.inc) either side of it
 foreach ota 1 2
   if $ota = 1
     alter vac1 ac=1
@@ -82,8 +88,11 @@ foreach ota 1 2
   end
   let adb = vector(3)
   let index = 0
-  foreach level -0.3 0 0.3
-    alter vtarget dc=$level
+  foreach end -1 0 1
+    let level1 = $end * $swing1
+    let level2 = $end * $swing2
+    alter vtarget1 dc=$&level1
+    alter vtarget2 dc=$&level2
     ac lin 1 1 1
     let adb[index] = db(mag(v(outp$ota)-v(outn$ota)))
     let index = index + 1
@@ -99,52 +108,70 @@ foreach ota 1 2
 end
 
 * SATURATION MARGINS
-* Vds minus Vdsat in mV at each swing end, the worse device of each pair. The top
-* figure is the worst of tail, input pair and PMOS cascode over both ends.
+* Vds minus Vdsat in mV at each swing end. Each device figure is the worse of its pair; the
+* end sums add the devices of one output's stack, bottom (tail, input, NMOS cascode) and top
+* (PMOS cascode, worse load part), and keep the worse output and swing end.
+set overall = 1
 foreach ota 1 2
-  set top = 1
-  set bottom = 1
-  foreach level -0.3 0.3
-    if $level < 0
+  set worst = 1
+  set bottom_sum = 1
+  set top_sum = 1
+  foreach end -1 1
+    let level1 = $end * $swing1
+    let level2 = $end * $swing2
+    alter vtarget1 dc=$&level1
+    alter vtarget2 dc=$&level2
+    if $end < 0
       set side = low
     else
       set side = high
     end
-    alter vtarget dc=$level
     op
-    let tail = @n.xota{$ota}.xmt.nsg13_lv_pmos[vds] - @n.xota{$ota}.xmt.nsg13_lv_pmos[vdss]
-    let pair = min(@n.xota{$ota}.xm1.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm1.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm2.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm2.nsg13_lv_pmos[vdss])
-    let pcas = min(@n.xota{$ota}.xm3.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm3.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm4.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm4.nsg13_lv_pmos[vdss])
-    let ncas = min(@n.xota{$ota}.xm5.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm5.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm6.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm6.nsg13_lv_nmos[vdss])
-    let fixed = min(@n.xota{$ota}.xm7.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm7.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm8.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm8.nsg13_lv_nmos[vdss])
-    let steered = min(@n.xota{$ota}.xm9.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm9.nsg13_lv_nmos[vdss], @n.xota{$ota}.xm10.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm10.nsg13_lv_nmos[vdss])
-    let load = min(fixed, steered)
-    let worst_top = min($top, min(tail, min(pair, pcas)))
-    let worst_bottom = min($bottom, min(ncas, load))
-    set top = "$&worst_top"
-    set bottom = "$&worst_bottom"
+    let tail = @n.xota{$ota}.xmt.nsg13_lv_nmos[vds] - @n.xota{$ota}.xmt.nsg13_lv_nmos[vdss]
+    let pair_n = @n.xota{$ota}.xm1.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm1.nsg13_lv_nmos[vdss]
+    let pair_p = @n.xota{$ota}.xm2.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm2.nsg13_lv_nmos[vdss]
+    let ncas_n = @n.xota{$ota}.xm3.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm3.nsg13_lv_nmos[vdss]
+    let ncas_p = @n.xota{$ota}.xm4.nsg13_lv_nmos[vds] - @n.xota{$ota}.xm4.nsg13_lv_nmos[vdss]
+    let pcas_n = @n.xota{$ota}.xm5.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm5.nsg13_lv_pmos[vdss]
+    let pcas_p = @n.xota{$ota}.xm6.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm6.nsg13_lv_pmos[vdss]
+    let load_n = min(@n.xota{$ota}.xm7.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm7.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm9.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm9.nsg13_lv_pmos[vdss])
+    let load_p = min(@n.xota{$ota}.xm8.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm8.nsg13_lv_pmos[vdss], @n.xota{$ota}.xm10.nsg13_lv_pmos[vds] - @n.xota{$ota}.xm10.nsg13_lv_pmos[vdss])
+    let pair = min(pair_n, pair_p)
+    let ncas = min(ncas_n, ncas_p)
+    let pcas = min(pcas_n, pcas_p)
+    let load = min(load_n, load_p)
+    let end_worst = min($worst, min(min(tail, pair), min(ncas, min(pcas, load))))
+    let end_bottom = min($bottom_sum, min(tail + pair_n + ncas_n, tail + pair_p + ncas_p))
+    let end_top = min($top_sum, min(pcas_n + load_n, pcas_p + load_p))
+    set worst = "$&end_worst"
+    set bottom_sum = "$&end_bottom"
+    set top_sum = "$&end_top"
     let tail_mv = tail * 1e3
     let pair_mv = pair * 1e3
-    let pcas_mv = pcas * 1e3
     let ncas_mv = ncas * 1e3
+    let pcas_mv = pcas * 1e3
     let load_mv = load * 1e3
     echo "ota{$ota}_{$side}_tail_mv = $&tail_mv"
     echo "ota{$ota}_{$side}_pair_mv = $&pair_mv"
-    echo "ota{$ota}_{$side}_pcas_mv = $&pcas_mv"
     echo "ota{$ota}_{$side}_ncas_mv = $&ncas_mv"
+    echo "ota{$ota}_{$side}_pcas_mv = $&pcas_mv"
     echo "ota{$ota}_{$side}_load_mv = $&load_mv"
   end
-  let top_mv = $top * 1e3
-  let bottom_mv = $bottom * 1e3
-  let worst_mv = min(top_mv, bottom_mv)
-  echo "ota{$ota}_top_margin_mv = $&top_mv"
-  echo "ota{$ota}_bottom_margin_mv = $&bottom_mv"
+  let worst_mv = $worst * 1e3
+  let bottom_mv = $bottom_sum * 1e3
+  let top_mv = $top_sum * 1e3
   echo "ota{$ota}_margin_mv = $&worst_mv"
-  echo "ota_margin_mv = $&worst_mv"
+  echo "ota{$ota}_bottom_sum_mv = $&bottom_mv"
+  echo "ota{$ota}_top_sum_mv = $&top_mv"
+  let both = min($overall, $worst)
+  set overall = "$&both"
 end
+let overall_mv = $overall * 1e3
+echo "ota_margin_mv = $&overall_mv"
 
 * gm from the short-circuit current at VCM, with a 1 F short across the outputs
-alter vtarget dc=0
+alter vtarget1 dc=0
+alter vtarget2 dc=0
 alter cs1 c=1
 alter cs2 c=1
 alter vac1 ac=1

@@ -47,17 +47,17 @@ XDUTB vinpb vinnb voutpb voutnb vcmb ibiasb pd phi1_in phi1e_in phi2_in phi2e_in
 
 
 def tail_current(run, instance, cell):
-    """ngspice terms of the tail current of an integrator's OTA, positive out of VDDA.
+    """ngspice terms of the tail current of an integrator's OTA, positive into VSSA.
 
     The kit's PSP model gives ids the same sign whichever channel terminal the
     extraction names the drain, so the fingers add as they are."""
     terms = []
-    for device in run.flat[cell].mos("sg13_lv_pmos", gate="vbp_tail"):
-        if "vdda" not in (device.nets[0], device.nets[2]):
-            raise frozen.BenchError(f"{cell}: {device.name} is gated by vbp_tail but does not touch vdda")
-        terms.append(f"+ @n.{instance}.x{cell}.{'_'.join(device.path)}.nsg13_lv_pmos[ids]")
+    for device in run.flat[cell].mos("sg13_lv_nmos", gate="vbn_tail"):
+        if "vssa" not in (device.nets[0], device.nets[2]):
+            raise frozen.BenchError(f"{cell}: {device.name} is gated by vbn_tail but does not touch vssa")
+        terms.append(f"+ @n.{instance}.x{cell}.{'_'.join(device.path)}.nsg13_lv_nmos[ids]")
     if not terms:
-        raise frozen.BenchError(f"{cell}: no device is gated by vbp_tail")
+        raise frozen.BenchError(f"{cell}: no device is gated by vbn_tail")
     return terms
 
 

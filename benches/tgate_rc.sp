@@ -10,7 +10,7 @@ IREF vdda_bias ibias 100n
 VPD pd 0 0
 VRST rst 0 0
 VRSTB rstb 0 {vdd}
-XBIAS ibias pd rst rstb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda_bias 0 bias
+XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda_bias 0 bias
 
 * ONE SWITCH AT EACH LEVEL
 * Each gate passes 1 mV, so its resistance is 1 mV over the current.

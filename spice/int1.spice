@@ -3,13 +3,13 @@
 .include tgate.spice
 .include caparray.spice
 
-.subckt int1 vinp vinn v1p v1n voutp voutn vcm vicm vbp_tail vbp_cas vbn_cas vbn_load
+.subckt int1 vinp vinn v1p v1n voutp voutn vcm vicm vbn_tail vbn_cas vbp_cas vbp_load
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdda vssa
 
 * OTA AND COMMON-MODE FEEDBACK
 * inn is the virtual ground that CA ties to v1p, inp the one tied to v1n
-XOTA inp inn v1p v1n cmfb vbp_tail vbp_cas vbn_cas vbn_load vdda vssa ota1
-XCMFB v1p v1n cmfb vcm vbn_load phi2 phi2b phi1 phi1b rst rstb vdda vssa cmfb
+XOTA inp inn v1p v1n cmfb vbn_tail vbn_cas vbp_cas vbp_load vdda vssa ota1
+XCMFB v1p v1n cmfb vcm vbp_load phi2 phi2b phi1 phi1b rst rstb vdda vssa cmfb
 
 * INTEGRATING CAPACITORS
 XCAP inn v1p vssa carray_ca

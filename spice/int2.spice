@@ -3,12 +3,12 @@
 .include tgate.spice
 .include caparray.spice
 
-.subckt int2 v1p v1n voutp voutn vcm vicm vbp_tail vbp_cas vbn_cas vbn_load
+.subckt int2 v1p v1n voutp voutn vcm vicm vbn_tail vbn_cas vbp_cas vbp_load
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdda vssa
 
 * OTA AND COMMON-MODE FEEDBACK
-XOTA inp inn voutp voutn cmfb vbp_tail vbp_cas vbn_cas vbn_load vdda vssa ota2
-XCMFB voutp voutn cmfb vcm vbn_load phi1 phi1b phi2 phi2b rst rstb vdda vssa cmfb
+XOTA inp inn voutp voutn cmfb vbn_tail vbn_cas vbp_cas vbp_load vdda vssa ota2
+XCMFB voutp voutn cmfb vcm vbp_load phi1 phi1b phi2 phi2b rst rstb vdda vssa cmfb
 
 * INTEGRATING AND OUTPUT CAPACITORS
 XCBP inn voutp vssa carray_cb

@@ -7,12 +7,12 @@
 
 * CLOCK DRIVERS AND BIAS
 XCLK phi1 phi1e phi2 phi2e rst p1 p1b p1e p1eb p2 p2b p2e p2eb r rb vdda vssa clkdrv
-XBIAS ibias pd r rb vbp_tail vbp_cas vbn_cas vbn_load vicm vdda vssa bias
+XBIAS ibias pd r rb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda vssa bias
 
 * INTEGRATORS
-XINT1 vinp vinn v1p v1n voutp voutn vcm vicm vbp_tail vbp_cas vbn_cas vbn_load
+XINT1 vinp vinn v1p v1n voutp voutn vcm vicm vbn_tail vbn_cas vbp_cas vbp_load
 + p1 p1b p1e p1eb p2 p2b p2e p2eb r rb vdda vssa int1
-XINT2 v1p v1n voutp voutn vcm vicm vbp_tail vbp_cas vbn_cas vbn_load
+XINT2 v1p v1n voutp voutn vcm vicm vbn_tail vbn_cas vbp_cas vbp_load
 + p1 p1b p1e p1eb p2 p2b p2e p2eb r rb vdda vssa int2
 
 * WIRE LOADS
@@ -30,9 +30,9 @@ XWRB rb vssa cparasitic c=100f
 XWV1P v1p vssa cparasitic c=20f
 XWV1N v1n vssa cparasitic c=20f
 XWVICM vicm vssa cparasitic c=30f
-XWB1 vbp_tail vssa cparasitic c=20f
-XWB2 vbp_cas vssa cparasitic c=20f
-XWB3 vbn_cas vssa cparasitic c=20f
-XWB4 vbn_load vssa cparasitic c=20f
+XWB1 vbn_tail vssa cparasitic c=20f
+XWB2 vbn_cas vssa cparasitic c=20f
+XWB3 vbp_cas vssa cparasitic c=20f
+XWB4 vbp_load vssa cparasitic c=20f
 XWVCM vcm vssa cparasitic c=30f
 .ends kutla_biquad
