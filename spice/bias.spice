@@ -15,45 +15,46 @@ XP0E ibias_pin pd ibias vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 * the short tail's DIBL then left the OTA tails 16 % short at ss and 0 C. The follower XF lifts
 * the pin above the tail's Vgs by its own Vgs, so XN0I stays saturated.
 XN0I ibias vicm_ref n0 vssa sg13_lv_nmos w=10u l=3u ng=2 ; OTA input density, 10 nA/um
-XN0 n0 vbn_int vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ; one tail unit
-XF vdda ibias vbn_int vssa sg13_lv_nmos w=0.5u l=8u ng=1
-XF2 vbn_int vbn_int vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ; the follower's load, one tail unit
+XN0 n0 vbn_int vssa vssa sg13_lv_nmos w=8u l=2u ng=1 ; one tail unit
+XF vdda ibias vbn_int vssa sg13_lv_nmos w=0.3u l=16u ng=1
+XF2 vbn_int vbn_int vssa vssa sg13_lv_nmos w=8u l=2u ng=1 ; the follower's load, one tail unit
 XN0S vbn_int pdb vbn_tail vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCT vbn_tail vssa cap_cmim w=25u l=25u
 
 * VBP_CAS, SELF-CASCODE DIODE ON A LOAD REPLICA
 * p1 sits a load's Vdsat plus a few mV below VDDA, so the PMOS cascodes leave the loads that
 * much and keep the rest of the top of the stack.
-XN1 vbp_cas vbn_tail vssa vssa sg13_lv_nmos w=1u l=2u ng=1
-XP1C vbp_cas vbp_cas p1 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1 ; one OTA PMOS cascode finger
-XP1A p1 vbp_cas vdda vdda sg13_lv_pmos w=1u l=17.85u ng=1
+XN1S vbp_cas pdb n1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; parked VDDA across the tail unit leaks 5 nA at ff and 70 C
+XN1 n1 vbn_tail vssa vssa sg13_lv_nmos w=8u l=2u ng=1
+XP1C vbp_cas vbp_cas p1 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1 ; one OTA PMOS cascode finger
+XP1A p1 vbp_cas vdda vdda sg13_lv_pmos w=1u l=14.35u ng=1
 
 * PMOS CURRENTS FOR THE NMOS REPLICAS
 * Copies of the self-cascode diode above, so no branch of the cell feeds itself and the cell
 * starts from IBIAS alone.
-XP3A p3 vbp_cas vdda vdda sg13_lv_pmos w=1u l=17.85u ng=1
-XP3C vicm_ref vbp_cas p3 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1
-XP4A p4 vbp_cas vdda vdda sg13_lv_pmos w=1u l=17.85u ng=1
-XP4C vbn_cas vbp_cas p4 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1
+XP3A p3 vbp_cas vdda vdda sg13_lv_pmos w=1u l=14.35u ng=1
+XP3C vicm_ref vbp_cas p3 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1
+XP4A p4 vbp_cas vdda vdda sg13_lv_pmos w=1u l=14.35u ng=1
+XP4C vbn_cas vbp_cas p4 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1
 
 * VICM, SELF-CASCODE DIODE ON THE TAIL AND INPUT REPLICA
 * m3 is the replica of the OTA tail node. XN3A carries this branch and the VBN_CAS branch, so
 * the input pair's drain level hangs from the tail level and not from VSSA.
 XN3I vicm_ref vicm_ref m3 vssa sg13_lv_nmos w=10u l=3u ng=2 ; OTA input density, 10 nA/um
-XN3A m3 vicm_ref vssa vssa sg13_lv_nmos w=1.77u l=5.5u ng=1 ; tail Vdsat plus a few mV, two branches
+XN3A m3 vicm_ref vssa vssa sg13_lv_nmos w=1.98u l=5.5u ng=1 ; tail Vdsat plus a few mV, two branches
 
 * VBN_CAS, SELF-CASCODE DIODE ON THE TAIL REPLICA
-XN4C vbn_cas vbn_cas m4 vssa sg13_lv_nmos w=5.3u l=3u ng=1 ; one OTA NMOS cascode finger
-XN4A m4 vbn_cas m3 vssa sg13_lv_nmos w=0.99u l=10.5u ng=1 ; input-pair Vdsat plus a few mV
+XN4C vbn_cas vbn_cas m4 vssa sg13_lv_nmos w=10u l=3u ng=1 ; one OTA NMOS cascode finger
+XN4A m4 vbn_cas m3 vssa sg13_lv_nmos w=1.72u l=10.5u ng=1 ; input-pair Vdsat plus a few mV
 
 * VBP_LOAD, REPLICA OF ONE OTA HALF AT MID SWING
 * Tail unit, input device, both cascodes and one load finger, each at the OTA's own density and
 * level, so the load fingers of an OTA carry exactly its tail current when its CMFB node sits
 * at vbp_load.
-XN2 n2 vbn_tail vssa vssa sg13_lv_nmos w=1u l=2u ng=1
+XN2 n2 vbn_tail vssa vssa sg13_lv_nmos w=8u l=2u ng=1
 XN2I c2 vicm_ref n2 vssa sg13_lv_nmos w=10u l=3u ng=2
-XN2C vbp_load vbn_cas c2 vssa sg13_lv_nmos w=5.3u l=3u ng=1
-XP2C vbp_load vbp_cas p2 vdda sg13_lv_pmos w=3.6u l=0.5u ng=1
+XN2C vbp_load vbn_cas c2 vssa sg13_lv_nmos w=10u l=3u ng=1
+XP2C vbp_load vbp_cas p2 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1
 XP2 p2 vbp_load vdda vdda sg13_lv_pmos w=0.25u l=8u ng=1
 XCL vbp_load vdda cap_cmim w=25u l=25u ; 0.9 pF against the CMFB refresh kicks
 
@@ -78,8 +79,9 @@ XCV vicm vssa cap_cmim w=37u l=37u ; 2 pF decoupling
 
 * RST BUFFER BIAS
 * Two tail units into a PMOS diode, only while RST is high; outside RST bt sits at VDDA.
-XE1 bt rst be vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XE2 be vbn_tail vssa vssa sg13_lv_nmos w=2u l=2u ng=2 ; two tail units
+XE1 bt rst be0 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XE0 be0 pdb be vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; RST is high in power-down too
+XE2 be vbn_tail vssa vssa sg13_lv_nmos w=16u l=2u ng=2 ; two tail units
 XE3 bt bt vdda vdda sg13_lv_pmos w=4u l=1u ng=1
 XE4 bt rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
