@@ -54,8 +54,8 @@ foreach node vbn_tail vbn_cas vbp_cas vbp_load vicm
 end
 let start_us = (worst - 20u)*1e6
 echo "bias_start_us = $&start_us"
-let rst_lead_us = 62.5 - start_us
-echo "rst_lead_us = $&rst_lead_us"
+let ready_before_rst_us = 62.5 - start_us
+echo "ready_before_rst_us = $&ready_before_rst_us"
 
 * level and supply current with RST low, averaged over the last 50 us
 let vicm_v = v(vicm)[last]
