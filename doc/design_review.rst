@@ -506,7 +506,7 @@ a wider swing, and timed the clock path of a whole-filter run.
        charge tolerance of the largest capacitors (chgtol 1e-12). At typ
        the counts fell by 65 to 75 % and every figure stayed within its
        tolerance; a whole-filter run takes 89 CPU s per simulated ms
-       against 264, and the whole CI run of fab4c11 7,531 CPU s and
+       against 264, and a whole CI run of these sources 7,531 CPU s and
        27 min on 8 cores (cpu_time.rst).
      - rusage of tones, step and thd before and after at typ; the CPU of
        the whole CI run (cpu_time.rst)

@@ -144,7 +144,7 @@ integrating on CA or CB. The estimate does not count noise below 1 Hz, the
 noise of the driver ahead of the filter, or the part of an OTA's wideband
 output noise that the next branch samples at its own instant beyond what the
 branch terms carry. At 70 C it comes to 85.4 uVrms at typ, 82.1 at slow and
-89.5 at fast (noise bench in the CI run of fab4c11, int1 extracted, an
+89.5 at fast (noise bench in the CI run of c3efbca, int1 extracted, an
 estimate), with the branch terms at 35.9, 35.9, 36.6 and 35.7 uVrms at typ.
 
 Settling
@@ -285,7 +285,7 @@ draws when power-down fails to stop it.
 Budget against simulation
 -------------------------
 
-The figures below are from the CI run of ``.ci/run`` on commit fab4c11 on
+The figures below are from the CI run of ``.ci/run`` on commit c3efbca on
 2026-12-26, on the whole filter with int1 extracted (benches step, tones,
 thd, noise, startup) and on the schematic blocks (ota_gain, tgate_rc,
 bias_start) at the same corners; n_f is from `make crossings` on efbc3f4

@@ -1,6 +1,6 @@
 .. Typed out by python3 -m kutla.datasheet from the run below; edit the script, not this file.
 
-Figures of the CI run of .ci/run on commit fab4c11, 2026-12-26.
+Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
 
 .. list-table::
    :header-rows: 1

@@ -288,8 +288,9 @@ startup 303.5 s before and 118.2 s after; with the sampler too, startup
 300 to 313, 82 to 88 and 63 to 74 s over the corners in the CI run of
 78d8b19.
 
-The CI run of fab4c11, with the ADC's sampler and the changes above, on a
-clean clone with an empty HOME and 8 cores (2026-12-26): 27 min 13 s of
+A CI run of these sources, with the ADC's sampler and the changes above
+(commit fab4c11 of an earlier try, whose files c3efbca holds unchanged), on
+a clean clone with an empty HOME and 8 cores (2026-12-26): 27 min 13 s of
 wall time and 7,531 CPU seconds (7,448 user, 83 system), against 48 min
 16 s and 13,721 CPU seconds for 78d8b19 and the budget of 35 minutes and
 9,000 CPU seconds. Two cores would need about 63 minutes. The spec check
@@ -325,3 +326,9 @@ slow 1,533 s (thd 827, step at slow 256, model 154, startup 118 and 105 at
 fast, loops 44, noise 34 s); the logic bench, flow and tests about 100 s;
 the runs of the sampler's bench and model code while writing them about
 2,000 s.
+
+The CI run of c3efbca on a clean clone with an empty HOME (2026-12-26) ended
+in SIGNOFF PASS for both configurations and gave the same value for every
+row of spec/values.csv as the run above. It shared the 8 cores with other
+simulations, so its 2,481 s of make check measure neither its wall time nor
+its CPU, and no CPU total was taken.

@@ -45,7 +45,7 @@ the model's parameters, the phase generator's figures and the main curves.
 
 <!-- results table, typed out by python3 -m kutla.datasheet -->
 
-Figures of the CI run of .ci/run on commit fab4c11, 2026-12-26.
+Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
