@@ -63,6 +63,18 @@ crossings: logic
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
+# HEADROOM AND START-UP UNDER MISMATCH
+# The OTA bench at 27 points of process, supply and temperature, and the start-up bench over
+# eight fixed-seed mismatch samples at typ and fast from the netlists of a signoff run of the
+# filter (SIGNOFF_BUILD), both outside CI.
+.PHONY: headroom startup_mismatch
+headroom:
+	signoff sim signoff/kutla_biquad.toml ota_gain \
+	  --corner typ,slow,fast --at vdd=1.08,1.2,1.32 --at temp=0,35,70 --samples 0 --out build/headroom
+
+startup_mismatch: logic
+	$(PYTHON) benches/startup_mismatch.py $(SIGNOFF_BUILD) build/startup_mismatch typ fast
+
 # DATASHEET
 # The performance table, README's results table and the curves of doc/, from the signoff
 # folders of one run, which RUN names.

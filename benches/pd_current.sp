@@ -12,7 +12,7 @@ VSP sigp 0 pwl(0 0 5u {vdd/2})
 VSN sign 0 pwl(0 0 5u {vdd/2})
 
 .option method=gear reltol=1e-4
-.save i(vdda) v(ibias)
+.save i(vdda) i(vcms) v(ibias)
 
 .control
 tran 20n 40u 0 100n
@@ -24,9 +24,12 @@ end
 * averages over the last 10 us, 25 us after the supply is up
 meas tran vdda_current avg i(vdda) from=30u to=40u
 meas tran ibias_level avg v(ibias) from=30u to=40u
+meas tran vcm_current avg i(vcms) from=30u to=40u
 let pd_current_na = -vdda_current*1e9
+let vcm_pd_current_na = -vcm_current*1e9
 let ibias_pd_v = ibias_level
 echo "pd_current_na = $&pd_current_na"
 echo "ibias_pd_v = $&ibias_pd_v"
+echo "vcm_pd_current_na = $&vcm_pd_current_na"
 .endc
 .end

@@ -53,7 +53,8 @@ XN4A m4 vbn_cas m3 vssa sg13_lv_nmos w=1.72u l=10.5u ng=1 ; input-pair Vdsat plu
 * at vbp_load.
 XN2 n2 vbn_tail vssa vssa sg13_lv_nmos w=8u l=2u ng=1
 XN2I c2 vicm_ref n2 vssa sg13_lv_nmos w=10u l=3u ng=2
-XN2C vbp_load vbn_cas c2 vssa sg13_lv_nmos w=10u l=3u ng=1
+XN2C d2 vbn_cas c2 vssa sg13_lv_nmos w=10u l=3u ng=1
+XN2S vbp_load pdb d2 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; the parked vbp_load across the stack leaks 13 nA at ff and 70 C
 XP2C vbp_load vbp_cas p2 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1
 XP2 p2 vbp_load vdda vdda sg13_lv_pmos w=0.25u l=8u ng=1
 XCL vbp_load vdda cap_cmim w=25u l=25u ; 0.9 pF against the CMFB refresh kicks
