@@ -455,14 +455,18 @@ BUS_TOP = FIRST_SLICE - (len(SWITCHES) - 1) * SLICE - 3.0
 VDDA_Y = BUS_TOP - len(BUS) * BUS_PITCH - 0.3      # Metal3 supply lines under the bus
 VSSA_Y = VDDA_Y - 1.0
 OTA_TOP = VSSA_Y - 0.8
+PAIR_TAPS_Y = OTA_TOP - 1.4
 PAIR_Y = OTA_TOP - 7.8
-TAIL_Y = PAIR_Y + 1.9                   # the drains' Metal2 at TAIL_Y + 0.6 goes on as the pair's tail line
-TAIL_FINGER = 8.0                       # the tail's row and ring grow up from TAIL_Y, across the supply lines
-PMOS_CASCODE_Y = PAIR_Y - 11.38         # its ring 3.68 um under the pair's, so the wells are NBL.c's 3.2 um apart
+TAIL_Y = PAIR_Y + 2.0                   # the drains' vias at TAIL_Y + 0.5 sit on the pair's tail line
+TAIL_TAPS_Y = TAIL_Y + 1.7
+NMOS_CASCODE_Y = PAIR_Y - 6.3           # its top 1 um under the pair, clear of the pair's lower gate line
+PMOS_CASCODE_Y = NMOS_CASCODE_Y - 6.95  # ring 1.3 um under the NMOS cascodes, so its nBuLay keeps NBL.e's 1 um to their N+
 PMOS_RING = (AXIS - 8.5, PMOS_CASCODE_Y - 1.8, AXIS + 8.5, PMOS_CASCODE_Y + 5.65)    # Activ of its n-tap ring
-NMOS_CASCODE_Y = PMOS_CASCODE_Y - 5.05  # 0.35 um below the PMOS ring's NWell, where NW.d asks 0.31
-LOAD_Y = NMOS_CASCODE_Y - 4.5
-SPINE_END = {"inp": PAIR_Y + 5.45, "inn": PAIR_Y - 0.45, "v1n": NMOS_CASCODE_Y + 2.0, "v1p": NMOS_CASCODE_Y + 2.0}
+LOAD_Y = PMOS_RING[1] - 6.0
+LOAD_TAPS_Y = LOAD_Y - 3.0
+VSSA_TAPS_Y = LOAD_Y - 4.8              # 0.56 um under the loads' nBuLay, where NBL.f asks 0.5
+VSSA_LINE_Y = VSSA_TAPS_Y + 0.5         # Metal1 across the cell on those p-taps
+VDDA_DROP_X = AXIS - 5.1                # between the NMOS cascodes' drain pads
 
 
 def bus_y(net):
@@ -471,17 +475,17 @@ def bus_y(net):
 
 # OTA
 # Mirrored about the same axis as the switches, the n branch (inp, xn, outn, yn) on the left.
-# From the top: the input pair in an n-tap ring on tail with the tail to its left in a ring on
-# VDDA, the PMOS cascodes in their own ring, the NMOS cascodes, the loads over a p-tap strip.
+# From the top: the input pair under a p-tap strip with the tail to its left, the NMOS cascodes,
+# the PMOS cascodes in an n-tap ring, and the loads in their own well over n-taps and p-taps.
 
 ABBA = "ABBAABBAABBAABBAABBA"
 PAIR_PIECES = [(0, 1), (1, 2), (3, 2), (5, 2), (7, 2), (9, 2), (11, 2), (13, 2), (15, 2), (17, 2), (19, 1)]
-PAIR_PITCH = 2.88                       # 2.5 um gate and 0.38 um shared diffusion
+PAIR_PITCH = 3.38                       # 3 um gate and 0.38 um shared diffusion
 PAIR_X = AXIS - (len(ABBA) * PAIR_PITCH + 0.3) / 2
 PAIR_LINES = {"xn": 1.0, "tail": 2.5, "xp": 4.0}   # Metal2 over the pair, tail between the drains
 LOADS = ["dummy", "c", "a", "d", "b", "c", "d", "b", "d", "a", "c", "dummy"]
-LOAD_NETS = {"a": ("yn", "vbn_load"), "b": ("yp", "vbn_load"), "c": ("yn", "cmfb"), "d": ("yp", "cmfb")}
-LOAD_LINES = {"yn": 1.6, "cmfb": 2.4, "yp": 3.2, "vbn_load": -1.4}    # cmfb between the drains
+LOAD_NETS = {"a": ("yn", "vbp_load"), "b": ("yp", "vbp_load"), "c": ("yn", "cmfb"), "d": ("yp", "cmfb")}
+LOAD_LINES = {"yn": 1.6, "cmfb": 2.4, "yp": 3.2, "vbp_load": -1.4}    # cmfb between the drains
 
 
 def tap_strip(kind, x, y, width, height):
@@ -503,7 +507,7 @@ def strip_via(x, y, high="Metal2"):
     via(x, y, "Metal1", high, pads={"Metal1": (0.29, 0.29)})
 
 
-def cascode_row(cell, gap, y, drain_y, gate_net, direction, nets, reach):
+def cascode_row(cell, gap, y, source_y, drain_y, gate_net, direction, nets, reach):
     """Both cascodes of a row, gap um either side of the axis, and their gate line above (direction 1) or below.
 
     With five fingers a device has its source at one end and its drain at the other. The drains
@@ -521,9 +525,9 @@ def cascode_row(cell, gap, y, drain_y, gate_net, direction, nets, reach):
         strips = sorted((x + strip for strip in diffusions(cell)), reverse=side == "p")
         sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
-            strip_via(strip, y + 0.6)
-        hwire("Metal2", min(sources) - 0.2, max(sources) + 0.2, y + 0.6, 0.4)
-        via(sources[0], y + 0.6, "Metal2", "Metal3")
+            strip_via(strip, source_y)
+        hwire("Metal2", min(sources) - 0.2, max(sources) + 0.2, source_y, 0.4)
+        via(sources[0], source_y, "Metal2", "Metal3")
         for strip in drains:
             via(strip, drain_y, "Metal1", "Metal4", pads={"Metal1": (0.29, 0.29)})
         hwire("Metal4", drains[0], reach[out][1], drain_y, 0.5)
@@ -534,20 +538,22 @@ def cascode_row(cell, gap, y, drain_y, gate_net, direction, nets, reach):
 
 
 def draw_ota():
+    reach = spines()
+
     # INPUT PAIR
     y = PAIR_Y
     region = [PAIR_X + 0.15 + PAIR_PITCH * k for k in range(len(ABBA) + 1)]
-    gate = [PAIR_X + 1.59 + PAIR_PITCH * k for k in range(len(ABBA))]
+    gate = [PAIR_X + 1.84 + PAIR_PITCH * k for k in range(len(ABBA))]
     for first, fingers in PAIR_PIECES:
-        place(mos("pmos", 5 * fingers, 2.5, fingers), PAIR_X + PAIR_PITCH * first, y)
+        place(mos("nmos", 5 * fingers, 3, fingers), PAIR_X + PAIR_PITCH * first, y)
     for k, device in enumerate(ABBA):
         g = gate[k]
         if device == "A":
-            box("GatPoly", g - 1.25, y + 5.0, g + 1.25, y + 5.53)
+            box("GatPoly", g - 1.5, y + 5.0, g + 1.5, y + 5.53)
             for dx in (-0.6, 0.6):
                 box("Cont", g + dx - 0.08, y + 5.3, g + dx + 0.08, y + 5.46)
         else:
-            box("GatPoly", g - 1.25, y - 0.53, g + 1.25, y)
+            box("GatPoly", g - 1.5, y - 0.53, g + 1.5, y)
             for dx in (-0.6, 0.6):
                 box("Cont", g + dx - 0.08, y - 0.46, g + dx + 0.08, y - 0.3)
     a_gates = [gate[k] for k, device in enumerate(ABBA) if device == "A"]
@@ -561,77 +567,77 @@ def draw_ota():
     hwire("Metal2", region[0] - 0.2, region[-1] + 0.2, y + PAIR_LINES["xp"], 0.8)
 
     # row-end dummies, all on tail
-    dummy = mos("pmos", 5, 2.5, 1)
-    ends = (PAIR_X - 3.68, region[-1] + 0.15 + 0.5)
-    box("pSD", ends[0] - 0.18, y - 0.3, ends[1] + 3.36, y + 5.3)
+    dummy = mos("nmos", 5, 3, 1)
+    ends = (PAIR_X - 4.18, region[-1] + 0.15 + 0.5)
     for x in ends:
         place(dummy, x, y)
-        box("GatPoly", x + 0.34, y + 5.0, x + 2.84, y + 5.53)
-        box("Cont", x + 1.51, y + 5.3, x + 1.67, y + 5.46)
-        hwire("Metal1", x + 0.07, x + 3.11, y + 5.45, 0.4)
-        for strip in (x + 0.15, x + 3.03):
+        box("GatPoly", x + 0.34, y + 5.0, x + 3.34, y + 5.53)
+        box("Cont", x + 1.76, y + 5.3, x + 1.92, y + 5.46)
+        hwire("Metal1", x + 0.07, x + 3.61, y + 5.45, 0.4)
+        for strip in (x + 0.15, x + 3.53):
             vwire("Metal1", strip, y + 4.9, y + 5.3, 0.16)
         strip_via(x + 0.15, y + PAIR_LINES["tail"])
 
-    # ring on tail
-    left, right = ends[0] - 1.8, ends[1] + 3.18 + 1.8
-    ring(left, y - 2.05, right, y + 7.05)
-    for x in (left + 0.5, right - 0.5):
-        via(x, y + PAIR_LINES["tail"], "Metal1", "Metal2")
+    # p-taps over the pair, up to VSSA
+    left, right = ends[0], ends[1] + 3.68
+    tap_strip("ptap1", left, PAIR_TAPS_Y, right - left, 1.0)
+    for x in (left + 1.0, AXIS, right - 1.0):
+        via(x, PAIR_TAPS_Y + 0.5, "Metal1", "Metal3")
+        vwire("Metal3", x, PAIR_TAPS_Y + 0.5, VSSA_Y, 0.4)
 
     # inputs from the spines
-    reach = spines()
     via(reach["inp"][1], y + 5.45, "Metal1", "Metal5")
     via(reach["inn"][1], y - 0.45, "Metal1", "Metal5")
 
-    # TAIL, LEFT OF THE BUS AND THE CMFB LINES, SO NO CLOCK CROSSES VBP_TAIL
-    tail_y = TAIL_Y
-    tail = mos("pmos", 10 * TAIL_FINGER, 2, 10)
-    tail_x = TAIL_RING_LEFT + 1.8
-    place(tail, tail_x, tail_y)
-    gates = gate_heads(tail, tail_x, tail_y + TAIL_FINGER, 1)
-    hwire("Metal1", gates[0] - 0.13, gates[-1] + 0.13, tail_y + TAIL_FINGER + 0.45, 0.4)
-    label("Metal1", "vbp_tail", gates[1], tail_y + TAIL_FINGER + 0.45)
-    strips = [tail_x + strip for strip in diffusions(tail)]
+    # TAIL, LEFT OF THE BUS AND THE CMFB LINES, SO NO CLOCK CROSSES VBN_TAIL
+    tail = mos("nmos", 10, 2, 10)
+    place(tail, TAIL_X, TAIL_Y)
+    gates = gate_heads(tail, TAIL_X, TAIL_Y, -1)
+    hwire("Metal1", gates[0] - 0.13, gates[-1] + 0.13, TAIL_Y - 0.45, 0.4)
+    label("Metal1", "vbn_tail", gates[1], TAIL_Y - 0.45)
+    strips = [TAIL_X + strip for strip in diffusions(tail)]
     for k, x in enumerate(strips):
         if k % 2:
             strip_via(x, y + PAIR_LINES["tail"])
         else:
-            vwire("Metal1", x, tail_y - 1.1, tail_y + 0.1, 0.16)
-    hwire("Metal2", strips[1] - 0.2, right - 0.3, y + PAIR_LINES["tail"], 0.8)
-    ring(TAIL_RING_LEFT, TAIL_RING_BOTTOM, TAIL_RING_RIGHT, TAIL_RING_TOP)
+            vwire("Metal1", x, TAIL_Y + 0.9, TAIL_TAPS_Y + 0.1, 0.16)
+    hwire("Metal2", strips[1] - 0.2, ends[1] + 0.35, y + PAIR_LINES["tail"], 0.8)
+    tap_strip("ptap1", strips[0] - 0.65, TAIL_TAPS_Y, strips[-1] - strips[0] + 1.3, 1.0)
+    for x in (strips[0], strips[-1]):
+        via(x, TAIL_TAPS_Y + 0.5, "Metal1", "Metal3")
+        vwire("Metal3", x, TAIL_TAPS_Y + 0.5, VSSA_Y, 0.4)
+
+    # NMOS CASCODES
+    cascode_y = NMOS_CASCODE_Y
+    cascode = mos("nmos", 26.5, 3, 5)
+    sources = cascode_row(cascode, 1.5, cascode_y, cascode_y + 4.7, cascode_y + 0.6, "vbn_cas", -1,
+                          {"n": ("xn", "v1n"), "p": ("xp", "v1p")}, reach)
+    for source, x in sources.items():
+        via(x, y + PAIR_LINES[source], "Metal2", "Metal3")
+        vwire("Metal3", x, cascode_y + 4.7, y + PAIR_LINES[source], 0.4)
 
     # PMOS CASCODES
     cascode_y = PMOS_CASCODE_Y
     cascode = mos("pmos", 18, 0.5, 5)
-    sources = cascode_row(cascode, 2.0, cascode_y, cascode_y + 2.4, "vbp_cas", 1,
-                          {"n": ("xn", "v1n"), "p": ("xp", "v1p")}, reach)
-    for source, x in sources.items():
-        via(x, y + PAIR_LINES[source], "Metal2", "Metal3")
-        vwire("Metal3", x, cascode_y + 0.6, y + PAIR_LINES[source], 0.4)
+    drops = cascode_row(cascode, 2.0, cascode_y, cascode_y + 0.6, cascode_y + 2.8, "vbp_cas", 1,
+                        {"n": ("yn", "v1n"), "p": ("yp", "v1p")}, reach)
     ring(*PMOS_RING)
 
-    # NMOS CASCODES
-    cascode_y = NMOS_CASCODE_Y
-    cascode = mos("nmos", 13.3, 1.5, 5)
-    drops = cascode_row(cascode, 1.5, cascode_y, cascode_y + 2.0, "vbn_cas", -1,
-                        {"n": ("yn", "v1n"), "p": ("yp", "v1p")}, reach)
-
     # LOADS
-    # Single 0.25u/16u fingers in pairs that share a source; c and d are the CMFB parts
-    # (cmfb gates, contacted above), a and b the fixed parts (vbn_load, contacted below).
+    # Single 0.25u/8u fingers in pairs that share a source; c and d are the CMFB parts
+    # (cmfb gates, contacted above), a and b the fixed parts (vbp_load, contacted below).
     load_y = LOAD_Y
-    finger = mos("nmos", 0.25, 16, 1)
-    pair_width, gap = 16.44 + 16.74, 0.6        # the second finger of a pair starts on the first one's contact
+    finger = mos("pmos", 0.25, 8, 1)
+    pair_width, gap = 8.44 + 8.74, 0.6          # the second finger of a pair starts on the first one's contact
     start = AXIS - (6 * pair_width + 5 * gap) / 2
     for k, part in enumerate(LOADS):
         pair, right_one = divmod(k, 2)
-        x = start + pair * (pair_width + gap) + 16.44 * right_one
+        x = start + pair * (pair_width + gap) + 8.44 * right_one
         place(finger, x, load_y)
-        g = x + 8.37
-        drain = x + (16.59 if right_one else 0.15)
+        g = x + 4.37
+        drain = x + (8.59 if right_one else 0.15)
         if part == "dummy":
-            drain_net, gate_net = "vssa", "vssa"
+            drain_net, gate_net = "vdda", "vdda"
         else:
             drain_net, gate_net = LOAD_NETS[part]
         if gate_net == "cmfb":
@@ -642,26 +648,32 @@ def draw_ota():
         else:
             box("GatPoly", g - 0.5, load_y - 0.38, g + 0.5, load_y - 0.08)
             box("Cont", g - 0.08, load_y - 0.31, g + 0.08, load_y - 0.15)
-            if gate_net == "vbn_load":
-                vwire("Metal1", g, load_y + LOAD_LINES["vbn_load"] - 0.15, load_y - 0.1, 0.3)
-                strip_via(g, load_y + LOAD_LINES["vbn_load"])
+            if gate_net == "vbp_load":
+                vwire("Metal1", g, load_y + LOAD_LINES["vbp_load"] - 0.15, load_y - 0.1, 0.3)
+                strip_via(g, load_y + LOAD_LINES["vbp_load"])
             else:
-                vwire("Metal1", g, load_y - 2.1, load_y - 0.1, 0.3)
-        if drain_net == "vssa":
-            vwire("Metal1", drain, load_y - 2.1, load_y + 0.28, 0.16)
+                vwire("Metal1", g, LOAD_TAPS_Y + 0.5, load_y - 0.1, 0.3)
+        if drain_net == "vdda":
+            vwire("Metal1", drain, LOAD_TAPS_Y + 0.5, load_y + 0.28, 0.16)
         else:
             vwire("Metal1", drain, load_y + 0.02, load_y + LOAD_LINES[drain_net] + 0.15, 0.16)
             strip_via(drain, load_y + LOAD_LINES[drain_net])
         if right_one:
-            vwire("Metal1", x + 0.15, load_y - 2.1, load_y + 0.28, 0.16)
+            vwire("Metal1", x + 0.15, LOAD_TAPS_Y + 0.5, load_y + 0.28, 0.16)
     row = (start, start + 6 * pair_width + 5 * gap)
-    for net in ("yn", "yp", "cmfb", "vbn_load"):
+    # One pSD over the row, since the fingers' own pSD stop 0.24 um apart across the gaps (pSD.b asks 0.31).
+    box("pSD", row[0] - 0.18, load_y - 0.3, row[1] + 0.18, load_y + 0.6)
+    for net in ("yn", "yp", "cmfb", "vbp_load"):
         hwire("Metal2", row[0], row[1], load_y + LOAD_LINES[net], 0.3)
-    label("Metal2", "vbn_load", row[0] + 1, load_y + LOAD_LINES["vbn_load"])
+    label("Metal2", "vbp_load", row[0] + 1, load_y + LOAD_LINES["vbp_load"])
     for net, x in drops.items():
         via(x, load_y + LOAD_LINES[net], "Metal2", "Metal3")
         vwire("Metal3", x, load_y + LOAD_LINES[net], cascode_y + 0.6, 0.4)
-    tap_strip("ptap1", row[0] - 1.0, load_y - 3.0, row[1] - row[0] + 2.0, 1.0)
+
+    # well and n-taps on VDDA, p-taps on VSSA under them
+    tap_strip("ntap1", row[0] - 1.0, LOAD_TAPS_Y, row[1] - row[0] + 2.0, 1.0)
+    box("NWell", row[0] - 1.24, LOAD_TAPS_Y - 0.24, row[1] + 1.24, load_y + 0.61)
+    tap_strip("ptap1", row[0] - 1.0, VSSA_TAPS_Y, row[1] - row[0] + 2.0, 1.0)
 
 
 # CMFB
@@ -670,11 +682,11 @@ def draw_ota():
 # edge carry the capacitor nodes, which reach them on Metal5.
 
 CMFB_ORIGIN = 58.5
-CMFB_LINES = {"vcm": 0.5, "vbn_load": 1.1, "phi2": 1.7, "phi1": 2.3, "rst": 2.9, "phi2b": 8.7, "phi1b": 9.3}
+CMFB_LINES = {"vcm": 0.5, "vbp_load": 1.1, "phi2": 1.7, "phi1": 2.3, "rst": 2.9, "phi2b": 8.7, "phi1b": 9.3}
 CMFB_SPINES = {"v1n": -0.6, "cmfb": -1.6, "scn": -2.6, "sn": -3.6}
 CMFB_SLICE, CMFB_FIRST = 2.0, -59.5
 CMFB_SWITCHES = [("sn", "v1n", "phi2", True), ("sn", "vcm", "phi1", True), ("scn", "cmfb", "phi2", False),
-                 ("scn", "vbn_load", "phi1", False), ("cmfb", "vbn_load", "rst", False)]
+                 ("scn", "vbp_load", "phi1", False), ("cmfb", "vbp_load", "rst", False)]
 CAPS_Y = -72.4                          # bottom of the Metal5 plates
 OUTPUT_JOG_Y = -67.5                    # Metal4 from the CMFB column to the OTA output spine
 P_SIDE = {value: key for key, value in N_SIDE.items()}
@@ -691,7 +703,7 @@ def draw_cmfb():
         column = Column(origin, direction, CMFB_LINES, reach, nmos, pmos, 3.6, 6.6, (0.15, 0.8))
         last = CMFB_FIRST
         for k, (a, b, phase, with_pmos) in enumerate(CMFB_SWITCHES):
-            if side == "P" and "vbn_load" in (a, b) and "cmfb" in (a, b):
+            if side == "P" and "vbp_load" in (a, b) and "cmfb" in (a, b):
                 continue                # the reset switch is on the N side only
             last = CMFB_FIRST - k * CMFB_SLICE
             column.switch(last, name(a), name(b), phase, with_pmos)
@@ -704,25 +716,26 @@ def draw_cmfb():
         bottom_tap = last - 1.8
         place(pcell("ptap1", w="1u", l="1u"), column.x(3.69) - (1.0 if direction < 0 else 0), bottom_tap)
         via(column.x(4.19), bottom_tap + 0.5, "Metal1", "Metal3")
-        vwire("Metal3", column.x(4.19), LOAD_Y - 2.5, bottom_tap + 0.5, 0.4)
-        via(column.x(4.19), LOAD_Y - 2.5, "Metal1", "Metal3")
-        if side == "N":
-            vwire("Metal1", column.x(7.19), tap_y + 0.5, TAIL_RING_BOTTOM + 0.5, 0.6)
-            hwire("Metal1", TAIL_RING_RIGHT - 0.5, column.x(7.19) + 0.3, TAIL_RING_BOTTOM + 0.5, 0.8)
-        else:
-            via(column.x(7.19), tap_y + 0.5, "Metal1", "Metal2")
-            vwire("Metal2", column.x(7.19), tap_y + 0.5, VDDA_Y + 0.25, 0.4)
-            via(column.x(7.19), VDDA_Y, "Metal2", "Metal3")
+        vwire("Metal3", column.x(4.19), VSSA_LINE_Y, bottom_tap + 0.5, 0.4)
+        via(column.x(4.19), VSSA_LINE_Y, "Metal1", "Metal3")
+
+        # n-tap to VDDA, on Metal3 across the OTA's tail line and on Metal2 across VSSA
+        x = column.x(7.19)
+        via(x, tap_y + 0.5, "Metal1", "Metal3")
+        vwire("Metal3", x, tap_y + 0.5, OTA_TOP - 0.3, 0.4)
+        via(x, OTA_TOP - 0.3, "Metal2", "Metal3")
+        vwire("Metal2", x, OTA_TOP - 0.3, VDDA_Y + 0.25, 0.4)
+        via(x, VDDA_Y, "Metal2", "Metal3")
 
         # LINES
         # Metal2 from the bus, Metal3 across the OTA's tail line, Metal2 again in the column
         for net, d in CMFB_LINES.items():
             x = column.x(d)
-            if net == "vbn_load":
+            if net == "vbp_load":
                 via(x, last - 0.8, "Metal2", "Metal3", pads=UPRIGHT)
                 vwire("Metal2", x, last - 1.0, CMFB_FIRST - 2 * CMFB_SLICE + 1.0, 0.3)
-                vwire("Metal3", x, LOAD_Y + LOAD_LINES["vbn_load"], last - 0.8, 0.3)
-                via(x, LOAD_Y + LOAD_LINES["vbn_load"], "Metal2", "Metal3", pads=ON_LINE)
+                vwire("Metal3", x, LOAD_Y + LOAD_LINES["vbp_load"], last - 0.8, 0.3)
+                via(x, LOAD_Y + LOAD_LINES["vbp_load"], "Metal2", "Metal3", pads=ON_LINE)
                 continue
             if net == "rst" and side == "P":
                 continue
@@ -773,11 +786,9 @@ def draw_cmfb():
 # The phases, vicm and vcm run on Metal3 under the switches, VDDA and VSSA under them.
 
 EDGE = 2.0
-TAIL_RING_RIGHT = CMFB_ORIGIN - 0.6     # short of the bus, which starts at CMFB_ORIGIN - 0.3
-TAIL_RING_LEFT = TAIL_RING_RIGHT - 27.7         # ten 2.38 um gate pitches and 1.8 um of ring each side
-TAIL_RING_X = TAIL_RING_LEFT + 0.5      # where VDDA drops to the tail's ring
-TAIL_RING_TOP = TAIL_Y + TAIL_FINGER + 2.1
-TAIL_RING_BOTTOM = TAIL_Y - 2.0
+TAIL_X = CMFB_ORIGIN - 26.5             # its p-taps end short of the bus, which starts at CMFB_ORIGIN - 0.3
+VDDA_LINE = (CMFB_ORIGIN - 7.4, 2 * AXIS - CMFB_ORIGIN + 7.4)
+SPINE_END = {"inp": PAIR_Y + 5.45, "inn": PAIR_Y - 0.45, "v1n": OUTPUT_JOG_Y - 0.25, "v1p": OUTPUT_JOG_Y - 0.25}
 
 
 def draw_supplies():
@@ -786,9 +797,9 @@ def draw_supplies():
         hwire("Metal3", left, right, bus_y(net), 0.35)
         label("Metal3", net, left + 0.3, bus_y(net))
     width = (COLUMNS + 2) * PITCH - 0.6
-    hwire("Metal3", TAIL_RING_X, 2 * AXIS - CMFB_ORIGIN + 7.4, VDDA_Y, 0.5)
+    hwire("Metal3", *VDDA_LINE, VDDA_Y, 0.5)
     hwire("Metal3", EDGE - 0.3, width - EDGE + 0.3, VSSA_Y, 0.5)
-    label("Metal3", "vdda", TAIL_RING_X + 1.0, VDDA_Y)
+    label("Metal3", "vdda", VDDA_LINE[0] + 1.0, VDDA_Y)
     label("Metal3", "vssa", EDGE + 1.0, VSSA_Y)
     label("Metal3", "v1p", column_x(0) + UNIT / 2, TOP_LINE["inn"])
     label("Metal3", "v1n", column_x(0) + UNIT / 2, TOP_LINE["inp"])
@@ -798,21 +809,24 @@ def draw_supplies():
         hwire("Metal3", left, left + 4.0, bus_y(BUS[0]) + (k + 1) * BUS_PITCH, 0.35)
         label("Metal3", net, left + 0.3, bus_y(BUS[0]) + (k + 1) * BUS_PITCH)
 
-    # DUMMY RING AND LOAD P-TAPS TO VSSA AT BOTH EDGES
+    # DUMMY RING AND THE P-TAPS UNDER THE LOADS TO VSSA AT BOTH EDGES
     for x in (EDGE, width - EDGE):
         via(x, PITCH / 2 - 0.3, "Metal3", "Metal5")
-        vwire("Metal3", x, LOAD_Y - 2.5, PITCH / 2 - 0.3, 0.6)
-        via(x, LOAD_Y - 2.5, "Metal1", "Metal3")
-    hwire("Metal1", EDGE, width - EDGE, LOAD_Y - 2.5, 0.6)
+        vwire("Metal3", x, VSSA_LINE_Y, PITCH / 2 - 0.3, 0.6)
+        via(x, VSSA_LINE_Y, "Metal1", "Metal3")
+    hwire("Metal1", EDGE, width - EDGE, VSSA_LINE_Y, 0.6)
 
-    # VDDA ONTO THE TAIL RING, AND DOWN TO THE PMOS CASCODE RING ON METAL2 UNDER VSSA
-    via(TAIL_RING_X, VDDA_Y, "Metal1", "Metal3")
-    x, y = PMOS_RING[0] + 0.5, PMOS_RING[3] - 0.5
+    # VDDA DOWN TO THE PMOS CASCODE RING ON METAL2 UNDER VSSA, AND ON TO THE LOADS' N-TAPS
+    x, y = VDDA_DROP_X, PMOS_RING[3] - 0.5
     via(x, VDDA_Y, "Metal2", "Metal3")
     vwire("Metal2", x, VSSA_Y - 0.7, VDDA_Y, 0.4)
     via(x, VSSA_Y - 0.7, "Metal2", "Metal3")
     vwire("Metal3", x, y, VSSA_Y - 0.7, 0.4)
     via(x, y, "Metal1", "Metal3")
+    low, high = LOAD_TAPS_Y + 0.5, PMOS_RING[1] + 0.5
+    via(AXIS, high, "Metal1", "Metal3")
+    vwire("Metal3", AXIS, low, high, 0.4)
+    via(AXIS, low, "Metal1", "Metal3")
 
 
 draw_array()
