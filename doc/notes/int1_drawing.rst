@@ -2,8 +2,8 @@ Faults met while drawing int1
 =============================
 
 layout/int1.py was brought to a clean DRC and LVS of signoff/int1.toml
-through the faults below. Each was found by the kit's DRC deck or by the
-LVS match of signoff and mended in the script.
+through the faults below. Each was found by the kit's DRC deck, by the
+LVS match of signoff or by the picture, and mended in the script.
 
 - A pSD notch between stacked switch PMOS devices broke the implant rules.
   One pSD strip now covers each switch column.
@@ -11,101 +11,134 @@ LVS match of signoff and mended in the script.
   short of the corners.
 - A contact pad was under the Metal1 minimum area. The pad is now slightly
   larger.
-- A Metal3 riser shorted vbn_load to cmfb. Its via now sits below the last
-  CMFB switch.
+- A Metal3 riser shorted the CMFB's load bias line (vbp_load, then named
+  vbn_load) to cmfb. Its via now sits below the last CMFB switch.
 - A spine stopped above its join line, which split C1N and C4N. Spines now
   reach their join lines.
 - CMFB spines stopped at their lowest connection. They now span from the
   lowest to the highest.
+- The kit's PCells draw Activ and GatPoly in several overlapping pieces, and
+  the script's shape query read them unmerged. The first five-finger cascode
+  rows took a 0.3 um contact square for the device width and overlapped at
+  the axis, as the picture showed before any check ran. The query now merges
+  each layer.
+- The first Metal1 jog from the N-side CMFB n-tap to the old PMOS tail ring
+  was 0.1 um short of the ring's side strip and left an M1.b notch
+  (0.18 um). That jog went with the ring in the NMOS-input redraw below.
 
-Two devices of the schematic were changed to what can be drawn:
+Matching
+--------
 
-- The input pair's row-end dummies were tied to VDDA. Inside the pair's
-  n-well, which sits at the tail, that would forward-bias their junctions,
-  so they are tied to the tail.
-- The CMFB load parts have three fingers a side, so they cannot be exactly
-  common-centroid in one row of ten. Their centroids sit about 0.17 finger
-  pitch from the centre; the fixed parts and the input pair are exact.
+The input pair is one ABBA row of 5u/3u fingers with a dummy of the same
+size at each end, and its two centroids are exact. The loads are one row of
+0.25u/8u fingers with a dummy at each end. Their fixed parts are exact, but
+the CMFB parts have three fingers a side, so they cannot be exactly
+common-centroid in one row of ten. Their centroids sit about 0.17 finger
+pitch from the centre.
 
 The extraction (capacitance only) shows the fringe between each CA's plates
 adding about 107 fF per side (0.7 % of CA), C1 and C4 each about 0.5 %, and
 74 fF between inn and inp, mostly between neighbouring P and N plates. The
 Metal2 lines over the input pair and the loads were reordered so that tail
-and cmfb sit between the two drains; before that, cmfb coupled 18 fF to yp
-and 1 fF to yn.
+and cmfb sit between the two drains. Before that, cmfb coupled 18 fF to yp
+and 1 fF to yn. It now couples 10.0 fF to yn and 9.6 fF to yp.
 
-Tail and cascodes at the near-weak-inversion sizes
---------------------------------------------------
+NMOS-input OTA
+--------------
 
-OTA1's tail is now ten 8u/2u fingers and each cascode five fingers (3.6u/0.5u
-PMOS, 2.66u/1.5u NMOS), so these three groups were redrawn. An XOR against the
-previous drawing finds every difference between x = 20 and 118 um and between
-y = -76 and -44 um, and the N-side CMFB tie below is the only change there
-outside the three groups.
+OTA1 became an NMOS-input telescopic cascode, so everything of the OTA was
+redrawn. The capacitor array, the joins, the twenty transmission gates, the
+CMFB capacitors and switches and the bus keep their drawing, and the CMFB's
+refresh level and the four bias labels follow the new port names (vbn_tail,
+vbn_cas, vbp_cas, vbp_load).
 
-- The tail is twice as tall and about half as wide as before. Its ring no
-  longer fits under the supply lines beside the pair, so it now sits left of
-  the bus and the CMFB lines (x from 30.2 to 57.9 um) and grows up across the
-  VDDA and VSSA lines. VDDA drops onto its left side by one via stack. The
-  drains sit at the height of the pair's tail line, so one straight Metal2
-  line joins tail and pair. The N-side CMFB n-tap, which used to land on the
-  old ring, reaches the new one by a Metal1 jog.
-- With five fingers a cascode has its source at one end and its drain at the
-  other. The drains face the axis on both sides, so the rows stay mirrored.
-  Sources join on Metal2 and drop on Metal3 from the outermost source strip
-  to xn and xp (up) or yn and yp (down). Drains join on Metal4, which runs on
-  to the v1n and v1p spines as before.
-- The PMOS cascode ring is 1.35 um taller and keeps its 3.68 um to the pair's
-  ring. The NMOS row keeps its base and gate line and is 0.665 um shorter, so
-  its top now sits 0.35 um below the PMOS ring's NWell, where NW.d asks
-  0.31 um. The loads and all below keep their places, and the area is
-  unchanged.
+From the top, between the two CMFB columns:
 
-One DRC fault and one script fault were met on the way:
+- The input pair under a p-tap strip on VSSA, which takes three Metal3
+  risers up to the VSSA line. An NMOS pair needs no well, so the n-tap ring
+  on tail is gone. With 3 um gates the row and its dummies span 76.3 um,
+  which just fits between the two columns of CMFB lines.
+- The tail, ten 1u/2u fingers, left of the bus and the CMFB lines where the
+  old tail ring was. Its p-tap strip sits between it and the VSSA line, and
+  its drains sit on the pair's tail line, which runs on Metal2 under the
+  CMFB lines to the pair.
+- The NMOS cascodes, five 5.3u/3u fingers a side with their drains towards
+  the axis, 1 um under the pair. Their sources rise on Metal3 to xn and xp.
+- The PMOS cascodes in the n-tap ring on VDDA, with their sources dropping
+  on Metal3 to yn and yp of the load row. The ring is 1.3 um under the NMOS
+  cascodes, so its nBuLay stays the 1 um of NBL.e from their N+. The kit's
+  deck did not flag a trial at 0.66 um, but we keep the rule's 1 um. The
+  drains' Metal4 line sits 2.8 um up the devices, 0.55 um clear of the
+  output jog from the CMFB column.
+- The loads, twelve 0.25u/8u PMOS fingers in pairs that share a source, in
+  their own NWell over an n-tap strip on VDDA. The p-tap strip on VSSA under
+  them is 0.56 um from that well's nBuLay (NBL.f asks 0.5) and carries the
+  Metal1 VSSA line across the cell.
 
-- The kit's deck found one M1.b violation (0.18 um) at (57.85, -55.25). The
-  first Metal1 jog from the CMFB n-tap was 0.6 um wide and stopped 0.1 um
-  short of the tail ring's side strip, which left a notch. The jog is now
-  0.8 um wide and meets the strip.
-- The kit's PCells draw Activ and GatPoly in several overlapping pieces, and
-  the script's shape query read them unmerged. The first cascode rows took a
-  0.3 um contact square for the device width and overlapped at the axis, as
-  the picture showed before any check ran. The query now merges each layer.
+VDDA reaches the PMOS ring by the drop that fed it before, moved to
+x = 101.0 um between the NMOS cascodes' drain pads, and the ring passes it
+on to the load well's n-taps by one Metal3 riser at the axis. Each CMFB
+n-tap now reaches VDDA by Metal3 up to the OTA's top and Metal2 across VSSA,
+since the N side used to land on the tail ring. VSSA stays the only net
+that ties the substrate.
 
-LVS matched on its first run. The figures below come from `signoff run
-signoff/int1.toml` on commit 024310d (extracted layout, capacitance only,
-settling at slow). The previous column is the CI run of b6f8b39, with the
-previous OTA sizes in both schematic and layout, so its settling figures
-differ through the circuit as well as the drawing.
+The cell grew by 1.92 um in height for the load well's n-tap strip and the
+p-tap strip under it.
+
+Faults met in this redraw
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+DRC, LVS and `make rules` passed on the first run of the redrawn script.
+Two things needed mending.
+
+- tests/faults/int1_open.patch no longer applied, so the faults check of
+  `signoff run` ended in an error instead of a catch. The patch still leaves
+  out the Metal2 to Metal3 via where each CMFB column's load bias line comes
+  down onto the load row's line, now named vbp_load and 29 lines further
+  down. lvs catches it and finds port vbp_load short of three CMFB switch
+  NMOS devices.
+- The load fingers' own pSD stop 0.24 um apart across the 0.6 um gaps
+  between finger pairs, where pSD.b asks 0.31 um. A trial drawing without a
+  common strip gave five pSD.b violations in the kit's deck, so one pSD strip
+  covers the whole row.
+
+Figures
+~~~~~~~
+
+The figures below come from `signoff run signoff/int1.toml` on commit
+9cb0995, against the PMOS-input drawing of commit 024310d. The schematic
+differs between the two, so the settling figures differ through the circuit
+as well as the drawing.
 
 =========================  =====================  =====================
-Figure                     CI run of b6f8b39      commit 024310d
+Figure                     commit 024310d         commit 9cb0995
 =========================  =====================  =====================
 DRC                        clean                  clean
 LVS                        328 devices, 24 ports  328 devices, 24 ports
-int1.area_um2              63,416                 63,416
-Wiring capacitance         2,308 fF               2,312 fF
-settle_us at slow          7.27                   7.33
-step_share at slow         1.002                  1.002
+int1.area_um2              63,416                 63,874
+Wiring capacitance         2,312 fF               2,274 fF
+settle_us at slow          7.33                   7.13
+step_share at slow         1.002                  1.001
 =========================  =====================  =====================
 
 `make rules` is clean on all twelve rules. The planted open via of
-tests/faults/int1_open.patch still applies (16 lines further down) and is
-caught by lvs, which finds three CMFB switch NMOS devices off vbn_load.
+tests/faults/int1_open.patch is caught by lvs.
 
-`signoff extract` gives the wiring capacitance of the OTA nets below (each
-net's sum over the extraction's capacitors), before for the drawing of
-35542a1 against the OTA schematic of 733f6d6 and after for commit 024310d.
-vbp_tail lost its 0.32 fF to phi1, phi2, phi2b and rst, which crossed the
-old tail on Metal3.
+The wiring capacitance of the OTA nets (each net's sum over the extraction's
+capacitors) is given below. The tail carries 29.8 fF, against 72.4 fF when
+the pair sat in a well on tail, and the tail bias 9.1 fF, against 28.1 fF on
+the PMOS tail's 8 um fingers.
 
-==========  ============  ============
-Net         before, fF    after, fF
-==========  ============  ============
-tail        70.8          72.4
-xn, xp      15.6, 15.3    16.8, 16.5
-vbp_tail    31.8          28.1
-vbp_cas     3.8           6.5
-vbn_cas     8.9           11.3
-v1n, v1p    482.2, 487.3  484.5, 489.6
-==========  ============  ============
+==========  ============
+Net         fF
+==========  ============
+tail        29.8
+xn, xp      17.3, 17.5
+yn, yp      18.0, 18.4
+vbn_tail    9.1
+vbn_cas     29.6
+vbp_cas     6.4
+vbp_load    21.6
+cmfb        59.3
+v1n, v1p    485.2, 490.3
+==========  ============

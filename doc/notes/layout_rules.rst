@@ -55,6 +55,6 @@ tm2_two_wide_at_4         TM2.bR 1         none
 
 INT1 as now drawn is clean under both readings. `make rules` reports no
 violation of any of the twelve rules, and the kit's deck passes it in the
-drc check of signoff/int1.toml. Its N+ areas (37, in the switches, the CMFB
-switches, the NMOS cascodes and the loads) are all within 20 um of one of
-the seven p-tap areas.
+drc check of signoff/int1.toml. Its N+ areas (35, in the switches, the CMFB
+switches, the input pair and its dummies, the tail and the NMOS cascodes)
+are all within 20 um of one of the nine p-tap areas.
