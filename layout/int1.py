@@ -457,11 +457,13 @@ VSSA_Y = VDDA_Y - 1.0
 OTA_TOP = VSSA_Y - 0.8
 PAIR_TAPS_Y = OTA_TOP - 1.4
 PAIR_Y = OTA_TOP - 7.8
-TAIL_Y = PAIR_Y + 2.0                   # the drains' vias at TAIL_Y + 0.5 sit on the pair's tail line
-TAIL_TAPS_Y = TAIL_Y + 1.7
-NMOS_CASCODE_Y = PAIR_Y - 6.3           # its top 1 um under the pair, clear of the pair's lower gate line
-PMOS_CASCODE_Y = NMOS_CASCODE_Y - 6.95  # ring 1.3 um under the NMOS cascodes, so its nBuLay keeps NBL.e's 1 um to their N+
-PMOS_RING = (AXIS - 8.5, PMOS_CASCODE_Y - 1.8, AXIS + 8.5, PMOS_CASCODE_Y + 5.65)    # Activ of its n-tap ring
+TAIL_FINGER, NMOS_CASCODE_FINGER, PMOS_CASCODE_FINGER = 8.0, 10.0, 7.2    # finger widths of the schematic's units
+TAIL_TAPS_Y = VSSA_Y - 0.5              # under the VSSA line, which takes them by vias
+TAIL_Y = TAIL_TAPS_Y - 0.7 - TAIL_FINGER    # the fingers cross the pair's tail line, where the drains' vias sit
+NMOS_CASCODE_Y = PAIR_Y - 1.0 - NMOS_CASCODE_FINGER     # its top 1 um under the pair, clear of the pair's lower gate line
+PMOS_CASCODE_Y = NMOS_CASCODE_Y - 1.3 - 2.05 - PMOS_CASCODE_FINGER   # ring 1.3 um under the NMOS cascodes, so its nBuLay keeps NBL.e's 1 um to their N+
+PMOS_RING = (AXIS - 8.5, PMOS_CASCODE_Y - 1.8, AXIS + 8.5, PMOS_CASCODE_Y + PMOS_CASCODE_FINGER + 2.05)    # Activ of its n-tap ring
+PMOS_DRAINS_Y = PMOS_CASCODE_Y + 2.8    # Metal4 to the output spines, which reach down to it
 LOAD_Y = PMOS_RING[1] - 6.0
 LOAD_TAPS_Y = LOAD_Y - 3.0
 VSSA_TAPS_Y = LOAD_Y - 4.8              # 0.56 um under the loads' nBuLay, where NBL.f asks 0.5
@@ -590,7 +592,7 @@ def draw_ota():
     via(reach["inn"][1], y - 0.45, "Metal1", "Metal5")
 
     # TAIL, LEFT OF THE BUS AND THE CMFB LINES, SO NO CLOCK CROSSES VBN_TAIL
-    tail = mos("nmos", 10, 2, 10)
+    tail = mos("nmos", 10 * TAIL_FINGER, 2, 10)
     place(tail, TAIL_X, TAIL_Y)
     gates = gate_heads(tail, TAIL_X, TAIL_Y, -1)
     hwire("Metal1", gates[0] - 0.13, gates[-1] + 0.13, TAIL_Y - 0.45, 0.4)
@@ -600,26 +602,26 @@ def draw_ota():
         if k % 2:
             strip_via(x, y + PAIR_LINES["tail"])
         else:
-            vwire("Metal1", x, TAIL_Y + 0.9, TAIL_TAPS_Y + 0.1, 0.16)
+            vwire("Metal1", x, TAIL_Y + TAIL_FINGER - 0.1, TAIL_TAPS_Y + 0.1, 0.16)
     hwire("Metal2", strips[1] - 0.2, ends[1] + 0.35, y + PAIR_LINES["tail"], 0.8)
     tap_strip("ptap1", strips[0] - 0.65, TAIL_TAPS_Y, strips[-1] - strips[0] + 1.3, 1.0)
     for x in (strips[0], strips[-1]):
-        via(x, TAIL_TAPS_Y + 0.5, "Metal1", "Metal3")
-        vwire("Metal3", x, TAIL_TAPS_Y + 0.5, VSSA_Y, 0.4)
+        via(x, VSSA_Y, "Metal1", "Metal3")
 
     # NMOS CASCODES
     cascode_y = NMOS_CASCODE_Y
-    cascode = mos("nmos", 26.5, 3, 5)
-    sources = cascode_row(cascode, 1.5, cascode_y, cascode_y + 4.7, cascode_y + 0.6, "vbn_cas", -1,
+    cascode = mos("nmos", 5 * NMOS_CASCODE_FINGER, 3, 5)
+    source_y = cascode_y + NMOS_CASCODE_FINGER - 0.6
+    sources = cascode_row(cascode, 1.5, cascode_y, source_y, cascode_y + 0.6, "vbn_cas", -1,
                           {"n": ("xn", "v1n"), "p": ("xp", "v1p")}, reach)
     for source, x in sources.items():
         via(x, y + PAIR_LINES[source], "Metal2", "Metal3")
-        vwire("Metal3", x, cascode_y + 4.7, y + PAIR_LINES[source], 0.4)
+        vwire("Metal3", x, source_y, y + PAIR_LINES[source], 0.4)
 
     # PMOS CASCODES
     cascode_y = PMOS_CASCODE_Y
-    cascode = mos("pmos", 18, 0.5, 5)
-    drops = cascode_row(cascode, 2.0, cascode_y, cascode_y + 0.6, cascode_y + 2.8, "vbp_cas", 1,
+    cascode = mos("pmos", 5 * PMOS_CASCODE_FINGER, 0.5, 5)
+    drops = cascode_row(cascode, 2.0, cascode_y, cascode_y + 0.6, PMOS_DRAINS_Y, "vbp_cas", 1,
                         {"n": ("yn", "v1n"), "p": ("yp", "v1p")}, reach)
     ring(*PMOS_RING)
 
@@ -788,7 +790,7 @@ def draw_cmfb():
 EDGE = 2.0
 TAIL_X = CMFB_ORIGIN - 26.5             # its p-taps end short of the bus, which starts at CMFB_ORIGIN - 0.3
 VDDA_LINE = (CMFB_ORIGIN - 7.4, 2 * AXIS - CMFB_ORIGIN + 7.4)
-SPINE_END = {"inp": PAIR_Y + 5.45, "inn": PAIR_Y - 0.45, "v1n": OUTPUT_JOG_Y - 0.25, "v1p": OUTPUT_JOG_Y - 0.25}
+SPINE_END = {"inp": PAIR_Y + 5.45, "inn": PAIR_Y - 0.45, "v1n": PMOS_DRAINS_Y - 0.25, "v1p": PMOS_DRAINS_Y - 0.25}
 
 
 def draw_supplies():
