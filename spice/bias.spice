@@ -11,13 +11,13 @@ XP0E ibias_pin pd ibias vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * VBN_TAIL, IBIAS INTO ONE TAIL UNIT AT THE OTA TAIL'S OWN VDS
 * The input replica XN0I holds n0 at the OTA tail node's level, so the tail unit copies IBIAS
-* exactly into every OTA tail unit. A plain diode would sit at its own Vgs, 0.14 to 0.28 V, and
-* the short tail's DIBL then left the OTA tails 16 % short at ss and 0 C. The follower XF lifts
-* the pin above the tail's Vgs by its own Vgs, so XN0I stays saturated.
+* exactly into every OTA tail unit. A plain diode would sit at its own Vgs, down to 0.04 V at ff
+* and 70 C, and the tail's DIBL then left the OTA tails 16 % short at ss and 0 C. The follower XF
+* lifts the pin above the tail's gate by its own Vgs, so XN0I stays saturated.
 XN0I ibias vicm_ref n0 vssa sg13_lv_nmos w=10u l=3u ng=2 ; OTA input density, 10 nA/um
 XN0 n0 vbn_int vssa vssa sg13_lv_nmos w=8u l=2u ng=1 ; one tail unit
-XF vdda ibias vbn_int vssa sg13_lv_nmos w=0.3u l=16u ng=1
-XF2 vbn_int vbn_int vssa vssa sg13_lv_nmos w=8u l=2u ng=1 ; the follower's load, one tail unit
+XF vdda ibias vbn_int vssa sg13_lv_nmos w=0.3u l=48u ng=1 ; long for Vgs, XN0I 36 mV above saturation at ff and 70 C
+XF2 vbn_int vbn_int vssa vssa sg13_lv_nmos w=4u l=2u ng=1 ; the follower's load, half a tail unit, 23 nA at its low Vds
 XN0S vbn_int pdb vbn_tail vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCT vbn_tail vssa cap_cmim w=25u l=25u
 

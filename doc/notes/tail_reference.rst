@@ -24,7 +24,13 @@ Fix
   vicm_ref, so its drain is at the OTA tail node's own level, and IBIAS
   enters at XN0I's drain.
 - A source follower XF lifts that node above the tail's gate by its own Vgs
-  and drives the tail gate, with one tail unit XF2 as its load. XF is
-  0.3u/16u, so XN0I keeps 39 mV above saturation at ff, 1.08 V and 70 C.
-- The OTA tails now carry 0.98 to 1.00 uA over the 27 points. The extra
-  branch costs 0.1 uA.
+  and drives the tail gate, with half a tail unit XF2 as its load. XF is
+  0.3u/48u, so XN0I keeps 36 mV above saturation at ff, 1.08 V and 70 C.
+- The OTA tails now carry 0.98 to 1.00 uA over the 27 points.
+- The follower first had a whole tail unit as its load, 0.1 uA, which put
+  the analog power at 4.55 uW at typ against the 4.5 uW budget (tones in
+  the branch's signoff run of 9379d73, int1 extracted). Half a unit at
+  the tail gate's low Vds carries about 23 nA. A quarter unit with a short
+  follower was tried first: the kit's lv NMOS keeps a threshold near
+  0.1 V even at 0.5 um and 0.15 um width at ff and 70 C, so the follower's
+  Vgs fell to 0.05 V and XN0I left saturation by 115 mV.
