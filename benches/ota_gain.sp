@@ -16,10 +16,11 @@ XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda 0 bias
 BTEMP tcelsius 0 v=temper
 
 * OTA1 WITH OUTPUT SERVOS
-* The differential servo holds vod at the target through a filter of 1e12 s, so at 1 Hz the loop is open.
+* The differential servo holds vod at the target through a filter of 1e12 s, so at 1 Hz the loop is
+* open. Its error is amplified 1000 times, so vod lands on the target whatever the OTA's gain.
 XOTA1 inp1 inn1 outp1 outn1 cmfb1 vbn_tail vbn_cas vbp_cas vbp_load vdda1 0 ota1
 ECM1 cmfb1 0 vol='min(max(V(vbp_load) + 30*((V(outp1)+V(outn1))/2 - V(vcm)), 0), {vdd})'
-EERR1 err1 0 vol='V(target1) - (V(outp1)-V(outn1))'
+EERR1 err1 0 vol='1000*(V(target1) - (V(outp1)-V(outn1)))'
 RF1 err1 errf1 1e12
 CF1 errf1 0 1
 VAC1 vid1 errf1 dc 0 ac 1
@@ -33,7 +34,7 @@ VS1 cs1 outn1 0
 * OTA2 WITH OUTPUT SERVOS
 XOTA2 inp2 inn2 outp2 outn2 cmfb2 vbn_tail vbn_cas vbp_cas vbp_load vdda2 0 ota2
 ECM2 cmfb2 0 vol='min(max(V(vbp_load) + 30*((V(outp2)+V(outn2))/2 - V(vcm)), 0), {vdd})'
-EERR2 err2 0 vol='V(target2) - (V(outp2)-V(outn2))'
+EERR2 err2 0 vol='1000*(V(target2) - (V(outp2)-V(outn2)))'
 RF2 err2 errf2 1e12
 CF2 errf2 0 1
 VAC2 vid2 errf2 dc 0 ac 0
