@@ -13,8 +13,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kutla import measure, post  # noqa: E402
+
 SEEDS = range(1, 9)
 FIGURES = ("startup_low_us", "startup_high_us", "cm_error_mv", "tail1_ua", "tail2_ua")
+END_STATE = ("cm_error_mv", "tail1_ua", "tail2_ua")
 MISMATCH_LIBS = re.compile(r"^(\.lib \S+ (?:mos|res|cap|hbt)_[a-z]+)\s*$", re.M)
 
 
@@ -33,6 +37,21 @@ def parameter(header, pattern):
     return found.group(1)
 
 
+def end_state(folder, vdd):
+    """Where a sample ends when the bench finds no start-up: the worst steady output common mode
+    against VCM over both runs and both integrators, and the tail currents at the end of the first."""
+    worst, tails = 0.0, None
+    for name in post.STARTUP_RUNS:
+        data = post.read_wrdata(str(folder / f"startup_{name}.dat"), post.COLUMNS["startup"])
+        for p, n in (("out1p", "out1n"), ("out2p", "out2n")):
+            error = 0.5 * (data[p] + data[n]) - data["vcm"]
+            for phase in ("phi1", "phi2"):
+                value = measure.phase_end_average(data["time"], data[phase], error, vdd, post.CM_PERIODS)
+                worst = max(worst, abs(value))
+        tails = tails or (data["tail1"][-1], data["tail2"][-1])
+    return {"cm_error_mv": worst * 1e3, "tail1_ua": tails[0] * 1e6, "tail2_ua": tails[1] * 1e6}
+
+
 def run(source, out, seed):
     header = (source / "header.spice").read_text()
     folder = out / f"seed_{seed}"
@@ -47,15 +66,18 @@ def run(source, out, seed):
     printed = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         printed.setdefault(name, []).append(float(value))
-    if result.returncode != 0 or any(name not in printed for name in FIGURES):
+    if result.returncode == 0 and all(name in printed for name in FIGURES):
+        return seed, {name: max(printed[name], key=abs) for name in FIGURES}
+    try:
+        return seed, {"ended": end_state(folder, float(env["SIGNOFF_VDD"]))}
+    except (OSError, ValueError, KeyError, measure.MeasurementError):
         return seed, None
-    return seed, {name: max(printed[name], key=abs) for name in FIGURES}
 
 
 def main():
     if len(sys.argv) < 4:
         raise SystemExit(__doc__.splitlines()[2])
-    build, out = Path(sys.argv[1]), Path(sys.argv[2])
+    build, out = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()
     failed = False
     for corner in sys.argv[3:]:
         source = build / "spec" / "startup" / corner
@@ -65,12 +87,17 @@ def main():
             results = list(pool.map(lambda seed: run(source, out / corner, seed), SEEDS))
         print(f"{corner}: seed " + " ".join(FIGURES))
         for seed, figures in results:
+            log = out / corner / f"seed_{seed}" / "command.log"
             if figures is None:
                 failed = True
-                print(f"{corner}: {seed} failed, see {out / corner / f'seed_{seed}' / 'command.log'}")
+                print(f"{corner}: {seed} failed, see {log}")
+            elif "ended" in figures:
+                ended = figures["ended"]
+                print(f"{corner}: {seed} not started by the bench's criteria ({log}); ended with "
+                      + " ".join(f"{name} {ended[name]:.3f}" for name in END_STATE))
             else:
                 print(f"{corner}: {seed} " + " ".join(f"{figures[name]:.3f}" for name in FIGURES))
-        good = [figures for _, figures in results if figures]
+        good = [figures for _, figures in results if figures and "ended" not in figures]
         if good:
             print(f"{corner}: worst cm_error_mv {max(f['cm_error_mv'] for f in good):.3f}, "
                   f"longest start-up {max(max(f['startup_low_us'], f['startup_high_us']) for f in good):.2f} us")

@@ -86,29 +86,36 @@ start-up limit (every OTA current within 5 % and every common mode within
 run of the performance table.
 
 In power-down the IBIAS pin is held at VDDA and the switch between the pin
-and the input diode of the bias cell is open. The reference must source the
-pin from VDDA (a PMOS output), so that it has no headroom left and delivers
-nothing. A reference fed from a higher supply would pass its current into
-VDDA. The OTA tail and PMOS cascode lines and VICM are parked at VDDA and
-the NMOS load and cascode lines at VSSA, so no OTA and no bias branch
-conducts. With every phase low and RST high, the RST switches hold the OTA
-inputs at VICM and the integrator outputs at VCM, and every other switch is
-open. VCM may stay driven. What the filter then draws from VDDA is leakage:
+and the bias cell is open. The reference must source the pin from VDDA (a
+PMOS output), so that it has no headroom left and delivers nothing. A
+reference fed from a higher supply would pass its current into VDDA. The
+OTA tail and NMOS cascode lines and VICM are parked at VSSA and the PMOS
+load and cascode lines at VDDA, and each bias branch that would then hold
+the whole supply across a tail unit has a switch in series that opens. With
+every phase low and RST high, the RST switches hold the OTA inputs at VICM
+and the integrator outputs at VCM, and every other switch is open. VCM may
+stay driven. What the filter then draws from VDDA is leakage:
 
 ======  ========  ==================  ===============
 Corner  VDDA      Current from VDDA   IBIAS pin
 ======  ========  ==================  ===============
-typ     1.20 V    1.28 nA             1.20 V
-slow    1.08 V    0.16 nA             1.08 V
-fast    1.32 V    26.4 nA             1.32 V
+typ     1.20 V    3.56 nA             1.20 V
+slow    1.08 V    1.49 nA             1.08 V
+fast    1.32 V    29.1 nA             1.32 V
 ======  ========  ==================  ===============
 
 The figures come from the pd_current bench (`signoff sim` at the three
-corners on commit 22fbadf; the CI run of the performance table gives the
-same 26.4 nA at fast), with int1 extracted and the rest on the schematic. It ramps the supply from zero with
-PD high and CLK running and averages the supply current over the last
-10 us of a 40 us transient. The project's row holds the fast corner to
-40 nA.
+corners on commit febf752), with int1 extracted and the rest on the
+schematic. It ramps the supply from zero with PD high and CLK running and
+averages the supply current over the last 10 us of a 40 us transient. The
+project's row holds the fast corner to 40 nA.
+
+The VCM pin is not idle in power-down. The RST switches tie the integrator
+outputs to it, and the OTAs' NMOS stacks below them (cascode, input pair and
+tail, all with their gates at VSSA) leak through the kit's low NMOS threshold,
+about 0.14 V at ff and 70 C: the same runs draw 384 nA from VCM at fast,
+22.6 nA at typ and 0.35 nA at slow. A VCM source must supply it, and no row
+holds it yet.
 
 Operating conditions
 --------------------

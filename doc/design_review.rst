@@ -466,19 +466,30 @@ a wider swing, and timed the clock path of a whole-filter run.
        to 1.85, so n_f is 2.13 to 2.18 where the technique keeps it near 1,
        and the branch factor is 3.9 where C1 was sized for 2.9.
      - serious
-     - Open: both OTAs rebuilt around an NMOS input pair in weak
-       inversion, with n_f of 1.5 or less as a project row.
-     - ota_noise at every corner (n_f of each OTA); noise_factor on
-       signoff/pending
+     - Both OTAs are NMOS-input telescopic cascodes: the pair, tail and
+       NMOS cascodes in deep weak inversion, PMOS loads at large overdrive
+       (gm/Id near 7) with the CMFB on part of them, and a bias cell of
+       replicas of the new stack. n_f is 1.41 to 1.48 at the locked
+       corners, 1.47 at slow and 70 C and 1.48 at fast and 1.08 V
+       (doc/notes/nmos_ota.rst). Closed.
+     - rows ota1_noise_factor and ota2_noise_factor at every corner, slow
+       and hot, fast at 1.08 V (ota_noise, 1.5 or less)
    * - RD-2
      - The margins above saturation are judged at +-0.15 V per side, while
        a full-scale input drives V1 and VOUT to 1.09 times that; at
        ss, 1.08 V, 70 C two cascodes sit 2.7 and 7.0 mV below saturation
        there.
      - serious
-     - Open: margin and gain rows at the l1-norm swing of each integrator,
-       with 40 mV judged per end of the stack.
-     - ota_gain at +-0.15 V today; headroom_full_scale on signoff/pending
+     - The OTA bench takes each OTA's swing from benches/swing.inc, which
+       kutla/filter.py writes from the l1-norm of the impulse response to
+       V1 and to VOUT (0.3266 and 0.3277 V differential), and every gain
+       and margin row uses it. Every device keeps 0.5 mV or more at every
+       one of 27 points of process, supply and temperature (make
+       headroom). The 40 mV per end of the stack holds at 1.2 V and
+       above and at 1.08 V and 0 C; at 1.08 V and 35 to 70 C the supply
+       does not leave it (doc/notes/headroom_hot.rst). Closed.
+     - ota_gain rows ota_margin, ota_margin_hot, ota_margin_fast_cold,
+       ota_margin_fast_low_supply and the gain rows; make headroom
    * - RD-3
      - No sample strobe, and the datasheet points the ADC at the edge that
        kicks VOUT.
@@ -514,16 +525,20 @@ a wider swing, and timed the clock path of a whole-filter run.
      - cm_error is 9.62 mV at fast against 10 mV, with no mismatch run
        behind it.
      - minor
-     - Open: 3 mV of margin at every corner and a start-up over 8
-       mismatch samples.
-     - startup (row cm_error); cm_error_margin on signoff/pending
+     - With the NMOS-input OTAs cm_error is 5.86 mV at fast, 1.72 at typ
+       and 0.60 at slow, and a start-up over 8 fixed-seed mismatch samples
+       at typ and at fast is recorded in doc/notes/startup_mismatch.rst.
+       Closed.
+     - startup (row cm_error); make startup_mismatch
    * - minor
      - bias_start.sp loads VICM with 57 pF where RST ties about 72 pF to it
        at wcs, and the whole-filter start-up at slow ends with RST.
      - minor
-     - Open: VICM's real load in the bias bench and 10 us of margin before
-       RST falls.
-     - bias_start, startup; bias_start_vicm_load on signoff/pending
+     - The bias bench loads VICM with the CA and CB arrays of both
+       integrators from caparray.spice, at the corner's MIM, and the bias
+       cell settles 47.7 us or more before RST falls at every corner and
+       at slow and 70 C. Closed.
+     - bias_start (rows bias_start, bias_ready, bias_ready_hot)
    * - cleared
      - The bias replicas track the stack over temperature; settling is
        judged on every phase; power-down parks every line; one n_f

@@ -160,3 +160,69 @@ ota_margin_fast_cold (ff, 1.08 V, 0 C), ota_margin_fast_low_supply (ff,
 more. The crossings table in crossings.rst has the figures of the
 `make crossings` run after the change, which adds the crossing
 fast_cold_low (ff, 1.08 V, 0 C).
+
+At the full-scale swing, NMOS-input OTAs
+----------------------------------------
+
+Everything above was judged at +-0.15 V per side. A full-scale input of any
+shape drives V1 and VOUT to the l1-norm of their impulse responses times
+full scale, 1.0887 and 1.0923 times, so the OTA bench now takes each OTA's
+swing from benches/swing.inc (0.3266 and 0.3277 V differential), which
+`python3 -m kutla.filter swing` writes from the unit counts, and every
+gain and margin row uses it. The OTAs are now NMOS-input (nmos_ota.rst), so
+the bottom of each stack holds three weakly inverted NMOS devices (tail,
+pair, cascode) and the top the PMOS cascode and load.
+
+`make headroom` (ota_gain at 27 points, schematic, commit febf752's
+bias cell and OTAs) gives, for the worst device
+of either OTA at either swing end, the margin in mV, and the sum over the
+devices of each end of the worse output's stack:
+
+=======  ======  =====  =====  ==================  ======  ======  =======
+Process  VDDA    T      Worst  Device              Bottom  Top     A0 swing
+=======  ======  =====  =====  ==================  ======  ======  =======
+ss       1.08 V   0 C    0.67  OTA2 PMOS load        80.0    64.9  61.4 dB
+ss       1.08 V  35 C    2.48  OTA2 PMOS load        44.4    34.8  59.1 dB
+ss       1.08 V  70 C    0.85  OTA2 PMOS cascode      8.8     4.9  56.0 dB
+ss       1.20 V   0 C    6.66  OTA2 tail            140.1   125.1  62.2 dB
+ss       1.20 V  35 C    6.20  OTA2 tail            104.5    95.0  60.1 dB
+ss       1.20 V  70 C    4.55  OTA2 input pair       68.9    65.1  58.2 dB
+ss       1.32 V   0 C    9.56  OTA2 tail            200.1   185.2  63.0 dB
+ss       1.32 V  35 C    9.26  OTA2 tail            164.5   155.1  60.9 dB
+ss       1.32 V  70 C    7.51  OTA2 input pair      128.9   125.2  59.1 dB
+tt       1.08 V   0 C    1.79  OTA2 PMOS load        78.6    66.2  62.0 dB
+tt       1.08 V  35 C    3.79  OTA2 tail             43.1    36.7  59.8 dB
+tt       1.08 V  70 C    1.66  OTA2 PMOS cascode      7.4     7.2  56.4 dB
+tt       1.20 V   0 C    7.43  OTA2 tail            138.7   126.4  62.8 dB
+tt       1.20 V  35 C    6.89  OTA2 tail            103.1    96.8  60.8 dB
+tt       1.20 V  70 C    5.80  OTA2 input pair       67.5    67.4  58.9 dB
+tt       1.32 V   0 C   10.07  OTA2 tail            198.7   186.6  63.6 dB
+tt       1.32 V  35 C    9.69  OTA2 tail            163.2   157.0  61.5 dB
+tt       1.32 V  70 C    8.58  OTA2 input pair      127.6   127.6  59.7 dB
+ff       1.08 V   0 C    0.53  OTA2 PMOS load        78.3    67.0  62.6 dB
+ff       1.08 V  35 C    2.69  OTA2 PMOS load        42.7    37.9  60.4 dB
+ff       1.08 V  70 C    1.43  OTA2 NMOS cascode      7.0     8.5  57.0 dB
+ff       1.20 V   0 C    6.77  OTA2 PMOS load       138.3   127.2  63.4 dB
+ff       1.20 V  35 C    6.99  OTA2 tail            102.7    98.0  61.4 dB
+ff       1.20 V  70 C    5.23  OTA2 tail             67.1    68.7  59.5 dB
+ff       1.32 V   0 C   10.25  OTA2 tail            198.4   187.4  64.2 dB
+ff       1.32 V  35 C    9.57  OTA2 tail            162.8   158.2  62.2 dB
+ff       1.32 V  70 C    7.99  OTA2 tail            127.1   128.8  60.3 dB
+=======  ======  =====  =====  ==================  ======  ======  =======
+
+Every device keeps 0.53 mV or more at every point, the least at ff, 1.08 V
+and 0 C (PMOS load), ss, 1.08 V and 0 C (PMOS load) and ss, 1.08 V and
+70 C (PMOS cascode), and the project's rows at the slow corner, slow and
+hot, fast and cold at 1.08 V and fast and hot at 1.08 V hold those points.
+The gain at full-scale swing is 56.0 dB or more.
+
+The plan's 40 mV is judged per end of the stack, as the sum over that
+end's devices. It holds at 1.2 and 1.32 V at every process and temperature,
+and at 1.08 V and 0 C. At 1.08 V and 35 C the top end has 34.8 to 37.9 mV,
+and at 1.08 V and 70 C the ends have 7.0 to 8.8 mV (bottom) and 4.9 to
+8.5 mV (top). The supply does not leave more there: at 1.08 V and
+full-scale swing the outputs span 0.376 to 0.704 V, so each end has 376 mV,
+and the three bottom devices need at least 3 x 4.15 kT/q of Vdsat (369 mV at
+70 C with the kit's weak-inversion Vdsat), while the top needs the load's
+0.25 V, set by its overdrive for n_f, plus the cascode's 0.12 V. No bias
+moves that sum; only a load at lower overdrive would, at a higher n_f.

@@ -7,15 +7,16 @@ sits ahead of a 10-bit ADC, has its -3 dB corner at 1.00 kHz, runs at
 extracted, in the CI run of Results). It is built in IHP
 SG13G2 with sg13_lv MOS devices and cap_cmim capacitors. The sampling
 capacitors and the OTA currents follow from a written noise and settling
-budget ([doc/error_budget.rst](doc/error_budget.rst)), the OTAs are telescopic
-cascodes whose loads run at large overdrive so that their noise factor n_f
-(the white input-referred noise in units of 16 kT/(3 g_m1)) stays near 2.15
-(ota_noise bench, schematic, 2.14 to 2.18 over the crossings of process,
-supply and temperature in `make crossings` on commit efbc3f4), and the OTA
-inputs sit at a replica-derived level VICM instead of VCM. Every OTA device
-stays in saturation at full swing over the whole specified range, with
-5.1 mV at the least (ota_gain on the schematic at 27 points of process,
-supply and temperature, `signoff sim` on commit efbc3f4,
+budget ([doc/error_budget.rst](doc/error_budget.rst)). The OTAs are telescopic
+cascodes with an NMOS input pair in weak inversion and PMOS loads at large
+overdrive, so that their noise factor n_f (the white input-referred noise in
+units of 16 kT/(3 g_m1)) is 1.41 to 1.48 at the corners (ota_noise bench,
+schematic, in the CI run of Results), and the OTA inputs sit at a
+replica-derived level VICM instead of VCM. Every OTA device stays in
+saturation at the swing that a full-scale input drives each integrator
+output to (1.09 times 0.15 V per side, from the l1-norm of its impulse
+response), with 0.53 mV at the least over 27 points of process, supply and
+temperature (`make headroom` on commit febf752, schematic,
 [doc/notes/headroom_hot.rst](doc/notes/headroom_hot.rst)).
 
 ```
@@ -23,7 +24,7 @@ supply and temperature, `signoff sim` on commit efbc3f4,
  VINP/VINN --|--> [C1] --> INT1 (OTA1, CMFB, CA) --V1--> [C2] --> INT2 (OTA2, CMFB, CB, CO) --+--|--> VOUTP/VOUTN
  10 kOhm     |      ^                        ^                        |                       |  |    2 pF each
              |      +------ [C4] ------------+------- [C6] -----------+-----------------------+  |
-             |  bias: IBIAS -> LV cascode mirrors -> Vbp_tail Vbp_cas Vbn_cas Vbn_load, VICM   |
+             |  bias: IBIAS -> stack replicas -> Vbn_tail Vbn_cas Vbp_cas Vbp_load, VICM      |
              |  clkdrv: inverter drivers -> PHI1/B PHI1E/B PHI2/B PHI2E/B RST/B               |
              +-----------------------------------------^----------------------------------------+
  CLK, PD --> phasegen (SystemVerilog, divide by 32) --+
