@@ -43,9 +43,8 @@ fast    8     9.46 mV    1.033 uA   2.054 uA
 
 The worst is seed 2 at fast: 27.8 mV of steady common-mode error, against
 5.86 mV without mismatch (startup at fast, the same commit). Samples typ 5
-and fast 1 end within 10 mV and within or near 5 % on the tails, and fail
-the criteria on an input common mode or a tail that crosses its bound
-after RST falls.
+and fast 1 fail on the tails alone, which the bench reads against their
+design current within 5 %; the others fail on common modes.
 
 Cause
 -----
