@@ -5,12 +5,14 @@ kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass with its -3 dB corner at 1.00 kHz, clocked at 1.024 MHz
 and sampling at 32 kS/s. It sits ahead of the 10-bit ADC of the acoustic
 channel of a wearable sensor chip, drives the ADC's sampler and draws about
-4.3 uW from 1.2 V (4.28 uW at typ with int1 extracted, in the run of the
-performance table). It is built in IHP SG13G2 with sg13_lv MOS devices and
+4.5 uW from 1.2 V (4.472 uW at typ with int1 extracted, in the run of
+the performance table). It is built in IHP SG13G2 with sg13_lv MOS devices and
 cap_cmim capacitors, with no trim.
 
 The filter is a two-integrator loop. Each integrator uses a telescopic-cascode
-OTA with switched-capacitor common-mode feedback, CMOS transmission-gate
+OTA with an NMOS input pair in weak inversion and PMOS loads at large
+overdrive, whose noise factor n_f is 1.5 or less, with switched-capacitor
+common-mode feedback, CMOS transmission-gate
 switches with bottom-plate sampling, and cap_cmim unit arrays of 200 fF. The
 first integrator (int1) is drawn and extracted. A synchronous phase generator
 (rtl/phasegen.sv) divides CLK by 32 and makes the two phases, their early
@@ -22,7 +24,7 @@ copies, the reset and the ADC's sampling strobe.
    VINP/VINN --->|--[C1]--> INT1 (OTA1, CMFB, CA) --V1--[C2]--> INT2 (OTA2, CMFB, CB, CO) --+--> VOUTP/VOUTN
    10 kOhm       |    ^                   ^                      |                    |     2 pF each
                  |    +------- [C4] ------+---------- [C6] ------+--------------------+
-                 |  bias: IBIAS -> LV cascode mirrors -> OTA and cascode bias, VICM    |
+                 |  bias: IBIAS -> replicas of the OTA stack -> OTA bias lines, VICM  |
                  |  clkdrv: inverter drivers of every switch phase                     |
                  +----------------------------------^-----------------------------------+
    CLK, PD ---> phasegen (divide by 32) ------------+
@@ -82,7 +84,7 @@ low and RST is high. After PD falls, its release passes two flip-flops, PHI1
 first rises on the third CLK edge, and RST falls in the gap before the third
 PHI1, so SAMPLE first rises in the third PHI1. The filter is within its
 start-up limit (every OTA current within 5 % and every common mode within
-10 mV) in under 100 us, 63.0 us at slow at worst with int1 extracted in the
+10 mV) in under 100 us, 31.8 us at worst with int1 extracted in the
 run of the performance table.
 
 In power-down the IBIAS pin is held at VDDA and the switch between the pin
@@ -217,8 +219,8 @@ performance table.
 =====================  ==============================================  ====================================
 Fault                  Slip                                            Caught by
 =====================  ==============================================  ====================================
-ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota_margin, -151.9 mV at fast
-int1_open              a missing via on vbn_load in the drawn int1     lvs of int1, vbn_load split
+ota2_cascode_bias      one PMOS cascode of OTA2 gated by vbn_cas       ota_margin, -178.0 mV at fast
+int1_open              a missing via on vbp_load in the drawn int1     lvs of int1, vbp_load split
 int2_c2_short          C2 typed out with 19 units instead of 21        model_f3db, 902.0 Hz at fast
 phasegen_early_phase   PHI1E decoded from the same counts as PHI1      logic_bench, 42 failures
 =====================  ==============================================  ====================================
@@ -227,36 +229,30 @@ Not run, and rows not met
 -------------------------
 
 - The noise stretch goal of 70 uVrms is missed at every corner, with
-  82.1 uVrms at slow the best and 89.5 uVrms at fast the worst (estimate
-  at 70 C, int1 extracted, in the run of the performance table). n_f is
-  the OTA's measured white noise in units of 16 kT/(3 g_m1), 2.14 to 2.18
-  over the crossings (ota_noise on the schematic, make crossings on commit
-  efbc3f4, doc/notes/crossings.rst). No attempt
-  at the goal is recorded yet.
-- The plan's 40 mV margin above saturation on each device of the OTA stack
-  is not met: the worst device keeps 5.1 mV, the NMOS load at ff, 1.08 V
-  and 0 C, and 5.4 mV at ss, 1.08 V and 70 C (ota_gain on the schematic
-  at 27 points of process, supply and temperature, commit efbc3f4; 5.13
-  and 5.41 mV in the rows ota_margin_fast_cold and ota_margin_hot of the
-  run of the performance table). Every device stays in saturation at
-  every point. Three attempts and the analysis are in
-  doc/notes/headroom_hot.rst. It is the project's budget and no row of the
-  specification.
-- The OTAs' noise factor n_f is about 2.15, not near 1, because the input
-  pairs are PMOS (design review RD-1, open). The margins above saturation
-  are judged at +-0.15 V per side, not at the 1.09 times larger swing of a
-  full-scale input (RD-2, open).
+  73.1 uVrms at slow the best and 80.8 uVrms at fast the worst
+  (estimate at 70 C, int1 extracted, in the run of the performance table).
+  One attempt is recorded, the NMOS-input OTAs (doc/notes/noise_stretch.rst).
+- The plan's 40 mV per end of the OTA stack, summed over that end's devices
+  at full-scale swing, is not met at 1.08 V and 35 to 70 C, where the supply
+  does not leave it (make headroom on commit febf752, schematic,
+  doc/notes/headroom_hot.rst). Every device stays in saturation at every one
+  of 27 points of process, supply and temperature, with 0.53 mV at the
+  least. It is the project's budget and no row of the specification.
+- Under mismatch the steady output common mode strays up to 27.8 mV from
+  VCM (8 fixed-seed samples of the start-up bench at typ and at fast, make
+  startup_mismatch on commit febf752, doc/notes/startup_mismatch.rst), and
+  9 of the 16 samples miss the start-up bench's criteria; no row holds the
+  common mode under mismatch.
+- In power-down the VCM pin supplies up to 384 nA at fast (see Power-down),
+  and no row holds it.
 - The noise estimate leaves out the wideband noise on V1 and VOUT that C2,
   C6 and C4 sample, and sums the correlated parts of one OTA's noise in
-  power, so it is not yet a bound (RD-4, open).
-- cm_error keeps less than 3 mV of margin at fast, and the bias bench loads
-  VICM with less than the 72 pF that RST ties to it at wcs (design review
-  of the worst corner, minor items, open).
-- The model's THD without noise (-104.9 to -105.9 dB, model) sits 11 to
-  14 dB below the transistors' (-92.0 to -94.1 dB, int1 extracted), both
-  in the run of the performance table, with no mechanism named, so
-  its long-record THD is not the filter's; take THD from the transistor
-  rows (design review RC-4, open).
+  power, so it is not yet a bound (design review RD-4, open).
+- The model's THD without noise (-104.5 to -101.4 dB, model) sits 10 to
+  17 dB below the transistors' (-84.8 to -93.4 dB, int1 extracted),
+  both in the run of the performance table, with no mechanism named, so its
+  long-record THD is not the filter's; take THD from the transistor rows
+  (design review RC-4, open).
 - Noise is never simulated on the switched circuit. The estimate leaves out
   noise below 1 Hz, the driver ahead of the filter, and the part below fs/2
   of the switches, CMFB and bias lines in the frozen circuit.

@@ -471,7 +471,7 @@ a wider swing, and timed the clock path of a whole-filter run.
        (gm/Id near 7) with the CMFB on part of them, and a bias cell of
        replicas of the new stack. n_f is 1.41 to 1.48 at the locked
        corners, 1.47 at slow and 70 C and 1.48 at fast and 1.08 V
-       (doc/notes/nmos_ota.rst). Closed.
+       (CI run of the performance table, doc/notes/nmos_ota.rst). Closed.
      - rows ota1_noise_factor and ota2_noise_factor at every corner, slow
        and hot, fast at 1.08 V (ota_noise, 1.5 or less)
    * - RD-2
@@ -525,10 +525,12 @@ a wider swing, and timed the clock path of a whole-filter run.
      - cm_error is 9.62 mV at fast against 10 mV, with no mismatch run
        behind it.
      - minor
-     - With the NMOS-input OTAs cm_error is 5.86 mV at fast, 1.72 at typ
-       and 0.60 at slow, and a start-up over 8 fixed-seed mismatch samples
-       at typ and at fast is recorded in doc/notes/startup_mismatch.rst.
-       Closed.
+     - With the NMOS-input OTAs cm_error is 5.85 mV at fast, 1.71 at
+       typ and 0.60 at slow (CI run of the performance table). A start-up
+       over 8 fixed-seed mismatch samples at typ and at fast is recorded in
+       doc/notes/startup_mismatch.rst: the common mode strays up to 27.8 mV
+       there, which stays open on signoff/pending (cm_error_mismatch).
+       Closed for the nominal margin.
      - startup (row cm_error); make startup_mismatch
    * - minor
      - bias_start.sp loads VICM with 57 pF where RST ties about 72 pF to it
@@ -536,8 +538,8 @@ a wider swing, and timed the clock path of a whole-filter run.
      - minor
      - The bias bench loads VICM with the CA and CB arrays of both
        integrators from caparray.spice, at the corner's MIM, and the bias
-       cell settles 47.7 us or more before RST falls at every corner and
-       at slow and 70 C. Closed.
+       cell settles 49.2 us or more before RST falls at every corner and
+       at slow and 70 C (CI run of the performance table). Closed.
      - bias_start (rows bias_start, bias_ready, bias_ready_hot)
    * - cleared
      - The bias replicas track the stack over temperature; settling is

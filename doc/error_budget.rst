@@ -78,35 +78,40 @@ g_m1 the transconductance of one input device. The OTA bench measures g_m1 as th
 short-circuit output current of a differential drive, and takes the white
 density S_white from a white plus 1/f fit to its input-referred .noise density
 from 1 Hz to 1 MHz, so n_f = 3 g_m1 S_white/(16 kT). The ota_gain, noise and
-model benches all compute it with kutla.noise.noise_factor. The input pair
-runs in weak inversion, where the kit's PMOS card gives it about 1.8 times the
-shot noise 2qI, and the loads add about 20 % to that, so n_f is near 2.2
-rather than 1 (doc/notes/noise_factor.rst).
+model benches all compute it with kutla.noise.noise_factor. The input pairs
+are NMOS in deep weak inversion, whose channel noise is close to the shot
+noise 2qI of the drain current (the kit's sg13_lv_nmos card sets the
+thermal-noise factor FNTO to 1.0), and the PMOS loads run at large
+overdrive (gm/Id near 7 against the pair's 27), so their share stays small
+although the sg13_lv_pmos card sets FNTO to 1.85. n_f is 1.41 to 1.48
+(doc/notes/nmos_ota.rst); with the PMOS input pairs of the first build it
+was 2.13 to 2.18 (doc/notes/noise_factor.rst).
 
-The values below were printed by ota_gain (schematic OTA bench, `signoff sim`
-at each corner and at slow and 70 C, commit 764652e). The noise bench, which
-runs the same deck itself, printed the same values at 70 C.
+The values below were printed by ota_noise (schematic OTA bench) and, at
+70 C, by the noise bench, which runs the same deck itself, in the CI run of
+the performance table.
 
-======  =====  ========  ========
-Corner  T      OTA1 n_f  OTA2 n_f
-======  =====  ========  ========
-typ     27 C   2.149     2.150
-typ     70 C   2.169     2.170
-slow    0 C    2.133     2.134
-slow    70 C   2.165     2.166
-fast    70 C   2.175     2.176
-======  =====  ========  ========
+==========  =====  ========  ========
+Corner      T      OTA1 n_f  OTA2 n_f
+==========  =====  ========  ========
+typ         27 C   1.442     1.442
+typ         70 C   1.476     1.476
+slow        0 C    1.415     1.415
+slow        70 C   1.469     1.469
+fast        70 C   1.481     1.481
+fast 1.08V  70 C   1.483     1.483
+==========  =====  ========  ========
 
-With n_f = 2.17 at 70 C:
+With n_f = 1.48 at 70 C:
 
 ======  =======  =============  ===========
 Branch  C        sum of h^2     uVrms
 ======  =======  =============  ===========
-C1      2.0 pF   0.0697         35.9
-C4      2.0 pF   0.0697         35.9
-C2      4.2 pF   0.1525         36.6
-C6      4.0 pF   0.1383         35.7
-total                           72.0
+C1      2.0 pF   0.0697         31.3
+C4      2.0 pF   0.0697         31.3
+C2      4.2 pF   0.1525         32.0
+C6      4.0 pF   0.1383         31.2
+total                           62.9
 ======  =======  =============  ===========
 
 The per-side formula treats each side as the single-ended integrator of the
@@ -115,7 +120,7 @@ ground. In the fully differential circuit each virtual ground carries half of
 that noise voltage, with opposite signs on the two sides, so the differential
 output holds the OTA part once where the formula counts it twice. The OTA
 part of each branch term is therefore an upper bound, a factor 2 high in
-power. With it halved, C1's term would be 28.4 uVrms instead of 35.9.
+power.
 
 VOUT itself is noisy while the ADC samples it at SAMPLE's fall, and the
 ADC folds that noise wideband. OTA2 adds (4/3) n_f kT/(beta C_L,hold), and
@@ -128,8 +133,8 @@ white from 1 Hz, reaches VOUT through the noise gain of its integrator and
 the loop: for OTA1 the virtual ground error enters INT1 as
 (1 + a1 + a4) e(n) - e(n-1), which is 2 e at low frequency, and for OTA2 the
 loop takes out the error at DC and passes it near the corner. The two
-in-band terms are budgeted at 21 and 15 uVrms. The total is then 89 uVrms, against
-the design target of 90 uVrms and the specification's 100 uVrms.
+in-band terms are budgeted at 21 and 15 uVrms. The total is then 82 uVrms, against
+the design target of 85 uVrms and the specification's 100 uVrms.
 
 The noise bench computes the same sum from the netlist: the unit
 capacitance at the corner, the counts by nets, n_f of each OTA from the OTA
@@ -143,9 +148,10 @@ that the gate current of the input pair sees the loop's impedance instead of
 integrating on CA or CB. The estimate does not count noise below 1 Hz, the
 noise of the driver ahead of the filter, or the part of an OTA's wideband
 output noise that the next branch samples at its own instant beyond what the
-branch terms carry. At 70 C it comes to 85.4 uVrms at typ, 82.1 at slow and
-89.5 at fast (noise bench in the CI run of c3efbca, int1 extracted, an
-estimate), with the branch terms at 35.9, 35.9, 36.6 and 35.7 uVrms at typ.
+branch terms carry. At 70 C it comes to 76.1 uVrms at typ, 73.1 at slow and
+80.8 at fast (noise bench in the CI run of the performance table, int1
+extracted, an estimate), with the branch terms at 31.3, 31.3, 31.9 and 31.2 uVrms
+at typ.
 
 Settling
 --------
@@ -166,7 +172,7 @@ C_L,eff            C2 4.2, CMFB 0.4, CA in       ADC 2.0, CO 6.0, C4 2.0,
                                                  about 16.2 pF
 gm for 1.0 us      10.3 uS                       25 uS
 tail               1.0 uA (10 units)             2.0 uA (20 units)
-gm at slow, 70 C   12.5 uS                       24.9 uS
+gm at slow, 70 C   12.9 uS                       25.8 uS
 =================  ============================  ============================
 
 The feedthrough through CA starts each step up to 2.6 times its size in the
@@ -193,25 +199,25 @@ measured at the corner.
 Headroom
 --------
 
-At 1.08 V the OTA outputs sit at VCM (0.54 V) and swing +-0.15 V per side,
-so the top of each stack (tail, input pair, PMOS cascode) has 390 mV below
-VDDA at the high output, and the bottom (NMOS cascode and load) has 390 mV
-above VSSA at the low one. Near weak inversion the kit's Vdsat does not fall
-below about 4 kT/q, 118 mV at 70 C, so the three top devices need at least
-355 mV there. The replicas of the bias cell hold the tail and the input pair
-about 10 mV above their Vdsat from 0 to 70 C, and the PMOS cascode takes the
-rest, 10 mV at ss, 1.08 V and 70 C and 80 mV at 0 C. The loads run at large
-overdrive, which keeps their share of the OTA noise low, and need about
-230 mV at 70 C, so the bottom keeps about 34 mV there, 5.4 mV on the
-cascode and 28.9 mV on the load. At fast, 1.08 V and 0 C the loads' Vdsat
-falls less than their replica's, and XN1A's length shares the bottom's
-margin between that point (5.1 mV on the load) and slow at 70 C (ota_gain
-at 27 points of process, supply and temperature, schematic,
-headroom_hot.rst). ota_gain prints Vds less Vdsat of every device at both
-swing ends, and the project rows hold the worst of each OTA to 0 mV or more
-at every corner, at slow and 70 C, at fast, 1.08 V and 0 C and at fast and
-1.08 V. The plan's 40 mV on each device is out of reach at 1.08 V and
-70 C.
+A full-scale input of any shape drives V1 and VOUT to at most the l1-norm of
+their impulse responses times full scale, 1.089 and 1.092 times, so at 1.08 V
+the outputs span 0.376 to 0.704 V around VCM. The bottom of each stack
+(tail, input pair and NMOS cascode) then has 376 mV above VSSA at the low
+output, and the top (PMOS cascode and load) 376 mV below VDDA at the high
+one. Near weak inversion the kit's Vdsat does not fall below about 4.15 kT/q,
+123 mV at 70 C, so the three bottom devices need at least 369 mV there. The
+replicas of the bias cell hold the tail and the input pair a few mV above
+their Vdsat from 0 to 70 C, and the NMOS cascode takes the rest. The loads
+run at large overdrive, which keeps their share of the OTA noise low, and
+need about 0.25 V at 70 C beside the PMOS cascode's 0.12 V. The OTA bench
+takes each OTA's swing from benches/swing.inc (written by kutla/filter.py),
+prints Vds less Vdsat of every device at both swing ends and the sum over
+each end, and the project rows hold the worst of each OTA to 0 mV or more at
+every corner, at slow and 70 C, at fast, 1.08 V and 0 C and at fast and
+1.08 V. Over 27 points of process, supply and temperature every device keeps
+0.53 mV or more (make headroom, headroom_hot.rst). The plan's 40 mV per end
+holds at 1.2 V and above and at 1.08 V and 0 C, and is out of reach at
+1.08 V and 35 to 70 C.
 
 Finite gain
 -----------
@@ -238,10 +244,10 @@ Branch                       at 1.2 V
 ===========================  ==========
 OTA1 tail                    1.00 uA
 OTA2 tail                    2.00 uA
-bias generator and replica   0.40 uA
+bias generator and replicas  0.55 uA
 IBIAS reference              0.10 uA
 clock drivers                0.04 uA
-total                        3.54 uA, 4.25 uW
+total                        3.69 uA, 4.43 uW
 ===========================  ==========
 
 Power-down current
@@ -269,12 +275,13 @@ total                                           1.16    0.14    22.98
 
 The whole filter with int1 extracted drew 1.16 nA at typ, 0.14 nA at slow
 and 23.2 nA at fast (pd_current, commit 5bd3eff), which the table above
-splits; with the bias cell as built it draws 1.28, 0.16 and 26.4 nA
-(`signoff sim` of pd_current on commit 22fbadf), a rise that no run has
-split by device yet. Half of the fast figure
-comes from the minimum-length devices of the clock drivers, which leak
-whichever way their outputs rest, and more than a quarter from VICM, which
-is held at VDDA and tied to the inputs of both OTAs by RST.
+splits, with the PMOS-input OTAs. With the NMOS-input OTAs it draws 3.56,
+1.49 and 29.1 nA (`signoff sim` of pd_current on commit febf752). Their
+tail units have a threshold near 0.14 V at ff and 70 C and leak 5 nA a unit
+with the supply across them, so each bias branch whose node is parked at
+VDDA has a series switch that opens in power-down (tail_leakage.rst). The
+same runs draw 384 nA at fast from the VCM pin, through the RST switches on
+the integrator outputs and the OTAs' NMOS stacks, which no row holds yet.
 
 The project row holds the fast corner, where leakage is largest, to 40 nA.
 That is 1.5 times the fast figure, which leaves room for the local spread
@@ -285,42 +292,40 @@ draws when power-down fails to stop it.
 Budget against simulation
 -------------------------
 
-The figures below are from the CI run of ``.ci/run`` on commit c3efbca on
-2026-12-26, on the whole filter with int1 extracted (benches step, tones,
-thd, noise, startup) and on the schematic blocks (ota_gain, tgate_rc,
-bias_start) at the same corners; n_f is from `make crossings` on efbc3f4
-(ota_noise, schematic). The noise figures are estimates.
+The figures below are from the CI run of the performance table, on the
+whole filter with int1 extracted (benches step, tones, thd, noise, startup)
+and on the schematic blocks (ota_gain, ota_noise, tgate_rc, bias_start) at
+the same corners. The noise figures are estimates.
 
 ==================================  ========================  ==============================
 Quantity                            Budget                    Simulated
 ==================================  ========================  ==============================
-noise at 70 C                       89 uVrms, 90 target       85.4 typ, 82.1 slow, 89.5 fast
-C1, C4, C2, C6 terms at typ         35.9, 35.9, 36.6, 35.7    35.9, 35.9, 36.6, 35.7
-hold term at typ                    45 uVrms                  38.6 (40.0 at fast)
-in-band OTA1, OTA2 at typ           21, 15 uVrms              21.0, 13.3
-n_f                                 2.17 at 70 C              2.14 to 2.18 over the crossings
-gm of OTA1, OTA2 at slow, 70 C      10.3, 25 uS               12.5, 24.9 uS
-settling INT1, INT2 at slow, 0 C    8.5 us                    7.24, 6.55 us
-settling INT1, INT2 at slow, 70 C   8.5 us                    8.63, 7.89 us
-switch time constant of C2, slow    0.15 us                   0.126 us
-A0 at +-0.15 V per side, slow       50 dB                     70.5, 70.5 dB
-A0 at +-0.15 V per side, slow 70 C  50 dB                     67.0, 67.0 dB
-least margin above saturation       0 mV (40 mV plan)         5.1 mV, ff, 1.08 V, 0 C
--3 dB corner                        +-2 %                     +0.002 % (1000.02 Hz at typ)
-DC gain                             +-0.1 dB                  -0.005 dB at typ
-THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -93.8 dB slow, -94.1 dB typ
-THD at 0.6 Vpp, slow and 70 C       -50 dB                    -91.8 dB
-power at 1.2 V, typ                 4.25 uW (3.54 uA)         4.28 uW (3.57 uA)
-power-down current, fast            40 nA                     26.4 nA
-bias start-up                       60 us                     34.3 us at slow
+noise at 70 C                       82 uVrms, 85 target       76.1 typ, 73.1 slow, 80.8 fast
+C1, C4, C2, C6 terms at typ         31.3, 31.3, 32.0, 31.2    31.3, 31.3, 31.9, 31.2
+hold term at typ                    45 uVrms                  32.7 (33.8 at fast)
+in-band OTA1, OTA2 at typ           21, 15 uVrms              24.5, 13.1 (OTA1 28.6 at fast)
+n_f                                 1.5 or less               1.41 to 1.48
+gm of OTA1, OTA2 at slow, 70 C      10.3, 25 uS               12.9, 25.8 uS
+settling INT1, INT2 at slow, 0 C    8.5 us                    6.66, 5.96 us
+settling INT1, INT2 at slow, 70 C   8.5 us                    8.09, 7.34 us
+switch time constant of C2, slow    0.15 us                   0.075 us
+A0 at full-scale swing, slow        50 dB                     61.4 dB
+A0 at full-scale swing, slow 70 C   50 dB                     56.0 dB
+least margin above saturation       0 mV (40 mV per end)      0.53 mV at the rows' points
+-3 dB corner                        +-2 %                     -0.18 % (998.22 Hz at typ)
+DC gain                             +-0.1 dB                  -0.012 dB at typ
+THD at 0.6 Vpp                      -56 dB slow, -60 dB typ   -90.4 dB slow, -93.4 dB typ, -84.8 dB fast
+THD at 0.6 Vpp, slow and 70 C       -50 dB                    -90.3 dB
+power at 1.2 V, typ                 4.43 uW (3.69 uA)         4.472 uW
+power-down current, fast            40 nA                     29.1 nA
+bias start-up                       60 us                     12.1 us at slow
 ==================================  ========================  ==============================
 
-The settling of INT1 at slow and 70 C runs 1.6 % over the 8.5 us that the
-budget gives (0.13 us), and 1.4 us under the specification's 10 us; INT2
-settles in 7.89 us there, since the ADC's sampler leaves VOUT while INT2
-integrates; the power is 0.7 % over the sum of its branches (the switch
-drivers' dynamic current and the leakage are not in that sum) and 0.72 uW
-under the specification's 5 uW. The noise at 70 C is under the 90 uVrms
-design target at every corner (89.5 at fast), meets the specification's 100 uVrms at every corner
-and misses the 70 uVrms stretch goal (signoff/pending). Every row of the specification that is built is
-met (README).
+INT1 settles at slow and 70 C in 8.09 us, against the 8.5 us of the budget
+and the specification's 10 us. OTA1's noise in the band runs over its
+21 uVrms budget at every corner, 24.5 to 28.6 uVrms, which the
+smaller branch terms more than make up. The noise at 70 C is under the
+85 uVrms design target at every corner, meets the specification's 100 uVrms
+at every corner and misses the 70 uVrms stretch goal (signoff/pending,
+noise_stretch.rst). Every row of the specification that is built is met
+(README).

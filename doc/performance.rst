@@ -1,6 +1,6 @@
 .. Typed out by python3 -m kutla.datasheet from the run below; edit the script, not this file.
 
-Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
+Figures of the CI run of .ci/run on commit 99353ec, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -14,107 +14,107 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      - Status
    * - 4 kHz attenuation against 500 Hz, whole circuit with its logic, typical
      - 20 dB or more
-     - 23.46
+     - 23.47
      -
      -
      - extracted
      - met
    * - 4 kHz attenuation against 500 Hz, whole circuit with its logic
      - 20 dB or more
-     - 23.46
-     - 23.46
-     - 23.46
+     - 23.47
+     - 23.47
+     - 23.47
      - extracted
      - met
    * - -3 dB corner fitted from the step response
      - 960 to 1040 Hz
-     - 1,000.0
-     - 1,000.0
-     - 999.8
+     - 998.2
+     - 998.5
+     - 997.3
      - extracted
      - met
    * - -3 dB corner fitted from the step response, under mismatch
      - 960 to 1040 Hz
-     - 999.8 to 1,000.3 (8 samples)
+     - 997.9 to 998.6 (8 samples)
      -
      -
      - extracted
      - met
    * - DC gain fitted from the step response
      - -0.3 to 0.3 dB
-     - -0.005
-     - -0.0045
-     - -0.0086
+     - -0.0116
+     - -0.0116
+     - -0.031
      - extracted
      - met
    * - integrator step settling to 0.1%, each integrator
      - 10 us or less
      -
-     - 7.24
+     - 6.663
      -
      - extracted
      - met
    * - differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C
      - 100 uVrms or less
-     - 85.42 (temp=70)
-     - 82.05 (temp=70)
-     - 89.52 (temp=70)
+     - 76.1 (temp=70)
+     - 73.11 (temp=70)
+     - 80.77 (temp=70)
      - extracted, estimate
      - met
    * - stretch goal for the output noise, hot
      - 70 uVrms or less
-     - 85.42 (temp=70)
-     - 82.05 (temp=70)
-     - 89.52 (temp=70)
+     - 76.1 (temp=70)
+     - 73.11 (temp=70)
+     - 80.77 (temp=70)
      - extracted, estimate
      - stretch, missed
    * - THD at 0.6 Vpp differential and 500 Hz
      - -50 dB or less
-     - -94.09
-     - -93.77
-     - -92.04
+     - -93.36
+     - -90.4
+     - -84.77
      - extracted
      - met
    * - stretch goal for THD at typical
      - -60 dB or less
-     - -94.09
+     - -93.36
      -
      -
      - extracted
      - stretch, met
    * - analog supply power from a transient, with the bias reference
      - 5 uW or less
-     - 4.283
+     - 4.472
      -
      -
      - extracted
      - met
    * - differential loop phase margin of each integrator, in both phases
      - 60 deg or more
-     - 85.76
-     - 85.69
-     - 85.93
+     - 84.36
+     - 84.34
+     - 84.37
      - extracted
      - met
    * - common-mode feedback loop phase margin of each integrator, in both phases
      - 45 deg or more
-     - 83.85
-     - 83.87
-     - 83.88
+     - 89.39
+     - 89.59
+     - 89.53
      - extracted
      - met
    * - start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too
      - 100 us or less
-     - 47.39
-     - 63.02
      - 31.77
+     - 16.14
+     - 16.14
      - extracted
      - met
    * - model -3 dB corner against the transistors at the same corner
      - 2 % or less
-     - 0.009496
-     - 0.0007376
-     - 0.004798
+     - 0.04668
+     - 0.03308
+     - 0.1092
      - model against extracted
      - met
    * - self-checking bench and reset test of the phase generator in Icarus
@@ -140,23 +140,23 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      - met
    * - pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80
      - 0.686 to 0.728
-     - 0.7084
-     - 0.7084
-     - 0.7083
+     - 0.7075
+     - 0.7076
+     - 0.7069
      - extracted
      - met
    * - each integrator's measured step against its full-scale step, so settling is judged on a full-scale step
      - 0.95 or more
-     - 0.9912
-     - 0.9913
-     - 0.9905
+     - 0.9882
+     - 0.9891
+     - 0.9839
      - extracted
      - met
    * - steady output common mode of each integrator against VCM at the end of each phase, both start-up runs
      - 10 mV or less
-     - 6.598
-     - 2.807
-     - 9.734
+     - 1.706
+     - 0.599
+     - 5.848
      - extracted
      - met
    * - RST falls inside the gap before PHI1, at least half a clock ahead of it
@@ -168,23 +168,23 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      - met
    * - series time constant of the two switches of the largest branch (C2) at VCM and VICM
      - 0.15 us or less
-     - 0.05597
-     - 0.1263
-     - 0.0331
+     - 0.03761
+     - 0.07484
+     - 0.02364
      - schematic
      - met
-   * - OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end
+   * - OTA1 open-loop gain at the full-scale swing of V1 around VCM (benches/swing.inc), the worse end
      - 50 dB or more
-     - 70.38
-     - 70.51
-     - 69.68
+     - 61.22
+     - 61.36
+     - 60.31
      - schematic
      - met
-   * - OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end
+   * - OTA2 open-loop gain at the full-scale swing of VOUT around VCM (benches/swing.inc), the worse end
      - 50 dB or more
-     - 70.38
-     - 70.51
-     - 69.68
+     - 61.22
+     - 61.36
+     - 60.31
      - schematic
      - met
    * - worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF
@@ -196,30 +196,30 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      - met
    * - bias generator start-up from zero current after PD falls, inside RST
      - 60 us or less
-     - 27.84
-     - 34.28
-     - 20.12
+     - 10.4
+     - 12.08
+     - 10.3
      - schematic
      - met
    * - analog supply current in power-down from a transient, with the bias reference
      - 40 nA or less
      -
      -
-     - 26.44
+     - 29.13
      -
      - met
    * - -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot
      - 960 to 1040 Hz
-     - 999.9
-     - 1,000.0
-     - 999.8
+     - 998.7
+     - 998.8
+     - 998.4
      - model
      - met
    * - pole Q of the model's own step
      - 0.686 to 0.728
-     - 0.7083
-     - 0.7084
-     - 0.7083
+     - 0.7076
+     - 0.7076
+     - 0.7075
      - model
      - met
    * - the self-checking bench and reset test on the flow's netlist with the kit's cell models
@@ -236,52 +236,52 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      -
      - routed netlist
      - met
-   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side around VCM
+   * - worst Vds minus Vdsat of any device of each OTA at the full-scale swing of its output around VCM
      - 0 mV or more
-     - 8.719
-     - 10.63
-     - 5.501
+     - 7.015
+     - 0.6679
+     - 7.987
      - schematic
      - met
    * - integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot
      - 10 us or less
      -
-     - 8.632 (temp=70)
+     - 8.085 (temp=70)
      -
      - extracted
      - met
    * - THD at 0.6 Vpp differential and 500 Hz, slow and hot
      - -50 dB or less
      -
-     - -91.82 (temp=70)
+     - -90.28 (temp=70)
      -
      - extracted
      - met
-   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, slow and hot
+   * - worst Vds minus Vdsat of any device of each OTA at full-scale swing, slow and hot
      - 0 mV or more
      -
-     - 5.41 (temp=70)
+     - 0.8489 (temp=70)
      -
      - schematic
      - met
-   * - OTA1 open-loop gain at +-0.15 V per side, slow and hot
+   * - OTA1 open-loop gain at full-scale swing, slow and hot
      - 50 dB or more
      -
-     - 66.97 (temp=70)
+     - 56.05 (temp=70)
      -
      - schematic
      - met
-   * - OTA2 open-loop gain at +-0.15 V per side, slow and hot
+   * - OTA2 open-loop gain at full-scale swing, slow and hot
      - 50 dB or more
      -
-     - 66.97 (temp=70)
+     - 56.01 (temp=70)
      -
      - schematic
      - met
    * - bias generator start-up from zero current, slow and hot
      - 60 us or less
      -
-     - 32.2 (temp=70)
+     - 13.3 (temp=70)
      -
      - schematic
      - met
@@ -289,7 +289,7 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      - 0.15 us or less
      -
      -
-     - 0.04881 (vdd=1.08)
+     - 0.03445 (vdd=1.08)
      - schematic
      - met
    * - worst switch driver edge, slow and hot
@@ -299,18 +299,74 @@ Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
      -
      - schematic
      - met
-   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and cold at 1.08 V
+   * - worst Vds minus Vdsat of any device of each OTA at full-scale swing, fast and cold at 1.08 V
      - 0 mV or more
      -
      -
-     - 5.131 (temp=0 vdd=1.08)
+     - 0.5345 (temp=0 vdd=1.08)
      - schematic
      - met
-   * - worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and hot at 1.08 V
+   * - worst Vds minus Vdsat of any device of each OTA at full-scale swing, fast and hot at 1.08 V
      - 0 mV or more
      -
      -
-     - 5.171 (vdd=1.08)
+     - 1.432 (vdd=1.08)
+     - schematic
+     - met
+   * - OTA1 noise factor from its .noise sweep
+     - 1.5 or less
+     - 1.442
+     - 1.415
+     - 1.481
+     -
+     - met
+   * - OTA2 noise factor from its .noise sweep
+     - 1.5 or less
+     - 1.442
+     - 1.415
+     - 1.481
+     -
+     - met
+   * - OTA1 noise factor, slow and hot
+     - 1.5 or less
+     -
+     - 1.469 (temp=70)
+     -
+     -
+     - met
+   * - OTA2 noise factor, slow and hot
+     - 1.5 or less
+     -
+     - 1.469 (temp=70)
+     -
+     -
+     - met
+   * - OTA1 noise factor, fast and hot at 1.08 V
+     - 1.5 or less
+     -
+     -
+     - 1.483 (vdd=1.08)
+     -
+     - met
+   * - OTA2 noise factor, fast and hot at 1.08 V
+     - 1.5 or less
+     -
+     -
+     - 1.483 (vdd=1.08)
+     -
+     - met
+   * - time from the bias cell's settling to RST's fall, VICM loaded by CA and CB of both integrators
+     - 10 us or more
+     - 52.1
+     - 50.42
+     - 52.2
+     - schematic
+     - met
+   * - time from the bias cell's settling to RST's fall, slow and hot
+     - 10 us or more
+     -
+     - 49.2 (temp=70)
+     -
      - schematic
      - met
 
@@ -328,89 +384,89 @@ Model parameters and figures from the model bench, as it measured them at each c
      - 220.0
      - 180.4
    * - OTA1 gm (uS)
-     - 14.22
-     - 15.49
-     - 12.47
+     - 14.84
+     - 16.2
+     - 13.11
    * - OTA1 A0 at mid swing (dB)
-     - 70.91
-     - 71.07
-     - 70.24
+     - 61.49
+     - 61.63
+     - 60.64
    * - OTA1 A0 at +-0.15 V per side (dB)
-     - 70.38
-     - 70.51
-     - 69.68
+     - 61.26
+     - 61.4
+     - 60.36
    * - OTA1 n_f
-     - 2.159
-     - 2.144
-     - 2.182
+     - 1.442
+     - 1.415
+     - 1.481
    * - OTA1 white input noise (nV/rtHz)
-     - 57.92
-     - 52.75
-     - 66.5
+     - 46.35
+     - 41.91
+     - 53.42
    * - OTA2 gm (uS)
-     - 28.44
-     - 30.99
-     - 24.94
+     - 29.67
+     - 32.39
+     - 26.23
    * - OTA2 A0 at mid swing (dB)
-     - 70.91
-     - 71.07
-     - 70.24
+     - 61.49
+     - 61.63
+     - 60.64
    * - OTA2 A0 at +-0.15 V per side (dB)
-     - 70.38
-     - 70.51
-     - 69.68
+     - 61.26
+     - 61.4
+     - 60.36
    * - OTA2 n_f
-     - 2.159
-     - 2.144
-     - 2.182
+     - 1.442
+     - 1.415
+     - 1.481
    * - OTA2 white input noise (nV/rtHz)
-     - 40.96
-     - 37.3
-     - 47.02
+     - 32.77
+     - 29.64
+     - 37.77
    * - INT1 feedback factor
-     - 0.7615
-     - 0.7641
-     - 0.7585
+     - 0.7665
+     - 0.7689
+     - 0.7636
    * - INT1 time constant (us)
-     - 0.8089
-     - 0.8053
-     - 0.8442
+     - 0.7638
+     - 0.7593
+     - 0.7908
    * - INT2 feedback factor
-     - 0.6457
-     - 0.6477
-     - 0.6435
+     - 0.6526
+     - 0.6543
+     - 0.6504
    * - INT2 time constant (us)
-     - 0.7875
-     - 0.7901
-     - 0.8143
+     - 0.7409
+     - 0.7425
+     - 0.7599
    * - model -3 dB corner (Hz)
-     - 999.9
-     - 1,000.0
-     - 999.8
+     - 998.7
+     - 998.8
+     - 998.4
    * - model Q
-     - 0.7083
-     - 0.7084
-     - 0.7083
+     - 0.7076
+     - 0.7076
+     - 0.7075
    * - transistor step -3 dB corner (Hz)
-     - 1,000.0
-     - 1,000.0
-     - 999.8
+     - 998.2
+     - 998.5
+     - 997.3
    * - model against transistors (%)
-     - 0.009496
-     - 0.0007376
-     - 0.004798
+     - 0.04668
+     - 0.03308
+     - 0.1092
    * - model THD, long record (dB)
-     - -95.66
-     - -96.36
-     - -94.63
+     - -96.44
+     - -97.26
+     - -95.09
    * - model THD, long record without noise (dB)
-     - -105.9
-     - -105.7
-     - -104.9
+     - -103.8
+     - -104.5
+     - -101.4
    * - model SNR, 0 to 16 kHz (dB)
-     - 67.98
-     - 68.77
-     - 66.96
+     - 69.21
+     - 70.05
+     - 68.13
 
 Differential output offset over the 8 mismatch samples of the step at typ (offset_mv, the constant term of each sample's step fit, with int1 extracted):
 
@@ -420,9 +476,9 @@ Differential output offset over the 8 mismatch samples of the step at typ (offse
    * - Figure
      - value
    * - mean (mV)
-     - -0.2185
+     - -0.0995
    * - standard deviation, n - 1 (mV)
-     - 0.4998
+     - 1.923
 
 Phase generator after the stock flow (phasegen_flow, slow and fast Liberty with a 5 % derate):
 

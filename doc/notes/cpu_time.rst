@@ -332,3 +332,34 @@ in SIGNOFF PASS for both configurations and gave the same value for every
 row of spec/values.csv as the run above. It shared the 8 cores with other
 simulations, so its 2,481 s of make check measure neither its wall time nor
 its CPU, and no CPU total was taken.
+
+NMOS-input OTAs
+---------------
+
+The CI run of 99353ec (the NMOS-input OTAs, int1 redrawn) on a clean clone
+with an empty HOME and 8 cores, with nothing else running, took 34 min 5 s
+of wall time and 9,936 CPU seconds (9,861 user, 75 system); make check took
+2,040 s, the filter's spec check 1,448 s and its faults 464 s. That is over
+the 9,500 CPU s that the work on these OTAs was given. The counts show that
+the circuit did not cost it: against the CI run of c3efbca (PMOS-input OTAs,
+the same day and machine, with other simulations beside it), the
+whole-filter runs took the same number of time points within 0.5 % and
+of iterations within 2 %:
+
+==================  ====================  ===================  ====================
+Bench               Accepted time points  Iterations           Analysis time
+==================  ====================  ===================  ====================
+tones, 3.12 ms      53,812 / 54,070       195,381 / 199,245    611 / 614 s
+thd, 4.12 ms        72,066 / 72,270       264,116 / 267,844    856 / 664 s
+step, 1.0 ms        21,477 / 21,479       72,659 / 73,492      218 / 200 s
+step, slow          26,555 / 26,509       94,707 / 94,476      269 / 315 s
+==================  ====================  ===================  ====================
+
+This machine took about 3.1 ms an iteration on the tones deck in both runs,
+against about 1.9 ms in the runs of the sampler's before and after above,
+so the same work costs about 1.6 times the CPU seconds of the earlier
+machine, whose CI run of these benches took 7,531 CPU s. The added rows
+(the noise factor at five points, the bias being ready before RST) cost
+about 60 s of CPU. By counts the whole run is where the sampler's work left
+it; by this machine's seconds it is 436 s over its budget, and the longest
+single simulation, thd at fast, took 667 s.

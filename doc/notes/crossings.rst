@@ -12,14 +12,14 @@ run, into build/crossings/, and prints each run's figures and CPU time.
 
 The block benches run on the schematic (the bias and clkdrv cells and the
 OTA, switch and capacitor netlists of spice/); loops runs on the whole
-filter with int1 extracted from the drawn layout. All figures below come
-from the `make crossings` run of 2026-12-25 on commit efbc3f4 (XN1A at
-24.7 um, the ota_gain bench with its bias hold), unless a line names
-another run. It took 766 s of CPU in all (loops 545 s, clkdrv_edges 84 s,
-ota_noise 53 s, ota_gain 50 s, bias_start 23 s, tgate_rc 10 s), with the
-benches in three groups side by side and the last five loops runs five at
-a time. CPU is user plus system time of each `signoff sim`, one thread a
-run.
+filter with int1 extracted from the drawn layout. The figures below come
+from the `make crossings` run of 2026-12-26 on commit 99353ec (the
+NMOS-input OTAs and their bias cell), unless a line names another run. It
+took 312 s of CPU for the five block benches (clkdrv_edges 103 s, ota_noise
+82 s, ota_gain 77 s, bias_start 35 s, tgate_rc 15 s), one run at a time.
+loops was not part of that run; its table is from the run of efbc3f4 with
+the PMOS-input OTAs and stands until it is run again. CPU is user plus
+system time of each `signoff sim`, one thread a run.
 
 Crossings
 ---------
@@ -37,8 +37,9 @@ fast_large_passives     ff       1.08 V  70 C   wcs              bcs
 ======================  =======  ======  =====  ===============  ====
 
 fast_cold_low joined the others when ota_gain at 27 points of process,
-supply and temperature found the OTAs' NMOS loads with their least margin
-there (headroom_hot.rst). The two crossings of passives against transistors
+supply and temperature found the PMOS-input OTAs' NMOS loads with their
+least margin there; the NMOS-input OTAs' PMOS loads have theirs there too
+(headroom_hot.rst). The two crossings of passives against transistors
 take the supply and temperature where each does most harm:
 
 - Slow transistors with small capacitors are taken at 1.08 V and 70 C. The
@@ -46,9 +47,10 @@ take the supply and temperature where each does most harm:
   OTA stack's NMOS cascode has its least margin at slow, 1.08 V and hot.
   The switch time constant of C2 is 11 % larger at 0 C (0.104 us against
   0.093 us), which is still below that of slow_cold (0.126 us).
-- Fast transistors with large capacitors are taken at 1.08 V and 70 C. VICM
-  then leaves the top-plate switches their weakest drive (DR-10) while the
-  largest units load them. At 1.32 V the time constant of C2 is 0.040 us
+- Fast transistors with large capacitors are taken at 1.08 V and 70 C. With
+  the PMOS-input OTAs VICM then left the top-plate switches their weakest
+  drive (DR-10) while the largest units load them; with the NMOS-input
+  OTAs VICM sits near 0.19 V there and the VCM switches set the figure. At 1.32 V the time constant of C2 is 0.040 us
   against 0.060 us, and 0 C gives the same 0.060 us.
 
 These comparisons come from one `signoff sim` of tgate_rc at both passive
@@ -59,50 +61,47 @@ ota_gain
 --------
 
 Gain, gm, noise factor and currents, OTA1 / OTA2. A0 swing is the worse end
-of +-0.15 V per side, against the budget of 50 dB at every crossing. n_f
-is the OTA's white input-referred density in units of 16 kT/(3 g_m1), from
-the ota_noise post of the same deck (noise_factor.rst); the CPU column is
-ota_gain's, and ota_noise took 6.1 to 10.6 s a run.
+of each OTA's full-scale swing (benches/swing.inc), against the budget of
+50 dB at every crossing. n_f is the OTA's white input-referred density in
+units of 16 kT/(3 g_m1), from the ota_noise post of the same deck
+(noise_factor.rst); the CPU column is ota_gain's, and ota_noise took 10.5
+to 12.5 s a run.
 
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
 Crossing             A0 mid (dB)  A0 swing (dB)  gm (uS)      n_f          tail (uA)    bias (uA)  VICM (V)  CPU (s)
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
-slow_cold            71.1 / 71.1  70.5 / 70.5    15.5 / 31.0  2.14 / 2.14  1.00 / 1.99  0.400      0.607     5.7
-slow_hot             69.4 / 69.4  67.0 / 67.0    12.5 / 24.9  2.17 / 2.17  1.00 / 1.99  0.400      0.643     5.9
-fast_cold            71.2 / 71.2  70.7 / 70.7    15.6 / 31.1  2.15 / 2.15  1.00 / 2.00  0.401      0.946     9.8
-fast_cold_low        69.1 / 69.1  68.4 / 68.4    15.6 / 31.1  2.15 / 2.15  1.00 / 1.99  0.401      0.706     10.1
-fast_hot_low         68.2 / 68.2  66.4 / 66.4    12.5 / 24.9  2.18 / 2.18  0.99 / 1.99  0.401      0.744     6.5
-slow_small_passives  69.4 / 69.4  67.0 / 67.0    12.5 / 24.9  2.17 / 2.17  1.00 / 1.99  0.400      0.643     5.8
-fast_large_passives  68.2 / 68.2  66.4 / 66.4    12.5 / 24.9  2.18 / 2.18  0.99 / 1.99  0.401      0.744     6.6
+slow_cold            61.6 / 61.6  61.4 / 61.4    16.2 / 32.4  1.41 / 1.41  0.98 / 1.97  0.549      0.306     9.0
+slow_hot             57.6 / 57.6  56.0 / 56.0    12.9 / 25.8  1.47 / 1.47  0.99 / 1.97  0.538      0.262     11.1
+fast_cold            64.6 / 64.6  64.2 / 64.2    16.4 / 32.8  1.42 / 1.42  0.99 / 1.98  0.623      0.241     10.6
+fast_cold_low        62.9 / 62.9  62.6 / 62.6    16.3 / 32.7  1.42 / 1.42  0.99 / 1.98  0.569      0.235     10.5
+fast_hot_low         59.0 / 59.0  57.0 / 57.0    13.1 / 26.1  1.48 / 1.48  1.00 / 1.99  0.549      0.188     11.7
+slow_small_passives  57.6 / 57.6  56.0 / 56.0    12.9 / 25.8  1.47 / 1.47  0.99 / 1.97  0.538      0.262     12.3
+fast_large_passives  59.0 / 59.0  57.0 / 57.0    13.1 / 26.1  1.48 / 1.48  1.00 / 1.99  0.549      0.188     11.3
 ===================  ===========  =============  ===========  ===========  ===========  =========  ========  =======
 
-Margins above saturation (Vds minus Vdsat, mV) at the swing ends. The two
-OTAs share their device sizes and densities, and the low and high ends are
-mirror images in these runs, which have no mismatch, so one line per
-crossing holds both OTAs and both ends. Top is the worst of tail, input
-pair and PMOS cascode, bottom the worst of NMOS cascode and load.
+Margins above saturation (Vds minus Vdsat, mV) at the swing ends, the worst
+of both OTAs and both ends, and the sum over each end of the stack, bottom
+(tail, input pair and NMOS cascode) and top (PMOS cascode and load).
 
-===================  ====  ====  =========  =========  ====  =====  ======
-Crossing             tail  pair  PMOS cas.  NMOS cas.  load  top    bottom
-===================  ====  ====  =========  =========  ====  =====  ======
-slow_cold            10.6  11.3  80.3       79.2       18.7  10.6   18.7
-slow_hot             9.7   11.8  10.0       5.4        28.9  9.7    5.4
-fast_cold            7.4   8.4   204.4      213.0      8.8   7.4    8.8
-fast_cold_low        7.3   7.9   85.0       96.5       5.1   7.3    5.1
-fast_hot_low         5.2   8.8   15.7       23.6       15.3  5.2    15.3
-slow_small_passives  9.7   11.8  10.0       5.4        28.9  9.7    5.4
-fast_large_passives  5.2   8.8   15.7       23.6       15.3  5.2    15.3
-===================  ====  ====  =========  =========  ====  =====  ======
+===================  ====  ====  =========  =========  ====  ======  =====
+Crossing             tail  pair  NMOS cas.  PMOS cas.  load  bottom  top
+===================  ====  ====  =========  =========  ====  ======  =====
+slow_cold            3.4   5.9   70.7       64.2       0.7   80.0    64.9
+slow_hot             2.2   1.4   5.2        0.8        4.0   8.8     4.9
+fast_cold            10.2  12.4  175.7      175.0      12.4  198.4   187.4
+fast_cold_low        5.2   7.7   65.3       66.5       0.5   78.3    67.0
+fast_hot_low         2.2   3.4   1.4        4.3        4.2   7.0     8.5
+slow_small_passives  2.2   1.4   5.2        0.8        4.0   8.8     4.9
+fast_large_passives  2.2   3.4   1.4        4.3        4.2   7.0     8.5
+===================  ====  ====  =========  =========  ====  ======  =====
 
 Every device stays in saturation at every crossing. The least margins lie
-at fast, not at slow: the NMOS load at fast_cold_low (5.1 mV) and the tail
-at fast_hot_low (5.2 mV), with the NMOS cascode at slow_hot (5.4 mV) close
-behind; XN1A's length sets the first and the last level with each other
-(headroom_hot.rst). The 27-point sweep of ota_gain in headroom_hot.rst
-finds no point below these. 40 mV on each device stays out of reach and
-is listed on signoff/pending as headroom_each_device. The two crossings of
-passives repeat slow_hot and fast_hot_low, because ota_gain holds no
-capacitor that the corner moves.
+at fast_cold_low (the PMOS load, 0.5 mV) and slow_hot (the PMOS cascode,
+0.8 mV), and the 27-point sweep of headroom_hot.rst finds none below
+0.53 mV. The plan's 40 mV per end holds at the crossings at 1.32 V and at
+0 C, and not at 1.08 V and 70 C (signoff/pending, headroom_end_sum). The
+two crossings of passives repeat slow_hot and fast_hot_low, because
+ota_gain holds no capacitor that the corner moves.
 
 tgate_rc
 --------
@@ -114,38 +113,40 @@ C2 = 21). The budget is 0.15 us for C2, the largest branch.
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
 Crossing             unit (fF)  VICM (V)  R at VCM (kOhm)  R at VICM (kOhm)  tau C1 (us)  tau C6 (us)  tau C2 (us)  CPU (s)
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
-slow_cold            220.0      0.607     12.70            14.64             0.060        0.120        0.126        1.5
-slow_hot             220.1      0.642     12.07            12.51             0.054        0.108        0.114        1.4
-fast_cold            180.4      0.945     3.76             4.33              0.015        0.029        0.031        1.5
-fast_cold_low        180.4      0.705     6.47             6.53              0.023        0.047        0.049        1.4
-fast_hot_low         180.4      0.744     6.38             6.50              0.023        0.046        0.049        1.5
-slow_small_passives  180.4      0.642     12.07            12.51             0.044        0.089        0.093        1.5
-fast_large_passives  220.1      0.744     6.38             6.50              0.028        0.057        0.060        1.5
+slow_cold            220.0      0.307     12.70            3.50              0.036        0.071        0.075        2.1
+slow_hot             220.1      0.262     12.07            3.93              0.035        0.070        0.074        2.3
+fast_cold            180.4      0.241     3.76             1.67              0.010        0.020        0.021        2.2
+fast_cold_low        180.4      0.235     6.47             2.22              0.016        0.031        0.033        2.1
+fast_hot_low         180.4      0.188     6.38             2.71              0.016        0.033        0.034        2.1
+slow_small_passives  180.4      0.262     12.07            3.93              0.029        0.058        0.061        2.2
+fast_large_passives  220.1      0.188     6.38             2.71              0.020        0.040        0.042        2.2
 ===================  =========  ========  ===============  ================  ===========  ===========  ===========  =======
+
+With VICM from the NMOS replica the switches at VICM have the stronger
+drive, and slow_cold sets the largest time constant (0.075 us for C2).
 
 bias_start
 ----------
 
 Start-up from zero current after PD release, with both OTAs on the bias
-lines, against 60 us. bias is the supply current of the bias cell with the
-VICM replica, budgeted at 0.6 uA.
+lines and VICM loaded by the CA and CB arrays of both integrators, against
+60 us; ready is the time from the settled bias to RST's fall, against
+10 us. bias is the supply current of the bias cell, budgeted at 0.55 uA.
 
-===================  =============  ========  =========  =======
-Crossing             start-up (us)  VICM (V)  bias (uA)  CPU (s)
-===================  =============  ========  =========  =======
-slow_cold            34.3           0.607     0.400      3.3
-slow_hot             32.2           0.643     0.400      3.2
-fast_cold            24.1           0.946     0.400      3.3
-fast_cold_low        24.6           0.706     0.400      3.2
-fast_hot_low         20.5           0.744     0.400      3.3
-slow_small_passives  29.9           0.643     0.400      3.3
-fast_large_passives  21.9           0.744     0.400      3.3
-===================  =============  ========  =========  =======
+===================  =============  ==============  ========  =========  =======
+Crossing             start-up (us)  ready (us)      VICM (V)  bias (uA)  CPU (s)
+===================  =============  ==============  ========  =========  =======
+slow_cold            12.1           50.4            0.306     0.549      5.1
+slow_hot             13.3           49.2            0.262     0.538      5.2
+fast_cold            8.3            54.2            0.241     0.623      5.3
+fast_cold_low        9.2            53.3            0.235     0.568      4.8
+fast_hot_low         11.2           51.3            0.188     0.549      5.0
+slow_small_passives  11.7           50.8            0.262     0.538      5.2
+fast_large_passives  12.5           50.0            0.188     0.549      4.5
+===================  =============  ==============  ========  =========  =======
 
-The start-up is 2 us shorter at slow_cold than with the 4u/4u tail units
-(36.4 us), whose replicas held more gate charge.
-
-Before the fixes, two runs of `signoff sim` failed:
+Before the fixes of the PMOS-input bias cell, two runs of `signoff sim`
+failed:
 
 - slow_hot stopped on the PD edge with 'timestep too small' (previous bench
   and bias cell, 1.95 s of CPU). See bias_start_step.rst.
@@ -158,7 +159,9 @@ clkdrv_edges
 The worst 10-90 % edge into 24 gates and 0.1 pF per line, against 20 ns,
 and the skew of each true output against its complement at both edges of
 every line. PD is asserted again at 166 us so that RST shows its rising
-edge too. Each output now passes two stages (see the generated
+edge too. The clock drivers did not change with the OTAs, and the run of
+99353ec gave the same edges and skews as the table below (4.20 ns and
+0.32 ns at slow_cold). Each output now passes two stages (see the generated
 spice/clkdrv.spice). With a complement that took one inverter more, the
 skew read 0.96 ns at slow.
 

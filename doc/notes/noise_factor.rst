@@ -128,3 +128,7 @@ temperatures), 7.8 / 8.4 at slow (both temperatures), 2.3 / 2.6 at fast and
 4.6 / 4.8 at slow and 70 C. The noise bench took 43.4 / 50.6 at typ, 52.1 /
 58.5 at slow and 51.4 / 55.3 at fast by its cpu_s, which now includes its own
 run of the OTA deck. The model bench took 229 / 257 at typ.
+
+With the NMOS-input OTAs that followed (nmos_ota.rst), the same definition
+and fit give n_f of 1.41 to 1.48 over the locked corners and the slow-hot
+and fast-low-supply points (ota_noise in the CI run of 99353ec).

@@ -53,7 +53,10 @@ settling at slow and 70 C            8.63 / 7.89 us   8.09 / 7.34 us
 The bias cell of 9379d73 drew 0.1 uA more than the one that was kept: its
 tail reference's follower had a whole tail unit as its load. With half a
 unit (commit aa65000) the power at typ is 4.472 uW (tones at typ, `signoff
-sim` on the branch, int1 extracted).
+sim` on the branch, int1 extracted). The design as built gives 76.1,
+73.1 and 80.8 uVrms at typ, slow and fast, 4.472 uW and
+settling of 6.66 / 5.96 us at slow and 8.09 / 7.34 us at slow
+and 70 C (CI run of .ci/run on commit 99353ec).
 
 What is left
 ------------

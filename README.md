@@ -3,7 +3,7 @@
 kutla-biquad is a fully differential switched-capacitor second-order
 Butterworth low-pass for the acoustic channel of a wearable sensor chip. It
 sits ahead of a 10-bit ADC, has its -3 dB corner at 1.00 kHz, runs at
-32 kS/s from a 1.024 MHz clock and draws about 4.3 uW (4.28 uW at typ, int1
+32 kS/s from a 1.024 MHz clock and draws about 4.5 uW (4.472 uW at typ, int1
 extracted, in the CI run of Results). It is built in IHP
 SG13G2 with sg13_lv MOS devices and cap_cmim capacitors. The sampling
 capacitors and the OTA currents follow from a written noise and settling
@@ -46,53 +46,61 @@ the model's parameters, the phase generator's figures and the main curves.
 
 <!-- results table, typed out by python3 -m kutla.datasheet -->
 
-Figures of the CI run of .ci/run on commit c3efbca, 2026-12-26.
+Figures of the CI run of .ci/run on commit 99353ec, 2026-12-26.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| 4 kHz attenuation against 500 Hz, whole circuit with its logic, typical | 20 dB or more | 23.46 |  |  | extracted | met |
-| 4 kHz attenuation against 500 Hz, whole circuit with its logic | 20 dB or more | 23.46 | 23.46 | 23.46 | extracted | met |
-| -3 dB corner fitted from the step response | 960 to 1040 Hz | 1,000.0 | 1,000.0 | 999.8 | extracted | met |
-| -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 999.8 to 1,000.3 (8 samples) |  |  | extracted | met |
-| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.005 | -0.0045 | -0.0086 | extracted | met |
-| integrator step settling to 0.1%, each integrator | 10 us or less |  | 7.24 |  | extracted | met |
-| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 85.42 (temp=70) | 82.05 (temp=70) | 89.52 (temp=70) | extracted, estimate | met |
-| stretch goal for the output noise, hot | 70 uVrms or less | 85.42 (temp=70) | 82.05 (temp=70) | 89.52 (temp=70) | extracted, estimate | stretch, missed |
-| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -94.09 | -93.77 | -92.04 | extracted | met |
-| stretch goal for THD at typical | -60 dB or less | -94.09 |  |  | extracted | stretch, met |
-| analog supply power from a transient, with the bias reference | 5 uW or less | 4.283 |  |  | extracted | met |
-| differential loop phase margin of each integrator, in both phases | 60 deg or more | 85.76 | 85.69 | 85.93 | extracted | met |
-| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 83.85 | 83.87 | 83.88 | extracted | met |
-| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 47.39 | 63.02 | 31.77 | extracted | met |
-| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.009496 | 0.0007376 | 0.004798 | model against extracted | met |
+| 4 kHz attenuation against 500 Hz, whole circuit with its logic, typical | 20 dB or more | 23.47 |  |  | extracted | met |
+| 4 kHz attenuation against 500 Hz, whole circuit with its logic | 20 dB or more | 23.47 | 23.47 | 23.47 | extracted | met |
+| -3 dB corner fitted from the step response | 960 to 1040 Hz | 998.2 | 998.5 | 997.3 | extracted | met |
+| -3 dB corner fitted from the step response, under mismatch | 960 to 1040 Hz | 997.9 to 998.6 (8 samples) |  |  | extracted | met |
+| DC gain fitted from the step response | -0.3 to 0.3 dB | -0.0116 | -0.0116 | -0.031 | extracted | met |
+| integrator step settling to 0.1%, each integrator | 10 us or less |  | 6.663 |  | extracted | met |
+| differential output noise 0 to 16 kHz, hot; an estimate from .noise plus sampled kT/C | 100 uVrms or less | 76.1 (temp=70) | 73.11 (temp=70) | 80.77 (temp=70) | extracted, estimate | met |
+| stretch goal for the output noise, hot | 70 uVrms or less | 76.1 (temp=70) | 73.11 (temp=70) | 80.77 (temp=70) | extracted, estimate | stretch, missed |
+| THD at 0.6 Vpp differential and 500 Hz | -50 dB or less | -93.36 | -90.4 | -84.77 | extracted | met |
+| stretch goal for THD at typical | -60 dB or less | -93.36 |  |  | extracted | stretch, met |
+| analog supply power from a transient, with the bias reference | 5 uW or less | 4.472 |  |  | extracted | met |
+| differential loop phase margin of each integrator, in both phases | 60 deg or more | 84.36 | 84.34 | 84.37 | extracted | met |
+| common-mode feedback loop phase margin of each integrator, in both phases | 45 deg or more | 89.39 | 89.59 | 89.53 | extracted | met |
+| start-up from zero current after PD release, until every OTA tail is within 5% of its design current and every OTA input and output common mode is within 10 mV of VICM and VCM, after RST too | 100 us or less | 31.77 | 16.14 | 16.14 | extracted | met |
+| model -3 dB corner against the transistors at the same corner | 2 % or less | 0.04668 | 0.03308 | 0.1092 | model against extracted | met |
 | self-checking bench and reset test of the phase generator in Icarus | 0 or less | 0 |  |  | RTL | met |
 | setup and hold slack of the routed phase generator at the slow and fast corners with a 5% derate | 0 ns or more | 0.1116 |  |  | routed netlist | met |
 | routing violations of the phase generator after the stock flow | 0 or less | 0 |  |  | routed netlist | met |
-| pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7084 | 0.7084 | 0.7083 | extracted | met |
-| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9912 | 0.9913 | 0.9905 | extracted | met |
-| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 6.598 | 2.807 | 9.734 | extracted | met |
+| pole Q of the fitted step response, Butterworth 0.707 within 3 %; a delay-free damping branch gives 0.80 | 0.686 to 0.728 | 0.7075 | 0.7076 | 0.7069 | extracted | met |
+| each integrator's measured step against its full-scale step, so settling is judged on a full-scale step | 0.95 or more | 0.9882 | 0.9891 | 0.9839 | extracted | met |
+| steady output common mode of each integrator against VCM at the end of each phase, both start-up runs | 10 mV or less | 1.706 | 0.599 | 5.848 | extracted | met |
 | RST falls inside the gap before PHI1, at least half a clock ahead of it | 0.5 to 1.95 us | 0.977 | 0.978 | 0.977 | extracted | met |
-| series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.05597 | 0.1263 | 0.0331 | schematic | met |
-| OTA1 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
-| OTA2 open-loop gain at +-0.15 V per side around VCM, the worse end | 50 dB or more | 70.38 | 70.51 | 69.68 | schematic | met |
+| series time constant of the two switches of the largest branch (C2) at VCM and VICM | 0.15 us or less | 0.03761 | 0.07484 | 0.02364 | schematic | met |
+| OTA1 open-loop gain at the full-scale swing of V1 around VCM (benches/swing.inc), the worse end | 50 dB or more | 61.22 | 61.36 | 60.31 | schematic | met |
+| OTA2 open-loop gain at the full-scale swing of VOUT around VCM (benches/swing.inc), the worse end | 50 dB or more | 61.22 | 61.36 | 60.31 | schematic | met |
 | worst 10-90 % edge of any switch driver output into 24 gates and 0.1 pF | 20 ns or less | 2.643 | 4.2 | 1.828 | schematic | met |
-| bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 27.84 | 34.28 | 20.12 | schematic | met |
-| analog supply current in power-down from a transient, with the bias reference | 40 nA or less |  |  | 26.44 |  | met |
-| -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 999.9 | 1,000.0 | 999.8 | model | met |
-| pole Q of the model's own step | 0.686 to 0.728 | 0.7083 | 0.7084 | 0.7083 | model | met |
+| bias generator start-up from zero current after PD falls, inside RST | 60 us or less | 10.4 | 12.08 | 10.3 | schematic | met |
+| analog supply current in power-down from a transient, with the bias reference | 40 nA or less |  |  | 29.13 |  | met |
+| -3 dB corner of the model's own step, which sees a slip in a capacitor array that the agreement row cannot | 960 to 1040 Hz | 998.7 | 998.8 | 998.4 | model | met |
+| pole Q of the model's own step | 0.686 to 0.728 | 0.7076 | 0.7076 | 0.7075 | model | met |
 | the self-checking bench and reset test on the flow's netlist with the kit's cell models | 0 or less | 0 |  |  | routed netlist | met |
 | slew, capacitance and fanout violations of the routed phase generator | 0 or less | 0 |  |  | routed netlist | met |
-| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side around VCM | 0 mV or more | 8.719 | 10.63 | 5.501 | schematic | met |
-| integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot | 10 us or less |  | 8.632 (temp=70) |  | extracted | met |
-| THD at 0.6 Vpp differential and 500 Hz, slow and hot | -50 dB or less |  | -91.82 (temp=70) |  | extracted | met |
-| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, slow and hot | 0 mV or more |  | 5.41 (temp=70) |  | schematic | met |
-| OTA1 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
-| OTA2 open-loop gain at +-0.15 V per side, slow and hot | 50 dB or more |  | 66.97 (temp=70) |  | schematic | met |
-| bias generator start-up from zero current, slow and hot | 60 us or less |  | 32.2 (temp=70) |  | schematic | met |
-| series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.04881 (vdd=1.08) | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at the full-scale swing of its output around VCM | 0 mV or more | 7.015 | 0.6679 | 7.987 | schematic | met |
+| integrator step settling to 0.1 % of the full-scale step, slowest phase of each integrator, slow and hot | 10 us or less |  | 8.085 (temp=70) |  | extracted | met |
+| THD at 0.6 Vpp differential and 500 Hz, slow and hot | -50 dB or less |  | -90.28 (temp=70) |  | extracted | met |
+| worst Vds minus Vdsat of any device of each OTA at full-scale swing, slow and hot | 0 mV or more |  | 0.8489 (temp=70) |  | schematic | met |
+| OTA1 open-loop gain at full-scale swing, slow and hot | 50 dB or more |  | 56.05 (temp=70) |  | schematic | met |
+| OTA2 open-loop gain at full-scale swing, slow and hot | 50 dB or more |  | 56.01 (temp=70) |  | schematic | met |
+| bias generator start-up from zero current, slow and hot | 60 us or less |  | 13.3 (temp=70) |  | schematic | met |
+| series switch time constant of the largest branch, fast and hot at 1.08 V | 0.15 us or less |  |  | 0.03445 (vdd=1.08) | schematic | met |
 | worst switch driver edge, slow and hot | 20 ns or less |  | 4.383 (temp=70) |  | schematic | met |
-| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and cold at 1.08 V | 0 mV or more |  |  | 5.131 (temp=0 vdd=1.08) | schematic | met |
-| worst Vds minus Vdsat of any device of each OTA at +-0.15 V per side, fast and hot at 1.08 V | 0 mV or more |  |  | 5.171 (vdd=1.08) | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at full-scale swing, fast and cold at 1.08 V | 0 mV or more |  |  | 0.5345 (temp=0 vdd=1.08) | schematic | met |
+| worst Vds minus Vdsat of any device of each OTA at full-scale swing, fast and hot at 1.08 V | 0 mV or more |  |  | 1.432 (vdd=1.08) | schematic | met |
+| OTA1 noise factor from its .noise sweep | 1.5 or less | 1.442 | 1.415 | 1.481 |  | met |
+| OTA2 noise factor from its .noise sweep | 1.5 or less | 1.442 | 1.415 | 1.481 |  | met |
+| OTA1 noise factor, slow and hot | 1.5 or less |  | 1.469 (temp=70) |  |  | met |
+| OTA2 noise factor, slow and hot | 1.5 or less |  | 1.469 (temp=70) |  |  | met |
+| OTA1 noise factor, fast and hot at 1.08 V | 1.5 or less |  |  | 1.483 (vdd=1.08) |  | met |
+| OTA2 noise factor, fast and hot at 1.08 V | 1.5 or less |  |  | 1.483 (vdd=1.08) |  | met |
+| time from the bias cell's settling to RST's fall, VICM loaded by CA and CB of both integrators | 10 us or more | 52.1 | 50.42 | 52.2 | schematic | met |
+| time from the bias cell's settling to RST's fall, slow and hot | 10 us or more |  | 49.2 (temp=70) |  | schematic | met |
 
 <!-- end of results table -->
 
@@ -123,17 +131,17 @@ seconds per simulated millisecond at typ (0.5 ms of the tones deck with int1
 extracted, before and after side by side on an idle machine, 2026-12-26,
 [doc/notes/cpu_time.rst](doc/notes/cpu_time.rst)).
 
-The drawn int1 covers 63,416 um² (int1.area_um2 of `signoff run
+The drawn int1 covers 65,856 um² (int1.area_um2 of `signoff run
 signoff/int1.toml` in the same CI run). It passes DRC and LVS (328 devices
 and 24 ports), the project's own latch-up and wide-metal checks
 (`layout/rules.py`), and its own row: extracted INT1 alone settles to
-0.1 % in 7.34 us at slow on a full-scale step (share 1.002), against 10 us.
-Its extraction holds 2,312 fF of wiring (capacitance only).
+0.1 % in 6.80 us at slow on a full-scale step (share 1.001), against 10 us.
+Its extraction holds 2,318 fF of wiring (capacitance only).
 
 The four planted faults of `tests/faults/` were each caught in the same run:
-an open via on vbn_load in the drawn int1 (lvs), an OTA2 cascode gated by
-the wrong bias (ota_margin on the schematic, -151.9 mV at fast), C2 of int2 two units
-short a side (model_f3db of the model, 902.0 Hz at fast, while the agreement row still
+an open via on vbp_load in the drawn int1 (lvs), an OTA2 cascode gated by
+the wrong bias (ota_margin on the schematic, -178.0 mV at fast), C2 of int2 two units
+short a side (model_f3db of the model, 900.8 Hz at fast, while the agreement row still
 passes) and an early phase that falls with its phase (logic_bench, 42
 failures).
 
