@@ -361,5 +361,13 @@ so the same work costs about 1.6 times the CPU seconds of the earlier
 machine, whose CI run of these benches took 7,531 CPU s. The added rows
 (the noise factor at five points, the bias being ready before RST) cost
 about 60 s of CPU. By counts the whole run is where the sampler's work left
-it; by this machine's seconds it is 436 s over its budget, and the longest
+it; by this machine's seconds it was 436 s over its budget, and the longest
 single simulation, thd at fast, took 667 s.
+
+A second CI run, of 4ae7590 (the same circuits and benches; comments and
+documents changed), on a clean clone with an empty HOME and nothing else
+running, took 31 min 25 s and 8,995 CPU seconds (8,923 user, 72 system),
+with make check at 1,881 s and every value of spec/values.csv equal to the
+run of 99353ec. tones at typ took 476 s of analysis there against 614 s, and
+thd at fast 667 s in both, so the same work varies by about 10 % in CPU
+seconds from run to run on this machine. That run is within the budget.
