@@ -34,11 +34,11 @@ set numdgt = 12
 tran 0.5u 300u
 let last = length(time) - 1
 meas tran cas_250 find v(vbn_cas) at=250u
-meas tran tail_250 find v(vbp_load) at=250u
+meas tran load_250 find v(vbp_load) at=250u
 let drift_cas = abs(v(vbn_cas)[last] - cas_250)
-let drift_tail = abs(v(vbp_load)[last] - tail_250)
-if (drift_cas > 20e-6) | (drift_tail > 20e-6)
-  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_load $&drift_tail V over the last 50 us"
+let drift_load = abs(v(vbp_load)[last] - load_250)
+if (drift_cas > 20e-6) | (drift_load > 20e-6)
+  echo "error: bias lines still moving at 300 us: vbn_cas $&drift_cas V, vbp_load $&drift_load V over the last 50 us"
   quit 1
 end
 let hold = v(vbp_load)[last]

@@ -16,7 +16,12 @@ RRSTB rstbs rstb 1k
 
 * BIAS AND VICM LOAD
 XBIAS ibias pd rst rstb vbn_tail vbn_cas vbp_cas vbp_load vicm vdda 0 bias
-CVICM vicm 0 57p ; OTA-input plates of CA and CB, both sides, and decoupling
+* RST ties the OTA-input plates of CA and CB, both sides, to VICM and their other plates to
+* VCM; the bias cell holds VICM's own decoupling.
+XCAP vicm vcm 0 carray_ca
+XCAN vicm vcm 0 carray_ca
+XCBP vicm vcm 0 carray_cb
+XCBN vicm vcm 0 carray_cb
 
 * OTA LOADS
 * Both OTAs load the bias lines with their gates. Their inputs sit at VICM and their
