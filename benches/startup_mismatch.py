@@ -43,11 +43,7 @@ def end_state(folder, vdd):
     worst, tails = 0.0, None
     for name in post.STARTUP_RUNS:
         data = post.read_wrdata(str(folder / f"startup_{name}.dat"), post.COLUMNS["startup"])
-        for p, n in (("out1p", "out1n"), ("out2p", "out2n")):
-            error = 0.5 * (data[p] + data[n]) - data["vcm"]
-            for phase in ("phi1", "phi2"):
-                value = measure.phase_end_average(data["time"], data[phase], error, vdd, post.CM_PERIODS)
-                worst = max(worst, abs(value))
+        worst = max(worst, *(abs(value) for value in post.steady_common_modes(data, vdd).values()))
         tails = tails or (data["tail1"][-1], data["tail2"][-1])
     return {"cm_error_mv": worst * 1e3, "tail1_ua": tails[0] * 1e6, "tail2_ua": tails[1] * 1e6}
 

@@ -144,6 +144,12 @@ def branch_noise_gains(a1, a2, a4, a6):
     return {name: float(np.sum(impulse(num, den) ** 2)) for name, num in paths.items()}
 
 
+def loop_step(v1, v2, vin, a1, a2, a4, a6):
+    """V1 and VOUT after one period of the loop equations."""
+    new1 = v1 + a1 * vin - a4 * v2
+    return new1, (1 - a6) * v2 + a2 * new1
+
+
 def full_scale_steps(counts, span=0.6, periods=2000):
     """Largest change of V1 and of VOUT in one integration, differential, for an input step of span
     from a settled -span/2 to +span/2."""
@@ -152,8 +158,7 @@ def full_scale_steps(counts, span=0.6, periods=2000):
     largest = [0.0, 0.0]
     for n in range(2 * periods):
         vin = span / 2 if n >= periods else -span / 2
-        new1 = v1 + a1 * vin - a4 * v2
-        new2 = (1 - a6) * v2 + a2 * new1
+        new1, new2 = loop_step(v1, v2, vin, a1, a2, a4, a6)
         if n >= periods:
             largest = [max(largest[0], abs(new1 - v1)), max(largest[1], abs(new2 - v2))]
         v1, v2 = new1, new2
@@ -185,14 +190,12 @@ FULL_SCALE = 0.3  # peak differential input, 0.6 Vpp
 
 def l1_norms(counts, periods=4000):
     """Sum of |h(n)| of the impulse responses from the input to V1 and to VOUT."""
-    a1, a2, a4, a6 = coefficients(counts)
+    loop = coefficients(counts)
     v1 = v2 = 0.0
     norms = [0.0, 0.0]
     for n in range(periods):
-        new1 = v1 + a1 * (1.0 if n == 0 else 0.0) - a4 * v2
-        new2 = (1 - a6) * v2 + a2 * new1
-        norms = [norms[0] + abs(new1), norms[1] + abs(new2)]
-        v1, v2 = new1, new2
+        v1, v2 = loop_step(v1, v2, 1.0 if n == 0 else 0.0, *loop)
+        norms = [norms[0] + abs(v1), norms[1] + abs(v2)]
     return tuple(norms)
 
 

@@ -320,14 +320,19 @@ def startup_run(data, vdd):
         time, data["pd"], (data["phi1"], data["phi2"]), data["rst"], checks, vdd,
         periods_after_rst=STARTUP_PERIODS)
 
-    # Steady output common mode against VCM
+    return start, data["tail1"][-1], data["tail2"][-1], steady_common_modes(data, vdd)
+
+
+def steady_common_modes(data, vdd):
+    """Each integrator's output common mode against VCM at the end of each phase, averaged over the
+    last periods of a start-up record."""
     common_modes = {}
     for cell, (p, n) in (("int1", ("out1p", "out1n")), ("int2", ("out2p", "out2n"))):
         error = 0.5 * (data[p] + data[n]) - data["vcm"]
         for phase in ("phi1", "phi2"):
             common_modes[f"{cell}_{phase}"] = measure.phase_end_average(
-                time, data[phase], error, vdd, CM_PERIODS)
-    return start, data["tail1"][-1], data["tail2"][-1], common_modes
+                data["time"], data[phase], error, vdd, CM_PERIODS)
+    return common_modes
 
 
 def startup(directory, vdd):
