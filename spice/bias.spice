@@ -5,7 +5,7 @@ XPDP pdb pd vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XPDN pdb pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PIN SWITCH
-* Opens in power-down, so the pin can sit at VDDA while the diode below is parked at VSSA.
+* Opens in power-down, so the pin can sit at VDDA while the reference below is parked at VSSA.
 XN0E ibias_pin pdb ibias vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum L leaks least across VDDA
 XP0E ibias_pin pd ibias vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -24,7 +24,7 @@ XCT vbn_tail vssa cap_cmim w=25u l=25u
 * VBP_CAS, SELF-CASCODE DIODE ON A LOAD REPLICA
 * p1 sits a load's Vdsat plus a few mV below VDDA, so the PMOS cascodes leave the loads that
 * much and keep the rest of the top of the stack.
-XN1S vbp_cas pdb n1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; parked VDDA across the tail unit leaks 5 nA at ff and 70 C
+XN1S vbp_cas pdb n1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 ; takes the parked VDDA, which leaked 5 nA through a 1u/2u tail unit at ff and 70 C
 XN1 n1 vbn_tail vssa vssa sg13_lv_nmos w=8u l=2u ng=1
 XP1C vbp_cas vbp_cas p1 vdda sg13_lv_pmos w=7.2u l=0.5u ng=1 ; one OTA PMOS cascode finger
 XP1A p1 vbp_cas vdda vdda sg13_lv_pmos w=1u l=14.35u ng=1
