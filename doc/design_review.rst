@@ -537,9 +537,11 @@ a wider swing, and timed the clock path of a whole-filter run.
        at wcs, and the whole-filter start-up at slow ends with RST.
      - minor
      - The bias bench loads VICM with the CA and CB arrays of both
-       integrators from caparray.spice, at the corner's MIM, and the bias
+       integrators from caparray.spice, at the corner's MIM (since
+       9f7e559; the CI run of the performance table still had 57 pF and
+       gave the same figures, since vbp_load settles last), and the bias
        cell settles 49.2 us or more before RST falls at every corner and
-       at slow and 70 C (CI run of the performance table). Closed.
+       at slow and 70 C. Closed.
      - bias_start (rows bias_start, bias_ready, bias_ready_hot)
    * - cleared
      - The bias replicas track the stack over temperature; settling is

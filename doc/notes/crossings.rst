@@ -129,9 +129,13 @@ bias_start
 ----------
 
 Start-up from zero current after PD release, with both OTAs on the bias
-lines and VICM loaded by the CA and CB arrays of both integrators, against
-60 us; ready is the time from the settled bias to RST's fall, against
-10 us. bias is the supply current of the bias cell, budgeted at 0.55 uA.
+lines, against 60 us; ready is the time from the settled bias to RST's
+fall, against 10 us. bias is the supply current of the bias cell, budgeted
+at 0.55 uA. In the run of 99353ec the bench still loaded VICM with a 57 pF
+capacitor; since 9f7e559 it carries the CA and CB arrays of both
+integrators, and `signoff sim` of bias_start on 9f7e559 gave 12.1 and
+13.3 us at slow and at slow and 70 C, as slow_cold and slow_hot below,
+because vbp_load, not VICM, settles last.
 
 ===================  =============  ==============  ========  =========  =======
 Crossing             start-up (us)  ready (us)      VICM (V)  bias (uA)  CPU (s)
