@@ -239,8 +239,9 @@ Not run, and rows not met
   of 27 points of process, supply and temperature, with 0.53 mV at the
   least. It is the project's budget and no row of the specification.
 - Under mismatch the steady output common mode strays up to 27.8 mV from
-  VCM (8 fixed-seed samples of the start-up bench at typ and at fast, make
-  startup_mismatch on commit febf752, doc/notes/startup_mismatch.rst), and
+  VCM (8 fixed-seed samples of the start-up bench at typ and at fast, int1
+  extracted, make startup_mismatch on commit febf752,
+  doc/notes/startup_mismatch.rst), and
   9 of the 16 samples miss the start-up bench's criteria; no row holds the
   common mode under mismatch.
 - In power-down the VCM pin supplies up to 384 nA at fast (see Power-down),
