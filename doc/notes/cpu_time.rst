@@ -371,3 +371,15 @@ with make check at 1,881 s and every value of spec/values.csv equal to the
 run of 99353ec. tones at typ took 476 s of analysis there against 614 s, and
 thd at fast 667 s in both, so the same work varies by about 10 % in CPU
 seconds from run to run on this machine. That run is within the budget.
+
+A third, of 3644cb0 (the bias bench's VICM load changed to the capacitor
+arrays, which moved bias_start at slow from 12.08 to 12.1 us and nothing
+else), took 38 min 23 s and 11,210 CPU seconds (11,118 user, 92 system),
+with the same iteration counts (tones at typ 199,245) and tones at typ at
+657 s of analysis. The three runs of the same work thus took 8,995 to 11,210
+CPU s and 31 to 38 minutes on this machine, so the budgets of 9,500 CPU s and
+35 minutes are met or missed by the machine's speed on the day rather than
+by the design; only the counts compare runs. Analysis time per bench in that
+run, summed over its corners and samples: step 3,144 s (12 runs), thd 3,007 s,
+tones 1,860 s, model 668 s, startup 468 s, noise 156 s, loops 136 s and the
+phase generator's flow 112 s; the block benches do not print theirs.
